@@ -1,0 +1,42 @@
+# Neptrim: build the trim block's cells from source and sign them off.
+#   make                 SKY130 cells built, netlisted and signed off (signoff run)
+#   make test            the tests (pytest)
+#   make all KIT=sky130  the same as make, for one kit
+KIT ?= sky130
+PYTHON ?= python3
+CELLS_sky130 := cs_unit cs_array
+CELLS := $(CELLS_$(KIT))
+
+GDS_DIR := build/gds/$(KIT)
+NET_DIR := build/netlists/$(KIT)
+GDS := $(foreach c,$(CELLS),$(GDS_DIR)/$(c).gds)
+NETLISTS := $(foreach c,$(CELLS),$(NET_DIR)/$(c).spice)
+
+.PHONY: default all layouts netlists signoff test standin-timing clean
+default: all
+all: layouts netlists signoff
+
+layouts: $(GDS)
+netlists: $(NETLISTS)
+
+# the layout and the library's own netlist of each cell
+$(GDS_DIR)/%.gds: neptrim/*.py neptrim/prims/*.py neptrim/kits/$(KIT).toml designs/trim/sizing_$(KIT).toml
+	$(PYTHON) -m neptrim build --kit $(KIT) --cell $* --out $(GDS_DIR)
+
+# the schematic that signoff's LVS compares: xschem, netlisted from source
+$(NET_DIR)/%.spice: xschem/$(KIT)/%.sch xschem/$(KIT)/*.sym scripts/netlist_xschem.sh
+	bash scripts/netlist_xschem.sh $* $(NET_DIR) $(KIT)
+
+signoff: layouts netlists
+	signoff run signoff/trim_$(KIT).toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# DR-2: one ngspice run of a 300-MOS stand-in of the top (docs/budget.md)
+standin-timing:
+	$(PYTHON) benches/standin/make_standin.py build/standin/standin.spice
+	cd build/standin && /usr/bin/time -f "standin_seconds = %e" ngspice -b standin.spice
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Layout checks that the kits' decks do not make."""

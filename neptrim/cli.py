@@ -1,0 +1,79 @@
+"""python -m neptrim build --kit KIT --cell NAME --out DIR
+
+Writes DIR/NAME.gds and DIR/NAME.spice. Any error (unknown kit, garbled rule table,
+unknown cell or parameter, a size off the grid or below the kit's minimum) is printed,
+exits with status 2 and writes nothing.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from . import kit as kitmod
+from .geom import ParamError
+from .kit import KitError
+from .prims import PRIMITIVES
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class BuildError(Exception):
+    pass
+
+
+def sizing_path(kit_name: str) -> Path:
+    return ROOT / "designs" / "trim" / f"sizing_{kit_name}.toml"
+
+
+def load_sizing(path: Path) -> dict:
+    if not path.is_file():
+        raise BuildError(f"no sizing table {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
+        raise BuildError(f"{path}: garbled sizing table: {exc}") from None
+
+
+def build_cell(kit_name: str, cell: str, sizing: Path | None = None):
+    kit = kitmod.load(kit_name)
+    path = Path(sizing) if sizing else sizing_path(kit_name)
+    table = load_sizing(path)
+    if cell not in table:
+        raise BuildError(f"{path}: no cell '{cell}' (cells: {', '.join(sorted(table))})")
+    params = dict(table[cell])
+    prim = params.pop("primitive", None)
+    if prim not in PRIMITIVES:
+        raise BuildError(f"{path}: cell '{cell}' names no known primitive: {prim!r}")
+    params.setdefault("name", cell)
+    c = PRIMITIVES[prim](kit, params)
+    c.label_ports()
+    return c
+
+
+def write_cell(c, out: Path) -> tuple[Path, Path]:
+    out.mkdir(parents=True, exist_ok=True)
+    gds, spice = out / f"{c.name}.gds", out / f"{c.name}.spice"
+    c.write_gds(gds)
+    spice.write_text(f"* {c.name}: written by python -m neptrim build ({c.kit.name})\n" + c.netlist)
+    return gds, spice
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m neptrim")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="draw one cell: DIR/NAME.gds and DIR/NAME.spice")
+    b.add_argument("--kit", required=True)
+    b.add_argument("--cell", required=True)
+    b.add_argument("--out", required=True, type=Path)
+    b.add_argument("--sizing", type=Path, help="sizing table (default designs/trim/sizing_KIT.toml)")
+    args = ap.parse_args(argv)
+    try:
+        c = build_cell(args.kit, args.cell, args.sizing)
+        gds, spice = write_cell(c, args.out)
+    except (KitError, ParamError, BuildError) as exc:
+        print(f"neptrim: error: {exc}", file=sys.stderr)
+        return 2
+    print(f"neptrim: wrote {gds} and {spice}")
+    return 0

@@ -1,0 +1,14 @@
+# A rule table without its [rules] section.
+[kit]
+name = "norules"
+grid_um = 0.005
+dbu_um = 0.001
+[layers]
+poly = [66, 20]
+[devices.nmos]
+model = "m"
+implant = "nsdm"
+tap_implant = "psdm"
+w_min = 0.42
+l_min = 0.5
+l_max = 20

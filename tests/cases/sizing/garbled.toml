@@ -1,0 +1,3 @@
+# A sizing table with a broken line.
+[cs_unit
+primitive = "cs_unit"

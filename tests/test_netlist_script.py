@@ -1,0 +1,42 @@
+"""scripts/netlist_xschem.sh: netlists a schematic, fails on what it cannot netlist."""
+import os
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+SCRIPT = ROOT / "scripts" / "netlist_xschem.sh"
+
+
+def run(*args):
+    return subprocess.run(["bash", str(SCRIPT), *map(str, args)], capture_output=True, text=True,
+                          env=dict(os.environ))
+
+
+def test_cs_unit_netlists_to_its_subckt(tmp_path):
+    r = run("cs_unit", tmp_path, "sky130")
+    assert r.returncode == 0, r.stderr
+    text = (tmp_path / "cs_unit.spice").read_text()
+    assert ".subckt cs_unit D VB VC VS B" in text
+    assert text.count("sky130_fd_pr__nfet_g5v0d10v5") == 2
+
+
+def test_cs_array_has_100_units(tmp_path):
+    r = run("cs_array", tmp_path, "sky130")
+    assert r.returncode == 0, r.stderr
+    lines = (tmp_path / "cs_array.spice").read_text().splitlines()
+    units = [ln.split() for ln in lines if ln.startswith("X") and ln.split()[-1] == "cs_unit"]
+    assert len(units) == 100
+    drains = {}
+    for u in units:
+        drains[u[1]] = drains.get(u[1], 0) + 1
+    assert drains == {"D1": 1, "D2": 2, "D4": 4, "D8": 8, "D16A": 16, "D16B": 16, "D16C": 16, "VS": 37}
+
+
+@pytest.mark.parametrize("args", [("no_such_cell", "OUT", "sky130"), ("cs_unit", "OUT", "nokit")])
+def test_what_cannot_be_netlisted_fails(tmp_path, args):
+    args = [a if a != "OUT" else tmp_path for a in args]
+    r = run(*args)
+    assert r.returncode != 0
+    assert not list(tmp_path.glob("*.spice"))

@@ -1,0 +1,48 @@
+# Neptrim
+
+Neptrim is a Python library of analog layout primitives: our own klayout.db scripts, our
+own device primitives (MOS with fingers, taps, guard rings, a common-centroid unit-cell
+array) and one rule table per kit. It is proven on a real block, the two-level digital
+offset trim of a fully differential in-amp (6-bit segmented coarse DAC, 8-bit
+current-division fine DAC, hysteresis comparator, SAR at 100 kHz), to be signed off on
+SKY130 (nfet/pfet_g5v0d10v5) and SG13G2 (sg13_hv_nmos/pmos).
+
+Built so far: the SKY130 rule table, the primitives, and the coarse DAC's unit cell
+`cs_unit` and its 8 x 8 common-centroid array `cs_array`, with xschem schematics. What is
+not built yet is listed, row by row, in `signoff/pending`.
+
+## Set up and run
+
+On a fresh clone (the machine has ngspice, xschem, Magic, netgen, KLayout, the kits under
+`$PDK_ROOT`, and `signoff`):
+
+    python3 -m pip install -e ".[test]"     # klayout, numpy and pytest
+    mkdir -p ~/.xschem                      # xschem needs it
+
+Then:
+
+    make          # builds the SKY130 cells from source, runs signoff run signoff/trim_sky130.toml
+    make test     # the tests (pytest); .ci/run calls this
+
+One cell on its own: `python3 -m neptrim build --kit sky130 --cell cs_array --out DIR`
+writes `DIR/cs_array.gds` and `DIR/cs_array.spice`.
+
+## Sign-off
+
+`signoff`, installed on the machine, is a tool the project needs: it judges the layouts
+(DRC with the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen,
+extraction) and the specification rows. Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is an open item in
+`signoff/pending`; it is not a sign-off.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `neptrim/` | the library: `kit.py`, `geom.py`, `prims/`, `cli.py`; rule tables in `neptrim/kits/` |
+| `designs/trim/` | the trim block's sizing tables, per kit |
+| `xschem/sky130/` | schematics and symbols, netlisted by `scripts/netlist_xschem.sh` |
+| `signoff/` | sign-off configurations, the locked limits (copies), `pending` |
+| `benches/` | simulation benches |
+| `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
+| `docs/` | review table, budgets, reports |
