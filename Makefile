@@ -12,7 +12,7 @@ NET_DIR := build/netlists/$(KIT)
 GDS := $(foreach c,$(CELLS),$(GDS_DIR)/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS),$(NET_DIR)/$(c).spice)
 
-.PHONY: default all layouts netlists signoff test standin-timing clean
+.PHONY: default all layouts netlists signoff test sizing standin-timing clean
 default: all
 all: layouts netlists signoff
 
@@ -33,10 +33,17 @@ signoff: layouts netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-# DR-2: one ngspice run of a 300-MOS stand-in of the top (docs/budget.md)
+# the operating point that cs_unit's sizing table quotes
+sizing:
+	cd benches/sizing && ngspice -b cs_unit_$(KIT).spice | grep -E '^[a-z_]+ = '
+
+# DR-2: one ngspice run of a 300-MOS stand-in of the top, and of the model load alone
+# (docs/budget.md)
 standin-timing:
 	$(PYTHON) benches/standin/make_standin.py build/standin/standin.spice
-	cd build/standin && /usr/bin/time -f "standin_seconds = %e" ngspice -b standin.spice
+	$(PYTHON) benches/standin/make_standin.py build/standin/load_only.spice --load-only
+	cd build/standin && /usr/bin/time -f "standin_seconds = %e" ngspice -b standin.spice > standin.log
+	cd build/standin && /usr/bin/time -f "load_only_seconds = %e" ngspice -b load_only.spice > load_only.log
 
 clean:
 	rm -rf build

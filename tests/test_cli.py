@@ -23,6 +23,7 @@ def test_build_writes_gds_and_spice(tmp_path, cell):
     ("short_unit", "parameter l = 0.3 um is below the kit's minimum"),
     ("long_unit", "parameter l = 25 um is above the longest"),
     ("crowded_array", "5 units do not fit 2 x 2"),
+    ("clashing_array", "name VS is taken by a port"),
     ("unknown_primitive", "names no known primitive"),
     ("no_such_cell", "no cell 'no_such_cell'"),
 ])

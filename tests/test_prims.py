@@ -40,3 +40,21 @@ def test_ring_is_one_closed_shape(sky130):
 def test_tap_too_small(sky130):
     with pytest.raises(ParamError, match="to hold a contact"):
         tap(sky130, {"w": 0.2, "h": 1})
+
+
+@pytest.mark.parametrize("w, l, says", [
+    (0.415, 20, "w = 0.415 um is below the kit's minimum 0.42"),
+    (0.84, 0.495, "l = 0.495 um is below the kit's minimum 0.5"),
+    (0.84, 20.005, "l = 20.005 um is above the longest 20"),
+])
+def test_sizes_just_past_each_limit_are_refused(sky130, w, l, says):
+    from neptrim.prims import cs_unit
+    with pytest.raises(ParamError, match=says):
+        cs_unit(sky130, {"w": w, "l": l, "l_cascode": 1})
+
+
+@pytest.mark.parametrize("w, l", [(0.42, 20), (0.84, 0.5)])
+def test_sizes_at_each_limit_build(sky130, w, l):
+    from neptrim.prims import cs_unit
+    c = cs_unit(sky130, {"w": w, "l": l, "l_cascode": 1})
+    assert c.netlist.count("nfet_g5v0d10v5") == 2

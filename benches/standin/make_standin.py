@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Write the stand-in deck for the CI time budget (DR-2).
 
-About 270 SKY130 g5v0d10v5 MOS shaped like the trim top cell: 63 cascoded unit
-sinks in 6 binary segments, 7 switch pairs, an M-2M fine ladder, a StrongARM
-comparator, code drivers and bias. The analysis is the sar bench's: 150 us at a
-100 kHz clock with 14 code changes. It only times ngspice; it is not the design.
+272 SKY130 g5v0d10v5 MOS shaped like the trim top cell: 63 cascoded unit sinks
+in 6 binary segments (126), 7 switch pairs (14), an M-2M fine ladder (41), a
+StrongARM comparator (23), code and clock drivers (60), bias (8). The analysis
+follows the sar bench: 150 us at a 100 kHz clock, 14 code changes. The code is
+a fixed PWL, not fed back from the comparator. It times ngspice; it is not the
+design.
 
 usage: make_standin.py OUT.spice [--load-only]
   --load-only  the models and one resistor, no MOS: times the model load alone.
@@ -21,7 +23,8 @@ VCM_V = 1.65
 IREF_UA = 0.2
 VOS_INJ_V = 0.009
 T_CLK_US = 10.0
-T_RAMP_NS = 200
+T_RAMP_NS = 200  # code edges
+T_CLK_EDGE_NS = 10
 T_STOP_US = 150
 T_STEP_US = 0.5
 
@@ -58,11 +61,11 @@ class Deck:
         self.mos(f"{name}p", y, a, "vdd", "vdd", "p", INV_WP, INV_L)
         self.mos(f"{name}n", y, a, "0", "0", "n", INV_WN, INV_L)
 
-    def nor2(self, name, a, b, y):
-        self.mos(f"{name}pa", f"{name}_m", a, "vdd", "vdd", "p", 2 * INV_WP, INV_L)
-        self.mos(f"{name}pb", y, b, f"{name}_m", "vdd", "p", 2 * INV_WP, INV_L)
-        self.mos(f"{name}na", y, a, "0", "0", "n", INV_WN, INV_L)
-        self.mos(f"{name}nb", y, b, "0", "0", "n", INV_WN, INV_L)
+    def nand2(self, name, a, b, y):
+        self.mos(f"{name}pa", y, a, "vdd", "vdd", "p", INV_WP, INV_L)
+        self.mos(f"{name}pb", y, b, "vdd", "vdd", "p", INV_WP, INV_L)
+        self.mos(f"{name}na", y, a, f"{name}_m", "0", "n", 2 * INV_WN, INV_L)
+        self.mos(f"{name}nb", f"{name}_m", b, "0", "0", "n", 2 * INV_WN, INV_L)
 
 
 def lib_line():
@@ -155,8 +158,8 @@ def body(deck):
     deck.mos("MLTb", "outn", "vdd", "lt", "0", "n", LAD_W, LAD_L)
     a()
 
-    # pfet inputs: outp and outn sit from 0.4 V to 1.6 V, low for the 3.3 V nfets
-    a("* comparator: pfet-input StrongARM latch on outp/outn, NOR set-reset latch, inverter")
+    # pfet inputs: outp and outn sit from 0.4 V to 1.6 V, too low for an nfet-input latch
+    a("* comparator: pfet-input StrongARM latch on outp/outn, buffers, NAND set-reset latch")
     deck.mos("MQt", "tail", "clkb", "vdd", "vdd", "p", 4, SW_L)
     deck.mos("MQi1", "x1", "outp", "tail", "vdd", "p", 4, SW_L)
     deck.mos("MQi2", "x2", "outn", "tail", "vdd", "p", 4, SW_L)
@@ -168,9 +171,11 @@ def body(deck):
     deck.mos("MQr2", "on", "clkb", "0", "0", "n", 1, SW_L)
     deck.mos("MQr3", "x1", "clkb", "0", "0", "n", 1, SW_L)
     deck.mos("MQr4", "x2", "clkb", "0", "0", "n", 1, SW_L)
-    deck.nor2("MQsr1", "on", "qb", "q")
-    deck.nor2("MQsr2", "op", "q", "qb")
-    deck.inv("MQo", "q", "dout")
+    # equal inverter loads on op and on: the latch state must not unbalance them
+    deck.inv("MQb1", "op", "opb")
+    deck.inv("MQb2", "on", "onb")
+    deck.nand2("MQsr1", "opb", "qb", "q")
+    deck.nand2("MQsr2", "onb", "q", "qb")
     a()
 
     a("* code drivers: two inverters a bit give the bit and its complement; clock buffer")
@@ -183,10 +188,10 @@ def body(deck):
 
     a(f"* stimulus: {T_CLK_US:g} us clock, comparator evaluates in the second half;")
     a("* code edges after each falling clock edge")
-    ramp_ns = T_RAMP_NS
     half = T_CLK_US / 2
-    a(f"Vclk clk_in 0 PULSE(0 {VDD_V} {half:g}u {ramp_ns}n {ramp_ns}n "
-      f"{half - 2 * ramp_ns * 1e-3:g}u {T_CLK_US:g}u)")
+    edge = T_CLK_EDGE_NS
+    a(f"Vclk clk_in 0 PULSE(0 {VDD_V} {half:g}u {edge}n {edge}n "
+      f"{half - 2 * edge * 1e-3:g}u {T_CLK_US:g}u)")
     for n, pts in code_pwl().items():
         pwl = " ".join(f"{t:g}u {v * VDD_V:g}" for t, v in pts)
         a(f"Vcode_{n} code_{n} 0 PWL({pwl})")
@@ -232,6 +237,7 @@ def main():
     deck.add()
     control(deck, load_only)
     deck.add(".end")
+    deck.lines.insert(1, f"* {deck.n_mos} MOS")
 
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     with open(out, "w") as f:

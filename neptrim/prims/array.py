@@ -92,7 +92,7 @@ def centroid(grid, name) -> tuple[float, float]:
 
 
 ARRAY_PARAMS = {"rows", "cols", "segments", "w", "l", "l_cascode", "device", "name", "unit_name",
-                "guard_ring", "ports"}
+                "guard_ring"}
 
 
 def cs_array(kit: Kit, params: dict) -> Cell:
@@ -131,6 +131,9 @@ def cs_array(kit: Kit, params: dict) -> Cell:
         for col in range(cols):
             full[r + 1][col + 1] = grid[r][col]
     seg_names = [n for n, _ in segments]
+    clash = sorted(set(seg_names) & {"VB", "VC", "VS", "GR"})
+    if clash:
+        raise ParamError(f"parameter segments: name {', '.join(clash)} is taken by a port of the array")
 
     # --- pitches ----------------------------------------------------------------------
     e1 = R.met1_via1_enclosure_end

@@ -40,8 +40,10 @@ def li_mcon_met1(c: Cell, R: Rules, x1: int, y1: int, x2: int, y2: int, directio
     """
     g = c.grid()
     c.rect("li", x1, y1, x2, y2)
+    # mcons sit far enough inside the li pad that their met1 stays over it
+    e = R.met1_mcon_enclosure_end
     if direction == "x":
-        xs = cut_row(x1, x2, R.mcon_width, R.mcon_space, g)
+        xs = cut_row(x1 + e, x2 - e, R.mcon_width, R.mcon_space, g)
         cy = snap_down((y1 + y2 - R.mcon_width) // 2, g)
         if not xs or y2 - y1 < R.mcon_width:
             raise ParamError(f"{c.name}: li pad too small for an mcon")
@@ -50,7 +52,7 @@ def li_mcon_met1(c: Cell, R: Rules, x1: int, y1: int, x2: int, y2: int, directio
         m = (xs[0] - R.met1_mcon_enclosure_end, cy - R.met1_mcon_enclosure,
              xs[-1] + R.mcon_width + R.met1_mcon_enclosure_end, cy + R.mcon_width + R.met1_mcon_enclosure)
     else:
-        ys = cut_row(y1, y2, R.mcon_width, R.mcon_space, g)
+        ys = cut_row(y1 + e, y2 - e, R.mcon_width, R.mcon_space, g)
         cx = snap_down((x1 + x2 - R.mcon_width) // 2, g)
         if not ys or x2 - x1 < R.mcon_width:
             raise ParamError(f"{c.name}: li pad too small for an mcon")
@@ -67,7 +69,9 @@ def diff_contact(c: Cell, R: Rules, dx1: int, dx2: int, cy: int):
     Returns the met1 box.
     """
     g = c.grid()
-    xs = cut_row(dx1 + R.diff_cut_enclosure, dx2 - R.diff_cut_enclosure, R.cut_width, R.cut_space, g)
+    # cuts far enough inside that the li pad (li.5 along the row) stays over the diffusion
+    inset = max(R.diff_cut_enclosure, R.li_cut_enclosure_end)
+    xs = cut_row(dx1 + inset, dx2 - inset, R.cut_width, R.cut_space, g)
     if not xs:
         raise ParamError(f"{c.name}: diffusion {dx2 - dx1} dbu is too narrow for a contact")
     for x in xs:
@@ -102,6 +106,22 @@ def poly_contact(c: Cell, R: Rules, x_right: int, y1: int, y2: int, max_span: in
     ly2 = ys[-1] + R.cut_width + R.li_cut_enclosure_end
     m1 = li_mcon_met1(c, R, cx1, ly1, x_right, ly2, "y")
     return m1, poly, npc
+
+
+def met1_area(c: Cell, R: Rules, box, vertical: bool = True):
+    """Grow a met1 box along its axis until it meets the minimum area (m1.6)."""
+    x1, y1, x2, y2 = box
+    g = c.grid()
+    need = c.kit.rule("met1_area") / (c.kit.dbu_um ** 2)
+    if (x2 - x1) * (y2 - y1) >= need:
+        return box
+    if vertical:
+        length = snap_up(int(need / (x2 - x1)) + 1, g)
+        extra = snap_up((length - (y2 - y1) + 1) // 2, g)
+        return c.rect("met1", x1, y1 - extra, x2, y2 + extra)
+    length = snap_up(int(need / (y2 - y1)) + 1, g)
+    extra = snap_up((length - (x2 - x1) + 1) // 2, g)
+    return c.rect("met1", x1 - extra, y1, x2 + extra, y2)
 
 
 def via1(c: Cell, R: Rules, x: int, y: int, m1: bool = True, m2: bool = True):

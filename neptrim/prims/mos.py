@@ -7,7 +7,7 @@ from __future__ import annotations
 
 from ..geom import Cell, ParamError, new_cell
 from ..kit import Kit
-from .base import Rules, check_params, device_layers, diff_contact, poly_contact, um, via1
+from .base import Rules, check_params, device_layers, diff_contact, met1_area, poly_contact, um, via1
 
 
 def sd_length(R: Rules, contacted: bool, end: bool) -> int:
@@ -144,7 +144,10 @@ def mos(kit: Kit, params: dict) -> Cell:
         is_dummy = dummies and i in (0, len(gy) - 1)
         if is_dummy:
             m1, _, _ = poly_contact(c, R, x0 - R.poly_cut_diff_space, ya, yb)
-            c.rect("met1", sbus_x1, m1[1], m1[2], m1[3])
+            # one met1 block over the dummy's gate pad and its source-side pads: no notch
+            same = [s["pads"][k] for k in (i, i + 1) if nets[k] == "S"]
+            c.rect("met1", sbus_x1, min([m1[1]] + [p[1] for p in same]), m1[2],
+                   max([m1[3]] + [p[3] for p in same]))
             c.rect("poly", x0 - R.poly_cut_diff_space - R.cut_width - R.poly_cut_enclosure_end, ya, x0, yb)
         else:
             m1, _, _ = poly_contact(c, R, x0 + w + gate_x, ya, yb)
@@ -152,6 +155,7 @@ def mos(kit: Kit, params: dict) -> Cell:
     gbus_x1 = max(p[2] for p in gpads) - R.met1_width - R.met1_mcon_enclosure
     gbus_x2 = max(p[2] for p in gpads)
     gb = c.rect("met1", gbus_x1, min(p[1] for p in gpads), gbus_x2, max(p[3] for p in gpads))
+    gb = met1_area(c, R, gb)
     device_layers(c, R, dev, s["diff"])
     if dev.oxide:
         e = R.thick_oxide_enclosure

@@ -6,8 +6,8 @@ V {}
 S {}
 E {}
 T {cs_unit: one unit current sink, cascoded
-Iu = 0.25 uA at about 0.37 V overdrive (Vth about 0.80 V at tt)
-W = 0.84 um so that a half-width unit (0.42 um) is still the kit's minimum width
+Iu = 0.25 uA at about 0.36 V overdrive (Vth about 0.80 V at tt; make sizing)
+W = 0.84 um so that a half-width unit (0.42 um) is still within the models' width bins
 L = 20 um on M1 is the longest length the kit's model bins cover (combined models)} -260 -230 0 0 0.3 0.3 {}
 N 20 30 20 90 {lab=x}
 N 20 -60 20 -30 {lab=D}

@@ -58,3 +58,12 @@ segments = [["D1", 1], ["D2", 2], ["D4", 4], ["D8", 8]]
 w = 0.84
 l = 20
 l_cascode = 1
+
+[clashing_array]              # a segment named like a port of the array
+primitive = "cs_array"
+rows = 2
+cols = 2
+segments = [["VS", 2]]
+w = 0.84
+l = 20
+l_cascode = 1

@@ -18,3 +18,15 @@ that says "not built yet" has no test yet; its item stands in `signoff/pending`.
 | DR-9 | steps 1 and 6 were too large | the order of work in the architecture (section 6); step 1 here holds the skeleton, cs_unit and cs_array only | held: this step built only those |
 | DR-10 | `make mc` with 500 samples does not fit a session | `make mc KIT=... BENCH=...` run apart from CI, quoted from a recorded run: step 10 | not built yet (`plan:mc:make_mc` open) |
 | DR-11 | a half-width unit is not exactly -0.5 LSB | `thermo_unit_half` confirmed by a run on `spec:coarse_dnl_mc`: step 3. The unit is drawn at W = 0.84 um so that the half-width unit, 0.42 um, is still a legal device (designs/trim/sizing_sky130.toml) | not built yet (`plan:trim_sky130:fault/thermo_unit_half` open) |
+
+## Second review of the plan
+
+Cases from a second reading of the plan and the specification (no simulation was part of
+that reading). Neither part is built yet, so neither case could be simulated here: each
+rule stands in the description of its open row in `signoff/pending` until the part and its
+test are built.
+
+| id | case, in short | held for the plan? | where it stands | test or run that will cover it |
+|---|---|---|---|---|
+| R2-1 | the supply bench reads the comparator far from the balance at which a calibrated block rests; a comparator that draws 20 uA more near its trip point passes the bench at 31 uA and draws 51 uA after every calibration | yes: the plan's bench holds the outputs at VCM +- 25 mV only, while a residual within 100 uV leaves V(OUTP) - V(OUTN) within 12.8 mV, near the trip point | rows `trim_sky130:spec:supply_current`, `_mc` (and SG13G2) | step 5: the supply bench adds the settled current at the balance that the search leaves, approached from each side, and prints the largest reading |
+| R2-2 | the array check's definition (four or more equal MOS on one gate net and one source net) cannot find an M-2M ladder, whose sources sit on successive ladder nodes; a ring-less fine ladder would pass, and a marked correct ladder would fail as a marker without an array | yes: in the ladder each node holds the sources of two or three devices only | row `plan:prims_sky130:array_check` (and SG13G2) | step 2: the check also groups equal MOS that share a gate net and join through source or drain nets; step 4: a planted fdac without its guard ring must fail the check |

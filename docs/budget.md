@@ -1,0 +1,99 @@
+# CI time budget: SKY130 ngspice stand-in (DR-2)
+
+One ngspice transient of a stand-in shaped like the trim top cell, timed against the
+run-time budget of architecture section 5.
+
+## Result
+
+| Row | Limit | Measured worst | Measured best | Where, which run |
+|---|---|---|---|---|
+| sar-like transient, model load included | <= 6 s | 12.75 s wall, 12.41 s user | 11.46 s wall, 11.13 s user | stand-in deck, runs 1-3, no `.spiceinit` |
+| same, kit `spinit` as `.spiceinit` | <= 6 s | 10.76 s wall, 10.46 s user | 8.05 s wall, 7.81 s user | stand-in deck, runs 4-6 |
+| model load alone (no devices) | (share of the above) | 6.18 s wall, 5.93 s user | 3.94 s wall, 3.75 s user | load-only deck, runs 1-3, no `.spiceinit` |
+| same, kit `spinit` as `.spiceinit` | (share of the above) | 6.56 s wall, 6.29 s user | 5.03 s wall, 4.82 s user | load-only deck, runs 4-6 |
+
+**Conclusion: the sar-like transient does not fit 6 s.** Every run took 8.05 s to 12.75 s
+wall. The model load alone took 3.94 s to 6.56 s, so it uses most of the 6 s budget by itself.
+
+## What was run
+
+| Item | Value |
+|---|---|
+| Deck | `build/standin/standin.spice`, written by `benches/standin/make_standin.py` |
+| MOS in the deck | 272 (`grep -c g5v0d10v5 build/standin/standin.spice`): 229 `sky130_fd_pr__nfet_g5v0d10v5`, 43 `sky130_fd_pr__pfet_g5v0d10v5` |
+| Shape | 63 unit sinks W=0.84 um L=20 um, each with a cascode W=0.84 um L=1 um (126); 7 switch pairs, width scaled with the segment (14); M-2M fine ladder of identical W=0.84 um L=20 um nfets (41); pfet-input StrongARM comparator with buffers and a NAND set-reset latch (23); code and clock drivers, 30 inverters (60); bias (8) |
+| Not a device | behavioural amplifier, gain 128, 100 kOhm outputs to VCM with 1 pF each; ideal 0.2 uA reference; ideal supplies and code sources |
+| Models | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` |
+| Analysis | `.tran 0.5u 150u 0 0.5u`: 100 kHz clock with 10 ns edges, 14 code changes as PWL edges with 200 ns ramps, +9 mV injected offset, `set num_threads=1` |
+| Completion | every run printed `standin.vout_end_mv = 1.33856` with 1097 data rows; no `timestep too small`, no error in the logs; the operating point needed dynamic gmin stepping, which completed |
+| Load-only deck | `build/standin/load_only.spice`: the same `.lib` line, one source and one resistor, `op` |
+| Parasitics | none: the deck is a schematic-level stand-in, not an extracted top, so it reads low against the extracted top the budget names |
+| SAR logic | none: the code is a fixed PWL of a two-level search, not fed back from the comparator |
+
+## Commands
+
+From the repository root, with `PDK_ROOT` set:
+
+```
+python3 benches/standin/make_standin.py build/standin/standin.spice
+python3 benches/standin/make_standin.py build/standin/load_only.spice --load-only
+cd build/standin
+for i in 1 2 3; do /usr/bin/time -v -o standin_$i.time ngspice -b standin.spice > standin_$i.log 2>&1; done
+for i in 1 2 3; do /usr/bin/time -v -o load_only_$i.time ngspice -b load_only.spice > load_only_$i.log 2>&1; done
+```
+
+Runs 4-6 are the same two loops run from a folder `build/standin/kitinit/` holding
+`$PDK_ROOT/sky130A/libs.tech/combined/spinit` copied as `.spiceinit` (it sets
+`ngbehavior=hsa` and `ng_nomodcheck`), with the decks given as `../standin.spice` and
+`../load_only.spice`. The runs were one at a time.
+
+## Seconds, each run
+
+| Deck | Set-up | Run | Wall s | User s | Sys s | CPU | Load average before |
+|---|---|---|---|---|---|---|---|
+| stand-in | no `.spiceinit` | 1 | 12.75 | 12.41 | 0.33 | 99 % | 0.86 |
+| stand-in | no `.spiceinit` | 2 | 11.46 | 11.13 | 0.31 | 99 % | 0.89 |
+| stand-in | no `.spiceinit` | 3 | 12.65 | 12.33 | 0.31 | 99 % | 0.91 |
+| load-only | no `.spiceinit` | 1 | 6.18 | 5.93 | 0.24 | 99 % | 0.93 |
+| load-only | no `.spiceinit` | 2 | 4.60 | 4.42 | 0.18 | 99 % | 0.94 |
+| load-only | no `.spiceinit` | 3 | 3.94 | 3.75 | 0.19 | 99 % | 0.94 |
+| stand-in | kit `spinit` | 4 | 8.05 | 7.81 | 0.23 | 99 % | 0.73 |
+| stand-in | kit `spinit` | 5 | 10.76 | 10.46 | 0.29 | 99 % | 0.75 |
+| stand-in | kit `spinit` | 6 | 10.56 | 10.23 | 0.32 | 99 % | 0.79 |
+| load-only | kit `spinit` | 4 | 6.31 | 6.09 | 0.20 | 99 % | 0.84 |
+| load-only | kit `spinit` | 5 | 5.03 | 4.82 | 0.21 | 99 % | 0.85 |
+| load-only | kit `spinit` | 6 | 6.56 | 6.29 | 0.26 | 99 % | 0.86 |
+
+Peak memory: 210 MB for the stand-in, 79 MB for the load-only deck (run 1). The spread
+between repeats (up to 1.6x on the load-only deck) is larger than the difference between
+the two set-ups, so these runs do not show that the kit `spinit` is faster or slower.
+By difference, the transient without the model load is roughly 5 s to 8 s user.
+
+## Budget compared with
+
+| Budget (architecture section 5) | Limit | This stand-in |
+|---|---|---|
+| SKY130 ngspice run on the extracted top, model load included: dac | <= 6 s | not run |
+| same: sar | <= 6 s | 8.05 s to 12.75 s wall, does not fit |
+| same: supply | <= 4 s | not run; the model load alone took 3.94 s to 6.56 s wall |
+| CI whole, both kits | <= 90 CPU-minutes | not run; arithmetic below |
+
+Arithmetic, not run: `signoff/trim_sky130.limits.toml` asks the sar figure at 2 offsets
+x 3 corners (6 runs) and 2 offsets x 40 mismatch samples (80 runs). At 11.1 s to 12.4 s
+user each, as measured here at tt, 86 runs take 16 to 18 CPU-minutes for SKY130 sar
+alone, before parasitics.
+
+Note from a trial run (not in the table): with 200 ns clock edges and the same 0.5 us step
+bound, the StrongARM latch was unresolved (op = on = 1.35 V) at 3 of the 5 evaluations
+checked (57 us, 97 us, 147 us). The deck uses 10 ns clock edges. A sar bench with slow
+clock edges can return wrong decisions without any convergence message.
+
+## Machine
+
+| Item | Value |
+|---|---|
+| Date | 2026-12-23 (UTC) |
+| nproc | 8 (AMD EPYC) |
+| `ngspice --version` | first line is a row of asterisks; the version line reads `** ngspice-45 : Circuit level simulation program`, built with KLU; the runs used the default sparse solver |
+| Python | 3.11.7 |
+| Other load | other runs shared the machine during these runs; the load average before each run is in the table |
