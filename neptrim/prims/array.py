@@ -11,9 +11,9 @@ from __future__ import annotations
 
 import math
 
-from ..geom import Cell, ParamError, new_cell
+from ..geom import Cell, ParamError, new_cell, snap_down, snap_up
 from ..kit import Kit
-from .base import Rules, check_params, device_layers, poly_contact, um, via1
+from .base import Rules, check_params, device_layers, poly_contact, thick_oxide, um, via1
 from .mos import check_size, device_line, strip
 from .ring import draw_ring
 
@@ -114,11 +114,7 @@ def cs_array(kit: Kit, params: dict) -> Cell:
         segments = [(str(n), k) for n, k in segs]
     except (TypeError, ValueError):
         raise ParamError("parameter segments must be a list of [name, units]") from None
-    w = um(kit, params.get("w"), "w")
-    l1 = um(kit, params.get("l"), "l")
-    l2 = um(kit, params.get("l_cascode"), "l_cascode")
-    check_size(kit, dev, w, l1)
-    check_size(kit, dev, w, l2, lname="l_cascode")
+    w, l1, l2 = unit_sizes(kit, dev, params)
     R = Rules(kit)
     c = new_cell(kit, params.get("name", "cs_array"))
     g = c.grid()
@@ -240,18 +236,9 @@ def cs_array(kit: Kit, params: dict) -> Cell:
     dy2 = max(b[3] for b in diff_boxes)
     device_layers(c, R, dev, (dx1, dy1, dx2, dy2))
     guard = params.get("guard_ring", True)
-    margin = max(R.ndiff_ptap_space, R.n_tip_enclosure + R.n_tip_ptap_space) + 4 * R.met1_space
-    inner = c.bbox()
-    inner = (inner[0] - margin, inner[1] - margin, inner[2] + margin, inner[3] + margin)
-    inner = tuple(v // g * g if i < 2 else -(-v // g) * g for i, v in enumerate(inner))
-    outer = inner
+    rg = guard_ring(c, R, dev, draw=guard)
     if guard:
-        rg = draw_ring(c, R, inner, dev.tap_implant)
         ports["GR"] = rg["sides"]["bottom"]
-        outer = rg["outer"]
-    if dev.oxide:
-        e = R.thick_oxide_enclosure
-        c.rect(dev.oxide, outer[0] - e, outer[1] - e, outer[2] + e, outer[3] + e)
 
     order = seg_names + ["VB", "VC", "VS", "GR"]
     for n in order:
@@ -264,6 +251,32 @@ def cs_array(kit: Kit, params: dict) -> Cell:
     c.info.update(grid=grid, full=full, pitch_x=pitch_x, pitch_y=pitch_y, segments=segments,
                   units=len(lines), guard_ring=guard)
     return c
+
+
+def guard_ring(c: Cell, R: Rules, dev, draw: bool = True) -> dict:
+    """The body-tap guard ring around all that the cell holds so far, and the oxide over all.
+
+    The ring keeps n+ diffusion (hvdifftap.15b) and the tip implant (hvntm.6a) at their
+    spacing, plus room for a metal track. draw=False leaves the ring out (oxide only).
+    """
+    g = c.grid()
+    margin = max(R.ndiff_ptap_space, R.n_tip_enclosure + R.n_tip_ptap_space) + 4 * R.met1_space
+    b = c.bbox()
+    inner = (snap_down(b[0] - margin, g), snap_down(b[1] - margin, g),
+             snap_up(b[2] + margin, g), snap_up(b[3] + margin, g))
+    rg = draw_ring(c, R, inner, dev.tap_implant) if draw else {"outer": inner}
+    thick_oxide(c, R, dev, rg["outer"])
+    return rg
+
+
+def unit_sizes(kit: Kit, dev, params: dict) -> tuple[int, int, int]:
+    """w, l and l_cascode of a unit in dbu, each checked against the kit."""
+    w = um(kit, params.get("w"), "w")
+    l1 = um(kit, params.get("l"), "l")
+    l2 = um(kit, params.get("l_cascode"), "l_cascode")
+    check_size(kit, dev, w, l1)
+    check_size(kit, dev, w, l2, lname="l_cascode")
+    return w, l1, l2
 
 
 def cs_unit_netlist(kit: Kit, dev, name: str, w: int, l1: int, l2: int) -> str:
@@ -285,11 +298,7 @@ def cs_unit(kit: Kit, params: dict) -> Cell:
     """
     check_params(params, UNIT_PARAMS, "cs_unit")
     dev = kit.device(params.get("device", "nmos"))
-    w = um(kit, params.get("w"), "w")
-    l1 = um(kit, params.get("l"), "l")
-    l2 = um(kit, params.get("l_cascode"), "l_cascode")
-    check_size(kit, dev, w, l1)
-    check_size(kit, dev, w, l2, lname="l_cascode")
+    w, l1, l2 = unit_sizes(kit, dev, params)
     R = Rules(kit)
     c = new_cell(kit, params.get("name", "cs_unit"))
     g = c.grid()
@@ -300,15 +309,7 @@ def cs_unit(kit: Kit, params: dict) -> Cell:
     m1, _, _ = poly_contact(c, R, -gate_cx, g1[0], g1[1], max_span=4 * R.cut_width)
     m2, _, _ = poly_contact(c, R, -gate_cx, g2[0], g2[1], max_span=4 * R.cut_width)
     device_layers(c, R, dev, s["diff"])
-    margin = max(R.ndiff_ptap_space, R.n_tip_enclosure + R.n_tip_ptap_space) + 4 * R.met1_space
-    b = c.bbox()
-    inner = (b[0] - margin, b[1] - margin, b[2] + margin, b[3] + margin)
-    inner = tuple(v // g * g if i < 2 else -(-v // g) * g for i, v in enumerate(inner))
-    rg = draw_ring(c, R, inner, dev.tap_implant)
-    if dev.oxide:
-        e = R.thick_oxide_enclosure
-        o = rg["outer"]
-        c.rect(dev.oxide, o[0] - e, o[1] - e, o[2] + e, o[3] + e)
+    rg = guard_ring(c, R, dev)
     c.add_port("D", "met1", s["pads"][2])
     c.add_port("VB", "met1", m1)
     c.add_port("VC", "met1", m2)

@@ -135,6 +135,13 @@ def via1(c: Cell, R: Rules, x: int, y: int, m1: bool = True, m2: bool = True):
         c.rect("met2", x - e2, y - e2, x + R.via1_width + e2, y + R.via1_width + e2)
 
 
+def thick_oxide(c: Cell, R: Rules, device, box: tuple[int, int, int, int]) -> None:
+    """The device's oxide layer (if any) over box, with its enclosure of diff and tap."""
+    if device.oxide:
+        e = R.thick_oxide_enclosure
+        c.rect(device.oxide, box[0] - e, box[1] - e, box[2] + e, box[3] + e)
+
+
 def device_layers(c: Cell, R: Rules, device, box: tuple[int, int, int, int]) -> None:
     """Implant, thick oxide, tip implant and well around the diffusion box of a device group."""
     x1, y1, x2, y2 = box

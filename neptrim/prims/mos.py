@@ -7,7 +7,8 @@ from __future__ import annotations
 
 from ..geom import Cell, ParamError, new_cell
 from ..kit import Kit
-from .base import Rules, check_params, device_layers, diff_contact, met1_area, poly_contact, um, via1
+from .base import (Rules, check_params, device_layers, diff_contact, met1_area, poly_contact,
+                   thick_oxide, um, via1)
 
 
 def sd_length(R: Rules, contacted: bool, end: bool) -> int:
@@ -157,10 +158,7 @@ def mos(kit: Kit, params: dict) -> Cell:
     gb = c.rect("met1", gbus_x1, min(p[1] for p in gpads), gbus_x2, max(p[3] for p in gpads))
     gb = met1_area(c, R, gb)
     device_layers(c, R, dev, s["diff"])
-    if dev.oxide:
-        e = R.thick_oxide_enclosure
-        bx = c.bbox(["diff", "poly"])
-        c.rect(dev.oxide, bx[0] - e, bx[1] - e, bx[2] + e, bx[3] + e)
+    thick_oxide(c, R, dev, c.bbox(["diff", "poly"]))
 
     c.add_port("D", "met2", d_bus)
     c.add_port("G", "met1", gb)

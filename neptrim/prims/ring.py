@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from ..geom import Cell, ParamError, cut_row, new_cell
 from ..kit import Kit
-from .base import Rules, check_params, um
+from .base import Rules, check_params, thick_oxide, um
 
 
 def tap_width(R: Rules) -> int:
@@ -74,10 +74,7 @@ def ring(kit: Kit, params: dict) -> Cell:
     R = Rules(kit)
     c = new_cell(kit, params.get("name", "ring"))
     r = draw_ring(c, R, (0, 0, w, h), dev.tap_implant)
-    if dev.oxide:
-        e = R.thick_oxide_enclosure
-        o = r["outer"]
-        c.rect(dev.oxide, o[0] - e, o[1] - e, o[2] + e, o[3] + e)
+    thick_oxide(c, R, dev, r["outer"])
     c.add_port("B", "met1", r["sides"]["bottom"])
     c.port_order = ["B"]
     c.netlist = f".subckt {c.name} B\n.ends\n"
@@ -100,9 +97,7 @@ def tap(kit: Kit, params: dict) -> Cell:
                          f"{t * kit.dbu_um:g} um to hold a contact")
     c = new_cell(kit, params.get("name", "tap"))
     _side(c, R, 0, 0, w, h, w >= h, dev.tap_implant, 0)
-    if dev.oxide:
-        e = R.thick_oxide_enclosure
-        c.rect(dev.oxide, -e, -e, w + e, h + e)
+    thick_oxide(c, R, dev, (0, 0, w, h))
     c.add_port("B", "met1", (0, 0, w, h))
     c.port_order = ["B"]
     c.netlist = f".subckt {c.name} B\n.ends\n"
