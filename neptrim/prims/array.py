@@ -301,7 +301,6 @@ def cs_unit(kit: Kit, params: dict) -> Cell:
     w, l1, l2 = unit_sizes(kit, dev, params)
     R = Rules(kit)
     c = new_cell(kit, params.get("name", "cs_unit"))
-    g = c.grid()
     gate_cx = R.poly_cut_diff_space
     poly_left = gate_cx + R.cut_width + R.poly_cut_enclosure_end
     s = strip(c, R, 0, 0, w, [l1, l2], [True, False, True], poly_left, R.poly_past_diff)
