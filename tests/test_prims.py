@@ -58,3 +58,22 @@ def test_sizes_at_each_limit_build(sky130, w, l):
     from neptrim.prims import cs_unit
     c = cs_unit(sky130, {"w": w, "l": l, "l_cascode": 1})
     assert c.netlist.count("nfet_g5v0d10v5") == 2
+
+
+def test_single_gate_bus_meets_metal1_area(sky130):
+    """One finger: its gate pad alone is under m1.6's area, so the bus is grown."""
+    c = mos(sky130, {"w": 0.84, "l": 0.5, "nf": 1})
+    x1, y1, x2, y2 = c.ports["G"].box
+    assert (x2 - x1) * (y2 - y1) * sky130.dbu_um ** 2 >= sky130.rule("met1_area")
+
+
+def test_source_drain_pads_stay_over_a_wide_diffusion(sky130):
+    """A wide device: li and met1 of the source/drain pads stay within the diffusion's
+    width, so the gate contacts beside it keep their spacing."""
+    c = mos(sky130, {"w": 3, "l": 2, "nf": 3, "dummies": 1})
+    diff = _region(c, "diff").bbox()
+    for p in (_region(c, "li") & db.Region(diff)).each():
+        assert p.bbox().left >= diff.left and p.bbox().right <= diff.right
+    # no li or met1 shape on the gate side comes within its spacing of the pads
+    assert (_region(c, "met1").space_check(sky130.dbu(sky130.rule("met1_space")))).is_empty()
+    assert (_region(c, "li").space_check(sky130.dbu(sky130.rule("li_space")))).is_empty()

@@ -108,20 +108,16 @@ def poly_contact(c: Cell, R: Rules, x_right: int, y1: int, y2: int, max_span: in
     return m1, poly, npc
 
 
-def met1_area(c: Cell, R: Rules, box, vertical: bool = True):
-    """Grow a met1 box along its axis until it meets the minimum area (m1.6)."""
+def met1_area(c: Cell, R: Rules, box):
+    """Grow a vertical met1 box along y until it meets the minimum area (m1.6)."""
     x1, y1, x2, y2 = box
     g = c.grid()
     need = c.kit.rule("met1_area") / (c.kit.dbu_um ** 2)
     if (x2 - x1) * (y2 - y1) >= need:
         return box
-    if vertical:
-        length = snap_up(int(need / (x2 - x1)) + 1, g)
-        extra = snap_up((length - (y2 - y1) + 1) // 2, g)
-        return c.rect("met1", x1, y1 - extra, x2, y2 + extra)
-    length = snap_up(int(need / (y2 - y1)) + 1, g)
-    extra = snap_up((length - (x2 - x1) + 1) // 2, g)
-    return c.rect("met1", x1 - extra, y1, x2 + extra, y2)
+    length = snap_up(int(need / (x2 - x1)) + 1, g)
+    extra = snap_up((length - (y2 - y1) + 1) // 2, g)
+    return c.rect("met1", x1, y1 - extra, x2, y2 + extra)
 
 
 def via1(c: Cell, R: Rules, x: int, y: int, m1: bool = True, m2: bool = True):

@@ -125,7 +125,7 @@ def mos(kit: Kit, params: dict) -> Cell:
     sbus_x2 = x0 - R.met1_space - R.met1_space
     sbus_x1 = sbus_x2 - 2 * R.met1_width
     dbus_x1 = x0 + (w - R.via1_width) // 2 // g * g
-    ymin = min(p[1] for p in s["pads"]) 
+    ymin = min(p[1] for p in s["pads"])
     ymax = max(p[3] for p in s["pads"])
     for k, pad in enumerate(s["pads"]):
         if nets[k] == "S":
