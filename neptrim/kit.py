@@ -45,6 +45,9 @@ class Kit:
     size_suffix: str = ""
     instance_prefix: str = "X"
     signoff_kit: str = ""
+    netlist_extra: str = "nf=1 m=1"
+    # (lower conductor, cut, upper conductor) for reading a drawn cell back
+    connect: list[tuple[str, str, str]] = field(default_factory=list)
     extra: dict = field(default_factory=dict)
 
     # -- lookup ---------------------------------------------------------------------
@@ -135,6 +138,16 @@ def load(name: str, kits_dir: Path | None = None) -> Kit:
         except (KeyError, TypeError, ValueError) as exc:
             raise KitError(f"{path}: device '{dname}' is incomplete: {exc}") from None
 
+    connect: list[tuple[str, str, str]] = []
+    for entry in data.get("connect", {}).get("stack", []):
+        if (not isinstance(entry, list) or len(entry) != 3
+                or not all(isinstance(n, str) for n in entry)):
+            raise KitError(f"{path}: [connect] stack entry must be [lower, cut, upper], got {entry!r}")
+        for n in entry:
+            if n not in layers:
+                raise KitError(f"{path}: [connect] names layer '{n}', which [layers] lacks")
+        connect.append((entry[0], entry[1], entry[2]))
+
     net = data.get("netlist", {})
     kit = Kit(
         name=_need(head, "name", path, "kit"), path=path,
@@ -144,6 +157,8 @@ def load(name: str, kits_dir: Path | None = None) -> Kit:
         layers=layers, rules=rules, rule_names=rule_names, devices=devices,
         size_suffix=str(net.get("size_suffix", "")),
         instance_prefix=str(net.get("instance_prefix", "X")),
+        netlist_extra=str(net.get("extra", "nf=1 m=1")),
+        connect=connect,
         signoff_kit=str(head.get("signoff_kit", "")),
     )
     if kit.name != name:

@@ -61,7 +61,7 @@ def _fmt(kit: Kit, dbu: int) -> str:
 
 def device_line(kit: Kit, name: str, d: str, g: str, s: str, b: str, device, w: int, l: int) -> str:
     return (f"{kit.instance_prefix}{name} {d} {g} {s} {b} {device.model} "
-            f"W={_fmt(kit, w)} L={_fmt(kit, l)} nf=1 m=1")
+            f"W={_fmt(kit, w)} L={_fmt(kit, l)} {kit.netlist_extra}")
 
 
 def check_size(kit: Kit, device, w: int, l: int, wname: str = "w", lname: str = "l") -> None:
