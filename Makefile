@@ -5,6 +5,7 @@
 KIT ?= sky130
 PYTHON ?= python3
 CELLS_sky130 := cs_unit cs_array
+CELLS_sg13g2 := cs_unit cs_array
 CELLS := $(CELLS_$(KIT))
 
 GDS_DIR := build/gds/$(KIT)
@@ -34,8 +35,12 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the operating point that cs_unit's sizing table quotes
+# (SG13G2's PSP models load through the kit's .spiceinit, copied into the run folder)
 sizing:
-	cd benches/sizing && ngspice -b cs_unit_$(KIT).spice | grep -E '^[a-z_]+ = '
+	mkdir -p build/sizing/$(KIT)
+	cp benches/sizing/cs_unit_$(KIT).spice build/sizing/$(KIT)/
+	if [ $(KIT) = sg13g2 ]; then cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/$(KIT)/; fi
+	cd build/sizing/$(KIT) && PDK=ihp-sg13g2 ngspice -b cs_unit_$(KIT).spice | grep -E '^[a-z_]+ = '
 
 # DR-2: one ngspice run of a 300-MOS stand-in of the top, and of the model load alone
 # (docs/budget.md)

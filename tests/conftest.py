@@ -18,3 +18,19 @@ def run_cli(*args, cwd=ROOT):
 def sky130():
     from neptrim import kit
     return kit.load("sky130")
+
+
+KITS = ["sky130", "sg13g2"]
+
+
+@pytest.fixture
+def sg13g2():
+    from neptrim import kit
+    return kit.load("sg13g2")
+
+
+@pytest.fixture(params=KITS)
+def anykit(request):
+    """Each kit in turn: the same primitives draw on every rule table."""
+    from neptrim import kit
+    return kit.load(request.param)

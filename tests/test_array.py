@@ -76,20 +76,30 @@ def test_assignment_refuses_what_cannot_fit():
         common_centroid(2, 2, [("A", 1), ("A", 1)])
 
 
-def _design_array(sky130, **over):
-    table = tomllib.loads((ROOT / "designs" / "trim" / "sizing_sky130.toml").read_text())
+def _design_array(kit, **over):
+    table = tomllib.loads((ROOT / "designs" / "trim" / f"sizing_{kit.name}.toml").read_text())
     params = dict(table["cs_array"])
     params.pop("primitive")
     params.update(over)
-    return cs_array(sky130, params)
+    return cs_array(kit, params)
 
 
 def _region(c, layer):
     return db.Region(c.cell.begin_shapes_rec(c.layout.layer(*c.kit.layer(layer)))).merged()
 
 
-def test_dummy_ring_complete_on_all_four_sides(sky130):
-    c = _design_array(sky130)
+def _taps(c):
+    """Body taps: the tap layer under the nmos tap implant (in SG13G2 the tap is Activ,
+    the diffusion's own layer, under pSD)."""
+    return (_region(c, "tap") & _region(c, c.kit.device("nmos").tap_implant)).merged()
+
+
+def _diffusion(c):
+    return _region(c, "diff") - _taps(c)
+
+
+def test_dummy_ring_complete_on_all_four_sides(anykit):
+    c = _design_array(anykit)
     full = c.info["full"]
     nr, nc = len(full), len(full[0])
     assert (nr, nc) == (10, 10)
@@ -97,7 +107,7 @@ def test_dummy_ring_complete_on_all_four_sides(sky130):
     assert len(border) == 36
     assert all(full[r][k] is None for r, k in border)
     # every site, border included, holds a drawn unit diffusion at its place
-    diffs = _region(c, "diff")
+    diffs = _diffusion(c)
     px, py = c.info["pitch_x"], c.info["pitch_y"]
     centres = {(round(p.bbox().left / px), round(p.bbox().bottom / py)) for p in diffs.each()}
     assert centres == {(k, r) for r in range(nr) for k in range(nc)}
@@ -110,17 +120,17 @@ def test_dummy_ring_complete_on_all_four_sides(sky130):
     assert sum(d == "VS" for d in drain.values()) == 37  # ring of 36 and the spare site
 
 
-def test_guard_ring_is_closed_around_every_device(sky130):
-    c = _design_array(sky130)
-    tap = _region(c, "tap")
+def test_guard_ring_is_closed_around_every_device(anykit):
+    c = _design_array(anykit)
+    tap = _taps(c)
     assert tap.count() == 1
     ring = next(tap.each())
     assert ring.holes() == 1
     hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
-    assert (_region(c, "diff") - hole).is_empty()
+    assert (_diffusion(c) - hole).is_empty()
     assert (_region(c, "poly") - hole).is_empty()
 
 
-def test_array_without_guard_ring_draws_none(sky130):
-    c = _design_array(sky130, guard_ring=False)
-    assert _region(c, "tap").is_empty()
+def test_array_without_guard_ring_draws_none(anykit):
+    c = _design_array(anykit, guard_ring=False)
+    assert _taps(c).is_empty()

@@ -7,9 +7,10 @@ from conftest import CASES, run_cli
 BAD = CASES / "sizing" / "bad_inputs.toml"
 
 
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 @pytest.mark.parametrize("cell", ["cs_unit", "cs_array"])
-def test_build_writes_gds_and_spice(tmp_path, cell):
-    r = run_cli("build", "--kit", "sky130", "--cell", cell, "--out", tmp_path)
+def test_build_writes_gds_and_spice(tmp_path, cell, kit):
+    r = run_cli("build", "--kit", kit, "--cell", cell, "--out", tmp_path)
     assert r.returncode == 0, r.stderr
     assert (tmp_path / f"{cell}.gds").stat().st_size > 0
     text = (tmp_path / f"{cell}.spice").read_text()

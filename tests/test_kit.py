@@ -56,3 +56,13 @@ def test_grid(sky130):
     assert sky130.dbu(0.84) == 840
     with pytest.raises(KitError, match="off the 0.005 um grid"):
         sky130.dbu(0.843, "w")
+
+
+def test_sg13g2_loads_with_cited_rules(sg13g2):
+    assert sg13g2.layer("poly") == (5, 0)          # GatPoly
+    assert sg13g2.rule("cut_space") == pytest.approx(0.18)
+    assert sg13g2.rule_names["cut_space"] == "Cnt.b"
+    assert all(sg13g2.rule_names[r] for r in sg13g2.rules)
+    assert sg13g2.device("nmos").model == "sg13_hv_nmos"
+    # no local interconnect: the first cut lands on met1
+    assert "li" not in sg13g2.layers and ("diff", "licon", "met1") in sg13g2.connect

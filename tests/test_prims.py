@@ -14,9 +14,13 @@ def _gates(c):
     return (_region(c, "poly") & _region(c, "diff")).count()
 
 
+def _taps(c):
+    return _region(c, "tap") & _region(c, c.kit.device("nmos").tap_implant)
+
+
 @pytest.mark.parametrize("nf, dummies", [(1, 0), (2, 0), (3, 1), (4, 1)])
-def test_mos_fingers_and_dummies(sky130, nf, dummies):
-    c = mos(sky130, {"w": 2, "l": 0.5, "nf": nf, "dummies": dummies})
+def test_mos_fingers_and_dummies(anykit, nf, dummies):
+    c = mos(anykit, {"w": 2, "l": 0.5, "nf": nf, "dummies": dummies})
     devices = [ln for ln in c.netlist.splitlines() if ln.startswith("XM")]
     assert len(devices) == nf + 2 * dummies == _gates(c)
     assert _region(c, "diff").count() == 1  # one shared diffusion
@@ -31,9 +35,9 @@ def test_mos_refuses_bad_fingers(sky130):
         mos(sky130, {"w": 2, "l": 0.5, "dummies": 2})
 
 
-def test_ring_is_one_closed_shape(sky130):
-    c = ring(sky130, {"inner_w": 5, "inner_h": 3})
-    t = _region(c, "tap")
+def test_ring_is_one_closed_shape(anykit):
+    c = ring(anykit, {"inner_w": 5, "inner_h": 3})
+    t = _taps(c)
     assert t.count() == 1 and next(t.each()).holes() == 1
 
 
@@ -60,11 +64,11 @@ def test_sizes_at_each_limit_build(sky130, w, l):
     assert c.netlist.count("nfet_g5v0d10v5") == 2
 
 
-def test_single_gate_bus_meets_metal1_area(sky130):
-    """One finger: its gate pad alone is under m1.6's area, so the bus is grown."""
-    c = mos(sky130, {"w": 0.84, "l": 0.5, "nf": 1})
+def test_single_gate_bus_meets_metal1_area(anykit):
+    """One finger: its gate pad alone is under the metal1 area rule, so the bus is grown."""
+    c = mos(anykit, {"w": 0.84, "l": 0.5, "nf": 1})
     x1, y1, x2, y2 = c.ports["G"].box
-    assert (x2 - x1) * (y2 - y1) * sky130.dbu_um ** 2 >= sky130.rule("met1_area")
+    assert (x2 - x1) * (y2 - y1) * anykit.dbu_um ** 2 >= anykit.rule("met1_area")
 
 
 def test_source_drain_pads_stay_over_a_wide_diffusion(sky130):

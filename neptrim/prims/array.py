@@ -13,7 +13,8 @@ import math
 
 from ..geom import Cell, ParamError, new_cell, snap_down, snap_up
 from ..kit import Kit
-from .base import Rules, check_params, device_layers, poly_contact, thick_oxide, um, via1
+from .base import (Rules, check_params, device_layers, grow_to_area, poly_contact, thick_oxide,
+                   um, via1)
 from .mos import check_size, device_line, strip
 from .ring import draw_ring
 
@@ -160,7 +161,7 @@ def cs_array(kit: Kit, params: dict) -> Cell:
     trunk_pitch = land + 2 * R.met2_space
     trunk_x = {n: x_trunk0 + i * trunk_pitch for i, n in enumerate(seg_names)}
     # trunks left of the array: VS, VB, VC
-    x_left_pad = x_first - gate_cx - R.cut_width - R.met1_mcon_enclosure
+    x_left_pad = x_first - gate_cx - R.cut_width - R.met1_m1cut_enclosure
     lt = {n: x_left_pad - 4 * R.met2_space - land - i * trunk_pitch for i, n in enumerate(["VS", "VB", "VC"])}
 
     vx = lambda col: x_first + col * pitch_x + w + stub_dx  # via1 column of a site
@@ -182,7 +183,7 @@ def cs_array(kit: Kit, params: dict) -> Cell:
             dpad = s["pads"][2]
             seg = row_units[col]
             xv = vx(col)
-            yd = dpad[1] + R.met1_mcon_enclosure  # via1 level with the drain mcons
+            yd = dpad[1] + R.met1_m1cut_enclosure  # via1 level with the drain pad
             c.rect("met1", dpad[0], dpad[1], xv + R.via1_width + e1, dpad[3])
             via1(c, R, xv, yd)
             if seg is None:
@@ -198,8 +199,8 @@ def cs_array(kit: Kit, params: dict) -> Cell:
                 track_spans[seg].append((r, xv))
                 lines.append((f"u{r}_{col}", seg))
         # source rail of the row, gate contacts at its left end
-        spad = (x_first, y0 + R.diff_cut_enclosure_end - R.met1_mcon_enclosure,
-                vx(nc - 1) + R.via1_width + e1, y0 + R.diff_cut_enclosure_end + R.cut_width + R.met1_mcon_enclosure)
+        spad = (x_first, y0 + R.diff_cut_enclosure_end - R.met1_m1cut_enclosure,
+                vx(nc - 1) + R.via1_width + e1, y0 + R.diff_cut_enclosure_end + R.cut_width + R.met1_m1cut_enclosure)
         rails.append(c.rect("met1", lt["VS"] - e1, spad[1], spad[2], spad[3]))
         g1 = (y0 + sd_c, y0 + sd_c + l1)
         g2 = (y0 + sd_c + l1 + gap, y0 + sd_c + l1 + gap + l2)
@@ -225,7 +226,7 @@ def cs_array(kit: Kit, params: dict) -> Cell:
               if any(rr == r for rr, _ in track_spans[n])]
         box = c.rect("met2", trunk_x[n] - e1, min(ys) - e1, trunk_x[n] + R.via1_width + e1,
                      max(ys) + R.via1_width + e1)
-        ports[n] = box
+        ports[n] = grow_to_area(c, "met2", box)  # a one-row segment's trunk is one landing
     for n, pads in (("VS", rails), ("VB", vb_pads), ("VC", vc_pads)):
         box = c.rect("met2", lt[n] - e1, pads[0][1] - e1, lt[n] + R.via1_width + e1, pads[-1][3] + e1)
         ports[n] = box
@@ -256,11 +257,15 @@ def cs_array(kit: Kit, params: dict) -> Cell:
 def guard_ring(c: Cell, R: Rules, dev, draw: bool = True) -> dict:
     """The body-tap guard ring around all that the cell holds so far, and the oxide over all.
 
-    The ring keeps n+ diffusion (hvdifftap.15b) and the tip implant (hvntm.6a) at their
-    spacing, plus room for a metal track. draw=False leaves the ring out (oxide only).
+    The ring keeps n+ diffusion (ndiff_ptap_space) and, where the device has one, its tip
+    implant (n_tip_ptap_space) at their spacing, plus room for a metal track.
+    draw=False leaves the ring out (oxide only).
     """
     g = c.grid()
-    margin = max(R.ndiff_ptap_space, R.n_tip_enclosure + R.n_tip_ptap_space) + 4 * R.met1_space
+    space = R.ndiff_ptap_space
+    if dev.tip:
+        space = max(space, R.n_tip_enclosure + R.n_tip_ptap_space)
+    margin = space + 4 * R.met1_space
     b = c.bbox()
     inner = (snap_down(b[0] - margin, g), snap_down(b[1] - margin, g),
              snap_up(b[2] + margin, g), snap_up(b[3] + margin, g))

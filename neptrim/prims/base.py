@@ -14,6 +14,33 @@ class Rules:
     def __getattr__(self, name: str) -> int:
         return self._kit.dbu(self._kit.rule(name), name)
 
+    # The cut that met1 lands on: mcon over a local interconnect (li) where the kit has
+    # one, else the first cut itself (licon), with met1 directly over it.
+    @property
+    def local(self) -> bool:
+        return "li" in self._kit.layers
+
+    @property
+    def m1cut_width(self) -> int:
+        return self.mcon_width if self.local else self.cut_width
+
+    @property
+    def m1cut_space(self) -> int:
+        return self.mcon_space if self.local else self.cut_space
+
+    @property
+    def met1_m1cut_enclosure(self) -> int:
+        return self.met1_mcon_enclosure if self.local else self.met1_cut_enclosure
+
+    @property
+    def met1_m1cut_enclosure_end(self) -> int:
+        return self.met1_mcon_enclosure_end if self.local else self.met1_cut_enclosure_end
+
+    @property
+    def land_cut_enclosure_end(self) -> int:
+        """End enclosure of the first cut by the layer it lands on (li or met1)."""
+        return self.li_cut_enclosure_end if self.local else self.met1_cut_enclosure_end
+
 
 def um(kit: Kit, value, name: str) -> int:
     """A user's size in um -> dbu; off the grid or not a number names the parameter."""
@@ -33,11 +60,18 @@ def check_params(given: dict, allowed: set[str], prim: str) -> None:
 
 
 def li_mcon_met1(c: Cell, R: Rules, x1: int, y1: int, x2: int, y2: int, direction: str = "x"):
-    """li pad x1..x2, y1..y2 (already enclosing the licons), mcons on it and a met1 pad.
+    """The landing over a row of first cuts (x1..x2, y1..y2 already encloses them) up to met1.
 
-    direction: the pad's long axis; mcons are placed along it, met1 encloses them
-    by m1.5 along it and m1.4 across. Returns the met1 box.
+    With a local interconnect: an li pad, mcons on it and a met1 pad; mcons are placed
+    along the pad's long axis (direction), met1 encloses them by m1.5 along it and m1.4
+    across. Without one: met1 directly over the cuts, with its end enclosure along the
+    row and its side enclosure across. Returns the met1 box.
     """
+    if not R.local:
+        e = R.met1_cut_enclosure
+        if direction == "x":
+            return c.rect("met1", x1, y1 - e, x2, y2 + e)
+        return c.rect("met1", x1 - e, y1, x2 + e, y2)
     g = c.grid()
     c.rect("li", x1, y1, x2, y2)
     # mcons sit far enough inside the li pad that their met1 stays over it
@@ -69,15 +103,16 @@ def diff_contact(c: Cell, R: Rules, dx1: int, dx2: int, cy: int):
     Returns the met1 box.
     """
     g = c.grid()
-    # cuts far enough inside that the li pad (li.5 along the row) stays over the diffusion
-    inset = max(R.diff_cut_enclosure, R.li_cut_enclosure_end)
+    # cuts far enough inside that their landing pad (li.5 or the met1 end cap along the
+    # row) stays over the diffusion
+    inset = max(R.diff_cut_enclosure, R.land_cut_enclosure_end)
     xs = cut_row(dx1 + inset, dx2 - inset, R.cut_width, R.cut_space, g)
     if not xs:
         raise ParamError(f"{c.name}: diffusion {dx2 - dx1} dbu is too narrow for a contact")
     for x in xs:
         c.rect("licon", x, cy, x + R.cut_width, cy + R.cut_width)
-    lx1 = xs[0] - R.li_cut_enclosure_end
-    lx2 = xs[-1] + R.cut_width + R.li_cut_enclosure_end
+    lx1 = xs[0] - R.land_cut_enclosure_end
+    lx2 = xs[-1] + R.cut_width + R.land_cut_enclosure_end
     return li_mcon_met1(c, R, lx1, cy, lx2, cy + R.cut_width, "x")
 
 
@@ -100,24 +135,31 @@ def poly_contact(c: Cell, R: Rules, x_right: int, y1: int, y2: int, max_span: in
     for y in ys:
         c.rect("licon", cx1, y, x_right, y + R.cut_width)
     poly = c.rect("poly", cx1 - R.poly_cut_enclosure_end, y1, x_right, y2)
-    npc = c.rect("npc", cx1 - R.npc_cut_enclosure, ys[0] - R.npc_cut_enclosure,
-                 x_right + R.npc_cut_enclosure, ys[-1] + R.cut_width + R.npc_cut_enclosure)
-    ly1 = ys[0] - R.li_cut_enclosure_end
-    ly2 = ys[-1] + R.cut_width + R.li_cut_enclosure_end
+    npc = None
+    if "npc" in c.kit.layers:  # a kit whose poly contacts need their own implant window
+        npc = c.rect("npc", cx1 - R.npc_cut_enclosure, ys[0] - R.npc_cut_enclosure,
+                     x_right + R.npc_cut_enclosure, ys[-1] + R.cut_width + R.npc_cut_enclosure)
+    ly1 = ys[0] - R.land_cut_enclosure_end
+    ly2 = ys[-1] + R.cut_width + R.land_cut_enclosure_end
     m1 = li_mcon_met1(c, R, cx1, ly1, x_right, ly2, "y")
     return m1, poly, npc
 
 
 def met1_area(c: Cell, R: Rules, box):
     """Grow a vertical met1 box along y until it meets the minimum area (m1.6)."""
+    return grow_to_area(c, "met1", box)
+
+
+def grow_to_area(c: Cell, layer: str, box):
+    """Grow a vertical box on layer along y until it meets the kit's LAYER_area rule."""
     x1, y1, x2, y2 = box
     g = c.grid()
-    need = c.kit.rule("met1_area") / (c.kit.dbu_um ** 2)
+    need = c.kit.rule(f"{layer}_area") / (c.kit.dbu_um ** 2)
     if (x2 - x1) * (y2 - y1) >= need:
         return box
     length = snap_up(int(need / (x2 - x1)) + 1, g)
     extra = snap_up((length - (y2 - y1) + 1) // 2, g)
-    return c.rect("met1", x1, y1 - extra, x2, y2 + extra)
+    return c.rect(layer, x1, y1 - extra, x2, y2 + extra)
 
 
 def via1(c: Cell, R: Rules, x: int, y: int, m1: bool = True, m2: bool = True):
@@ -141,8 +183,9 @@ def thick_oxide(c: Cell, R: Rules, device, box: tuple[int, int, int, int]) -> No
 def device_layers(c: Cell, R: Rules, device, box: tuple[int, int, int, int]) -> None:
     """Implant, thick oxide, tip implant and well around the diffusion box of a device group."""
     x1, y1, x2, y2 = box
-    e = R.implant_enclosure
-    c.rect(device.implant, x1 - e, y1 - e, x2 + e, y2 + e)
+    if device.implant:  # a kit may implant one polarity by default (no layer drawn)
+        e = R.implant_enclosure
+        c.rect(device.implant, x1 - e, y1 - e, x2 + e, y2 + e)
     if device.tip:
         t = R.n_tip_enclosure
         c.rect(device.tip, x1 - t, y1 - t, x2 + t, y2 + t)

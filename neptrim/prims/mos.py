@@ -153,7 +153,7 @@ def mos(kit: Kit, params: dict) -> Cell:
         else:
             m1, _, _ = poly_contact(c, R, x0 + w + gate_x, ya, yb)
             gpads.append(m1)
-    gbus_x1 = max(p[2] for p in gpads) - R.met1_width - R.met1_mcon_enclosure
+    gbus_x1 = max(p[2] for p in gpads) - R.met1_width - R.met1_m1cut_enclosure
     gbus_x2 = max(p[2] for p in gpads)
     gb = c.rect("met1", gbus_x1, min(p[1] for p in gpads), gbus_x2, max(p[3] for p in gpads))
     gb = met1_area(c, R, gb)

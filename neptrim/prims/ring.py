@@ -19,26 +19,26 @@ def _side(c: Cell, R: Rules, x1: int, y1: int, x2: int, y2: int, horizontal: boo
     """
     g = c.grid()
     c.rect("tap", x1, y1, x2, y2)
-    e = R.implant_enclosure
-    c.rect(implant, x1 - e, y1 - e, x2 + e, y2 + e)
-    c.rect("li", x1, y1, x2, y2)
+    if implant:  # a tap of the kit's default polarity draws no implant layer
+        e = R.implant_enclosure
+        c.rect(implant, x1 - e, y1 - e, x2 + e, y2 + e)
+    if R.local:
+        c.rect("li", x1, y1, x2, y2)
     c.rect("met1", x1, y1, x2, y2)
+    # the cut rows: licons, and mcons over the li where the kit has one
+    rows = [("licon", R.tap_cut_enclosure_end, R.cut_width, R.cut_space)]
+    if R.local:
+        rows.append(("mcon", R.met1_mcon_enclosure_end, R.mcon_width, R.mcon_space))
     if horizontal:
         cy = (y1 + y2 - R.cut_width) // 2 // g * g
-        for x in cut_row(x1 + skip + R.tap_cut_enclosure_end, x2 - skip - R.tap_cut_enclosure_end,
-                         R.cut_width, R.cut_space, g):
-            c.rect("licon", x, cy, x + R.cut_width, cy + R.cut_width)
-        for x in cut_row(x1 + skip + R.met1_mcon_enclosure_end, x2 - skip - R.met1_mcon_enclosure_end,
-                         R.mcon_width, R.mcon_space, g):
-            c.rect("mcon", x, cy, x + R.mcon_width, cy + R.mcon_width)
+        for layer, end, cw, cs in rows:
+            for x in cut_row(x1 + skip + end, x2 - skip - end, cw, cs, g):
+                c.rect(layer, x, cy, x + cw, cy + cw)
     else:
         cx = (x1 + x2 - R.cut_width) // 2 // g * g
-        for y in cut_row(y1 + skip + R.tap_cut_enclosure_end, y2 - skip - R.tap_cut_enclosure_end,
-                         R.cut_width, R.cut_space, g):
-            c.rect("licon", cx, y, cx + R.cut_width, y + R.cut_width)
-        for y in cut_row(y1 + skip + R.met1_mcon_enclosure_end, y2 - skip - R.met1_mcon_enclosure_end,
-                         R.mcon_width, R.mcon_space, g):
-            c.rect("mcon", cx, y, cx + R.mcon_width, y + R.mcon_width)
+        for layer, end, cw, cs in rows:
+            for y in cut_row(y1 + skip + end, y2 - skip - end, cw, cs, g):
+                c.rect(layer, cx, y, cx + cw, y + cw)
 
 
 def draw_ring(c: Cell, R: Rules, inner: tuple[int, int, int, int], implant: str) -> dict:
