@@ -2,6 +2,8 @@
 #   make                 SKY130 cells built, netlisted and signed off (signoff run)
 #   make test            the tests (pytest)
 #   make all KIT=sky130  the same as make, for one kit
+#   make check-arrays    the array check on the built cells: guard rings and dummies
+#   make lvs-klayout     SG13G2 cells against their schematics, the kit's KLayout LVS deck
 KIT ?= sky130
 PYTHON ?= python3
 CELLS_sky130 := cs_unit cs_array
@@ -13,7 +15,7 @@ NET_DIR := build/netlists/$(KIT)
 GDS := $(foreach c,$(CELLS),$(GDS_DIR)/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS),$(NET_DIR)/$(c).spice)
 
-.PHONY: default all layouts netlists signoff test sizing standin-timing clean
+.PHONY: default all layouts netlists signoff check-arrays test sizing standin-timing clean lvs-klayout
 default: all
 all: layouts netlists signoff
 
@@ -30,6 +32,18 @@ $(NET_DIR)/%.spice: xschem/$(KIT)/%.sch xschem/$(KIT)/*.sym scripts/netlist_xsch
 
 signoff: layouts netlists
 	signoff run signoff/trim_$(KIT).toml
+
+# the array check (neptrim/check/arrays.py) on every built cell of $(KIT): each current-source
+# array has a closed guard ring and a dummy on every side; designs/trim/arrays_$(KIT).toml
+# says how many arrays each cell holds
+check-arrays: layouts
+	$(PYTHON) -m neptrim check arrays --kit $(KIT) --config designs/trim/arrays_$(KIT).toml $(GDS_DIR)/*.gds
+
+# SG13G2: the kit's own KLayout LVS deck on each cell, its layout against its xschem
+# netlist; the deck's verdict decides, one run folder per cell in build/lvs_klayout/
+lvs-klayout:
+	$(MAKE) layouts netlists KIT=sg13g2
+	$(PYTHON) scripts/lvs_klayout.py $(CELLS_sg13g2)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,14 @@
 """python -m neptrim build --kit KIT --cell NAME --out DIR
+python -m neptrim check arrays --kit KIT --config TABLE GDS...
 
-Writes DIR/NAME.gds and DIR/NAME.spice. Any error (unknown kit, garbled rule table,
+build writes DIR/NAME.gds and DIR/NAME.spice. Any error (unknown kit, garbled rule table,
 unknown cell or parameter, a size off the grid or below the kit's minimum) is printed,
 exits with status 2 and writes nothing.
+
+check arrays reads each GDS back and checks its current-source arrays
+(neptrim/check/arrays.py): a line per cell, a line per fault and a verdict line; exit 1
+when a cell fails, 2 when the check cannot run (unknown kit, a rule or array table that
+is missing, garbled or lacks what the check reads).
 """
 from __future__ import annotations
 
@@ -60,6 +66,20 @@ def write_cell(c, out: Path) -> tuple[Path, Path]:
     return gds, spice
 
 
+def check_arrays(kit_name: str, config: Path, gds: list[Path]) -> int:
+    from .check import arrays
+    try:
+        kit = kitmod.load(kit_name)
+        table = arrays.load_config(config)
+        lines, passed = arrays.check_files(kit, table, str(config), gds)
+    except (KitError, arrays.CheckError) as exc:
+        print(f"neptrim: error: {exc}", file=sys.stderr)
+        print(f"check arrays ({kit_name}): ERROR, nothing checked")
+        return 2
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m neptrim")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -68,7 +88,15 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("--cell", required=True)
     b.add_argument("--out", required=True, type=Path)
     b.add_argument("--sizing", type=Path, help="sizing table (default designs/trim/sizing_KIT.toml)")
+    ch = sub.add_parser("check", help="layout checks on built cells")
+    checks = ch.add_subparsers(dest="check", required=True)
+    a = checks.add_parser("arrays", help="current-source arrays: guard ring and dummies")
+    a.add_argument("--kit", required=True)
+    a.add_argument("--config", required=True, type=Path, help="array table (designs/trim/arrays_KIT.toml)")
+    a.add_argument("gds", nargs="*", type=Path)
     args = ap.parse_args(argv)
+    if args.cmd == "check":
+        return check_arrays(args.kit, args.config, args.gds)
     try:
         c = build_cell(args.kit, args.cell, args.sizing)
         gds, spice = write_cell(c, args.out)

@@ -14,11 +14,15 @@ outdir=$2
 kit=${3:-sky130}
 
 [ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
+# The kits' xschemrc files build their paths from $PDK (sky130A, ihp-sg13g2); a PDK left
+# over from another kit would put that kit's symbols on the path and make the rc file stop
+# half-way, so PDK is set for the kit netlisted.
 case $kit in
-  sky130) rcfile=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc ;;
-  sg13g2) rcfile=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc ;;
+  sky130) pdk=sky130A ;;
+  sg13g2) pdk=ihp-sg13g2 ;;
   *) die "unknown kit '$kit'" ;;
 esac
+rcfile=$PDK_ROOT/$pdk/libs.tech/xschem/xschemrc
 [ -f "$rcfile" ] || die "kit xschemrc not found: $rcfile"
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -40,10 +44,15 @@ rm -f "$out"
 tcl="set undo_type memory; set lvs_netlist 1; set top_is_subckt 1"
 tcl="$tcl; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH {:$libdir}"
 
-if ! xschem -n -s -q -x -r --rcfile "$rcfile" --tcl "$tcl" \
+if ! PDK=$pdk xschem -n -s -q -x -r --rcfile "$rcfile" --tcl "$tcl" \
      -o "$outdir" -N "$cell.spice" "$sch" </dev/null >"$log" 2>&1; then
   cat "$log" >&2
   die "xschem failed on $sch"
+fi
+# xschem goes on netlisting when its rc file stops on an error; the paths may then be wrong.
+if grep -q "Tcl_AppInit() error" "$log"; then
+  cat "$log" >&2
+  die "the kit's xschemrc did not run to its end: $rcfile"
 fi
 
 [ -s "$out" ] || { cat "$log" >&2; die "no netlist written to $out"; }

@@ -40,3 +40,35 @@ def test_what_cannot_be_netlisted_fails(tmp_path, args):
     r = run(*args)
     assert r.returncode != 0
     assert not list(tmp_path.glob("*.spice"))
+
+
+def test_sg13g2_cs_unit_netlists_to_its_subckt(tmp_path):
+    r = run("cs_unit", tmp_path, "sg13g2")
+    assert r.returncode == 0, r.stderr
+    lines = (tmp_path / "cs_unit.spice").read_text().splitlines()
+    assert ".subckt cs_unit D VB VC VS B" in lines
+    # xschem's LVS form of the kit's symbol: M lines, sizes as the layout draws them
+    assert "MM1 x VB VS B sg13_hv_nmos w=0.84u l=20u ng=1 m=1" in lines
+    assert "MM2 D VC x B sg13_hv_nmos w=0.84u l=1u ng=1 m=1" in lines
+
+
+def test_sg13g2_cs_array_has_100_units(tmp_path):
+    r = run("cs_array", tmp_path, "sg13g2")
+    assert r.returncode == 0, r.stderr
+    lines = (tmp_path / "cs_array.spice").read_text().splitlines()
+    assert ".subckt cs_array D1 D2 D4 D8 D16A D16B D16C VB VC VS GR" in lines
+    units = [ln.split() for ln in lines if ln.startswith("X") and ln.split()[-1] == "cs_unit"]
+    assert {tuple(u[2:]) for u in units} == {("VB", "VC", "VS", "GR", "cs_unit")}
+    drains = {}
+    for u in units:
+        drains[u[1]] = drains.get(u[1], 0) + 1
+    assert drains == {"D1": 1, "D2": 2, "D4": 4, "D8": 8, "D16A": 16, "D16B": 16, "D16C": 16, "VS": 37}
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_the_callers_pdk_does_not_reach_the_kits_xschemrc(tmp_path, kit):
+    # the rc files read $PDK; a foreign one used to stop the SG13G2 rc file half-way
+    r = subprocess.run(["bash", str(SCRIPT), "cs_unit", str(tmp_path), kit], capture_output=True,
+                       text=True, env=dict(os.environ, PDK="nokit"))
+    assert r.returncode == 0, r.stderr
+    assert (tmp_path / "cs_unit.spice").is_file()

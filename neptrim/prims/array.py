@@ -236,6 +236,8 @@ def cs_array(kit: Kit, params: dict) -> Cell:
     dx2 = max(b[2] for b in diff_boxes)
     dy2 = max(b[3] for b in diff_boxes)
     device_layers(c, R, dev, (dx1, dy1, dx2, dy2))
+    if "array_marker" in kit.layers:  # names the array for the array check
+        c.rect("array_marker", dx1, dy1, dx2, dy2)
     guard = params.get("guard_ring", True)
     rg = guard_ring(c, R, dev, draw=guard)
     if guard:

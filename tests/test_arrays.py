@@ -1,0 +1,446 @@
+"""The array check (neptrim/check/arrays.py): cells built from the library in code,
+damaged in code, written to pytest's tmp_path and read back from their GDS."""
+import copy
+import random
+import tomllib
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT, run_cli
+from neptrim import kit as kitmod
+from neptrim.check import arrays
+from neptrim.check.arrays import CheckError, Mos
+from neptrim.prims import cs_array, cs_unit, mos
+
+KITS = ["sky130", "sg13g2"]
+# The marker layer proposed for each kit, added to a copy of the kit where its rule table
+# lacks one: sky130 met5.blockage, which Magic's GDS reading ignores by name and the
+# KLayout deck does not read; sg13g2 Exchange0, the layout rules' layer for data exchange,
+# not used in mask preparation.
+MARKER = {"sky130": (72, 10), "sg13g2": (190, 0)}
+CONFIG = {"cs_array": 1, "cs_unit": 0}
+
+
+@pytest.fixture(params=KITS)
+def kit(request):
+    return kitmod.load(request.param)
+
+
+def marked(kit):
+    k = copy.deepcopy(kit)
+    k.layers.setdefault(arrays.MARKER, MARKER[kit.name])
+    return k
+
+
+# -- building and damaging cells -----------------------------------------------------------
+
+def design(kit, **over):
+    """cs_array as its sizing table draws it, labelled as `neptrim build` writes it."""
+    table = tomllib.loads((ROOT / "designs" / "trim" / f"sizing_{kit.name}.toml").read_text())
+    params = dict(table["cs_array"])
+    params.pop("primitive")
+    params.update(over)
+    c = cs_array(kit, params)
+    c.label_ports()
+    return c
+
+
+def unit(kit):
+    c = cs_unit(kit, {"w": 0.84, "l": 20, "l_cascode": 1})
+    c.label_ports()
+    return c
+
+
+def shapes(c, name):
+    return c.cell.shapes(c.layout.layer(*c.kit.layer(name)))
+
+
+def cut(c, names, box):
+    """Delete what lies in box on each named layer the kit has."""
+    for name in names:
+        if name in c.kit.layers:
+            left = db.Region(shapes(c, name)) - db.Region(box)
+            shapes(c, name).clear()
+            shapes(c, name).insert(left)
+
+
+def site_diffusion(c, row, col):
+    x0, y0 = col * c.info["pitch_x"], row * c.info["pitch_y"]
+    for p in db.Region(shapes(c, "diff")).merged().each():
+        b = p.bbox()
+        if (b.left, b.bottom) == (x0, y0):
+            return b
+    raise LookupError(f"no unit diffusion at row {row} col {col}")
+
+
+def remove_unit(c, row, col):
+    """One unit's diffusion and its contacts; the row's gate poly stays."""
+    cut(c, ["diff", "licon", "li", "mcon"], site_diffusion(c, row, col))
+
+
+def ring_box(c):
+    dev = c.kit.device("nmos")
+    taps = db.Region(shapes(c, "tap")) & db.Region(shapes(c, dev.tap_implant))
+    return taps.bbox()
+
+
+def add_marker(c, kit, box):
+    c.cell.shapes(c.layout.layer(*kit.layer(arrays.MARKER))).insert(box)
+
+
+def unmark(c, kit):
+    """No marker shape in c (a generator may draw one once the table names the layer)."""
+    c.cell.shapes(c.layout.layer(*kit.layer(arrays.MARKER))).clear()
+
+
+def gate_box(c):
+    return (db.Region(shapes(c, "poly")) & db.Region(shapes(c, "diff"))).bbox()
+
+
+def check(kit, tmp_path, cells, config=CONFIG):
+    paths = []
+    for c in cells:
+        path = tmp_path / f"{c.name}.gds"
+        c.write_gds(path)
+        paths.append(path)
+    lines, ok = arrays.check_files(kit, config, "arrays_test.toml", paths)
+    return "\n".join(lines), ok
+
+
+# -- the cells as built, and each damage ---------------------------------------------------
+
+def test_intact_array_passes(kit, tmp_path):
+    text, ok = check(kit, tmp_path, [design(kit), unit(kit)])
+    assert ok, text
+    assert "cs_array: 1 array, 100 units, 37 dummies" in text
+    assert "63 active, 37 dummies) on 10 x 10 sites" in text and "guard ring closed" in text
+    assert "cs_unit: 0 arrays" in text
+    assert text.splitlines()[-1] == f"check arrays ({kit.name}): PASS, 2 cells, 1 array"
+
+
+def test_intact_array_with_its_marker_passes(kit, tmp_path):
+    k = marked(kit)
+    c = design(kit)
+    unmark(c, k)
+    add_marker(c, k, gate_box(c))
+    text, ok = check(k, tmp_path, [c])
+    assert ok, text
+    assert ", marked, guard ring closed" in text
+
+
+def test_ring_deleted_fails(kit, tmp_path):
+    text, ok = check(kit, tmp_path, [design(kit, guard_ring=False)])
+    assert not ok
+    assert "FAIL cs_array: missing guard ring: no body tap of nmos around the array of 100 units" in text
+
+
+@pytest.mark.parametrize("gap_grid_steps", [1, 200])
+def test_ring_opened_by_one_gap_fails(kit, tmp_path, gap_grid_steps):
+    """A piece of the left side's tap and its metal deleted: one grid step (just past a
+    closed ring) or 1 um."""
+    c = design(kit)
+    b = ring_box(c)
+    g = c.grid()
+    y = (b.bottom + b.top) // 2 // g * g
+    cut(c, ["tap", "licon", "li", "mcon", "met1"],
+        db.Box(b.left - 10 * g, y, b.left + 100 * g, y + gap_grid_steps * g))
+    text, ok = check(kit, tmp_path, [c])
+    assert not ok
+    assert "FAIL cs_array: open guard ring: the body tap of nmos around the array of 100 units" in text
+    assert "missing dummy" not in text
+
+
+@pytest.mark.parametrize("side, row, col, says", [
+    ("left", 5, 0, "missing dummy left of 1 active unit of the array (gate VB, source VS): row 5 col 1"),
+    ("right", 5, 9, "missing dummy right of 1 active unit of the array (gate VB, source VS): row 5 col 8"),
+    ("bottom", 0, 5, "missing dummy below 1 active unit of the array (gate VB, source VS): row 1 col 5"),
+    ("top", 9, 5, "missing dummy above 1 active unit of the array (gate VB, source VS): row 8 col 5"),
+])
+def test_one_dummy_removed_fails(kit, tmp_path, side, row, col, says):
+    c = design(kit)
+    remove_unit(c, row, col)
+    text, ok = check(kit, tmp_path, [c])
+    assert not ok
+    assert "99 units (63 active, 36 dummies)" in text
+    assert f"FAIL cs_array: {says}" in text
+    assert sum(line.startswith("FAIL") for line in text.splitlines()) == 1, text
+
+
+def test_unmarked_array_without_ring_or_dummies_fails(kit, tmp_path):
+    """2 x 3 units drawn by the primitive, then stripped of the ring and the outer dummies."""
+    k = marked(kit)
+    c = cs_array(kit, {"rows": 2, "cols": 3, "segments": [["A", 6]], "w": 0.84, "l": 20,
+                       "l_cascode": 1, "guard_ring": False, "name": "bare_array"})
+    c.label_ports()
+    unmark(c, k)
+    for r in range(4):
+        for col in range(5):
+            if r in (0, 3) or col in (0, 4):
+                remove_unit(c, r, col)
+    text, ok = check(k, tmp_path, [c], {"bare_array": 1})
+    assert not ok
+    assert "bare_array: 1 array, 6 units, 0 dummies" in text and "unmarked" in text
+    for says in ("missing dummy left of 2 active units", "missing dummy right of 2 active units",
+                 "missing dummy below 3 active units", "missing dummy above 3 active units",
+                 "missing guard ring"):
+        assert f"FAIL bare_array: {says}" in text
+
+
+def test_marker_without_an_array_fails(kit, tmp_path):
+    k = marked(kit)
+    c = unit(kit)
+    unmark(c, k)
+    add_marker(c, k, c.cell.bbox())
+    text, ok = check(k, tmp_path, [c])
+    assert not ok
+    assert "FAIL cs_unit: marker without an array: the array_marker shape at" in text
+
+
+def test_marker_one_grid_step_short_of_the_array_fails(sky130, tmp_path):
+    """A marker must hold the whole array: on its gates' outline it passes, one grid step
+    inside on the left it holds no array."""
+    k = marked(sky130)
+    whole, short = design(sky130, name="whole"), design(sky130, name="short")
+    unmark(whole, k)
+    unmark(short, k)
+    add_marker(whole, k, gate_box(whole))
+    b = gate_box(short)
+    add_marker(short, k, db.Box(b.left + short.grid(), b.bottom, b.right, b.top))
+    text, ok = check(k, tmp_path, [whole, short], {"whole": 1, "short": 1})
+    assert not ok
+    assert "FAIL whole" not in text and "marked, guard ring closed" in text
+    assert "FAIL short: marker without an array" in text
+    assert "unmarked, guard ring closed" in text
+
+
+@pytest.mark.parametrize("configured, says", [
+    (1, "FAIL cs_unit: configured to hold 1 array, none found"),
+])
+def test_configured_cell_without_an_array_fails(kit, tmp_path, configured, says):
+    text, ok = check(kit, tmp_path, [unit(kit)], {"cs_unit": configured})
+    assert not ok
+    assert says in text
+
+
+@pytest.mark.parametrize("configured, says", [
+    (0, "FAIL cs_array: configured to hold 0 arrays, found 1"),
+    (2, "FAIL cs_array: configured to hold 2 arrays, found 1"),
+])
+def test_array_count_other_than_configured_fails(sky130, tmp_path, configured, says):
+    text, ok = check(sky130, tmp_path, [design(sky130)], {"cs_array": configured})
+    assert not ok
+    assert says in text
+
+
+def test_cell_missing_from_the_table_fails_as_unconfigured(sky130, tmp_path):
+    text, ok = check(sky130, tmp_path, [unit(sky130)], {"cs_array": 1})
+    assert not ok
+    assert "FAIL cs_unit: unconfigured: arrays_test.toml has no [cs_unit] table" in text
+
+
+@pytest.mark.parametrize("fingers, found", [(3, 0), (4, 1)])
+def test_three_equal_devices_are_no_array_four_are(kit, tmp_path, fingers, found):
+    """One MOS of 3 fingers: three equal devices on one gate and source, no array. With 4
+    (just past) it is an array, and one drawn with no ring and no dummies fails."""
+    c = mos(kit, {"w": 0.84, "l": 1, "nf": fingers, "name": f"mos_nf{fingers}"})
+    c.label_ports()
+    text, ok = check(kit, tmp_path, [c], {c.name: found})
+    assert f"{c.name}: {found} array{'s' if found != 1 else ''}, {4 * found} units" in text
+    assert f"{fingers} MOS in the cell" in text
+    if found:
+        assert not ok and f"FAIL {c.name}: missing guard ring" in text
+        assert f"FAIL {c.name}: missing dummy left of 4 active units" in text
+    else:
+        assert ok, text
+
+
+def test_two_placed_arrays_with_the_same_labels_are_two_arrays(sky130, tmp_path):
+    """Two instances of cs_array in one top cell: their labels are equal, their nets are
+    not joined, so each is an array of its own inside its own ring."""
+    c = design(sky130)
+    top = c.layout.create_cell("pair")
+    step = c.cell.bbox().width() + 10 * 1000
+    for k in range(2):
+        top.insert(db.CellInstArray(c.cell.cell_index(), db.Trans(k * step, 0)))
+    path = tmp_path / "pair.gds"
+    c.layout.write(str(path))
+    lines, ok = arrays.check_files(sky130, {"pair": 2}, "t", [path])
+    text = "\n".join(lines)
+    assert ok, text
+    assert "pair: 2 arrays, 200 units, 74 dummies, 400 MOS in the cell" in text
+    assert text.count("guard ring closed") == 2
+
+
+# -- inputs that are missing or garbled ----------------------------------------------------
+
+def test_missing_empty_and_garbled_gds_fail(sky130, tmp_path):
+    good = tmp_path / "cs_unit.gds"
+    unit(sky130).write_gds(good)
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    noise = tmp_path / "noise.gds"
+    noise.write_bytes(random.Random(7).randbytes(4096))
+    truncated = tmp_path / "truncated.gds"
+    data = good.read_bytes()
+    truncated.write_bytes(data[:len(data) // 2])
+    missing = tmp_path / "missing.gds"
+    lines, ok = arrays.check_files(sky130, CONFIG, "t", [missing, empty, noise, truncated, good])
+    text = "\n".join(lines)
+    assert not ok
+    assert f"FAIL {missing}: no GDS file" in text
+    assert f"FAIL {empty}: empty GDS file" in text
+    assert f"FAIL {noise}: garbled GDS: no GDSII header" in text
+    assert f"FAIL {truncated}: garbled GDS:" in text
+    assert "cs_unit: 0 arrays" in text
+    assert text.splitlines()[-1] == "check arrays (sky130): FAIL, 4 of 5 cells failed"
+
+
+def test_cell_without_shapes_fails(sky130, tmp_path):
+    layout = db.Layout()
+    layout.create_cell("blank")
+    path = tmp_path / "blank.gds"
+    layout.write(str(path))
+    lines, ok = arrays.check_files(sky130, {"blank": 0}, "t", [path])
+    assert not ok and f"FAIL blank ({path}): the cell holds no shapes" in lines
+
+
+def test_cell_of_another_kit_fails(tmp_path):
+    """An SG13G2 cell read with SKY130's table: none of its layers is SKY130's."""
+    c = unit(kitmod.load("sg13g2"))
+    path = tmp_path / "cs_unit.gds"
+    c.write_gds(path)
+    lines, ok = arrays.check_files(kitmod.load("sky130"), CONFIG, "t", [path])
+    assert not ok
+    assert f"FAIL cs_unit ({path}): the cell holds no shape on a layer of the rule table sky130.toml" in lines
+
+
+def test_gate_of_no_device_fails(sky130, tmp_path):
+    """A cs_unit whose n+ implant is deleted: its gates are poly AND diff under no device's
+    layers, which the check cannot read, so the cell fails."""
+    c = unit(sky130)
+    shapes(c, sky130.device("nmos").implant).clear()
+    text, ok = check(sky130, tmp_path, [c])
+    assert not ok
+    assert "FAIL cs_unit: 2 gate shapes (poly AND diff) are no device of the rule table" in text
+
+
+def test_no_gds_given_fails(sky130):
+    lines, ok = arrays.check_files(sky130, CONFIG, "t", [])
+    assert not ok and "FAIL: no GDS given" in lines[0]
+
+
+@pytest.mark.parametrize("drop, says", [
+    ("tap", "no layer 'tap' in the rule table; the array check needs it"),
+    ("psdm", "device 'nmos' names tap_implant 'psdm', which [layers] lacks"),
+])
+def test_rule_table_without_a_layer_the_check_needs(sky130, drop, says):
+    k = copy.deepcopy(sky130)
+    del k.layers[drop]
+    with pytest.raises(CheckError, match=says.replace("[", r"\[").replace("]", r"\]")):
+        arrays.check_files(k, CONFIG, "t", [])
+
+
+def test_rule_table_without_a_connect_stack(sky130):
+    k = copy.deepcopy(sky130)
+    k.connect = []
+    with pytest.raises(CheckError, match=r"no \[connect\] stack"):
+        arrays.check_files(k, CONFIG, "t", [])
+    k.connect = [c for c in sky130.connect if c[0] != "diff"]
+    with pytest.raises(CheckError, match="joins no 'diff'"):
+        arrays.check_files(k, CONFIG, "t", [])
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "no array table"),
+    ("[cs_array\narrays = 1\n", "garbled array table"),
+    ("[cs_array]\narrays = -1\n", r"\[cs_array\] needs arrays = a whole number >= 0"),
+    ("[cs_array]\nunits = 1\n", r"\[cs_array\] needs arrays"),
+    ("", "names no cell"),
+])
+def test_missing_or_garbled_array_table(tmp_path, text, says):
+    path = tmp_path / "arrays.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CheckError, match=says):
+        arrays.load_config(path)
+
+
+def test_the_trim_tables_list_the_built_cells():
+    for name in KITS:
+        assert arrays.load_config(ROOT / "designs" / "trim" / f"arrays_{name}.toml") == CONFIG
+
+
+# -- the command line ----------------------------------------------------------------------
+
+def test_command_line_passes_the_built_cells_and_fails_a_damaged_one(tmp_path):
+    for cell in ("cs_unit", "cs_array"):
+        r = run_cli("build", "--kit", "sky130", "--cell", cell, "--out", tmp_path)
+        assert r.returncode == 0, r.stderr
+    table = ROOT / "designs" / "trim" / "arrays_sky130.toml"
+    r = run_cli("check", "arrays", "--kit", "sky130", "--config", table,
+                tmp_path / "cs_array.gds", tmp_path / "cs_unit.gds")
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert r.stdout.splitlines()[-1] == "check arrays (sky130): PASS, 2 cells, 1 array"
+    (tmp_path / "cs_unit.gds").write_bytes(b"not a layout")
+    r = run_cli("check", "arrays", "--kit", "sky130", "--config", table, tmp_path / "cs_unit.gds")
+    assert r.returncode == 1
+    assert "garbled GDS" in r.stdout and "FAIL, 1 of 1 cells failed" in r.stdout
+
+
+def test_command_line_unknown_kit(tmp_path):
+    r = run_cli("check", "arrays", "--kit", "nokit", "--config",
+                ROOT / "designs" / "trim" / "arrays_sky130.toml", tmp_path / "x.gds")
+    assert r.returncode == 2
+    assert "unknown kit 'nokit'" in r.stderr
+    assert r.stdout.splitlines()[-1] == "check arrays (nokit): ERROR, nothing checked"
+
+
+# -- the choices inside: least pitch, largest group ----------------------------------------
+
+@pytest.mark.parametrize("xs, step", [
+    ([0, 10, 30], 10),
+    ([30, 0, 20], 10),        # the least step comes last, and the input is unordered
+    ([0, 20, 30], 10),
+    ([5], None),
+])
+def test_pitch_is_the_least_step(xs, step):
+    assert arrays.pitch(xs) == step
+
+
+def test_positions_off_the_pitch_are_refused():
+    with pytest.raises(ValueError, match="not a whole number of 10 dbu steps"):
+        arrays.pitch([0, 10, 25])
+
+
+def _mos(i, gate, s, d, w=840, l=20000, x=0):
+    return Mos(i, "nmos", w, l, gate, (s, d), x, 0, db.Region())
+
+
+@pytest.mark.parametrize("first", ["A", "B"])
+def test_the_largest_group_is_taken_first(first):
+    """Five devices share net A, four share B with one of them: A's five form the array,
+    B has three left over, no array; in both orders of the nets' names and of the list."""
+    small = "B" if first == "A" else "A"
+    ms = [_mos(i, "G", first, f"d{i}") for i in range(5)]
+    ms[0] = _mos(0, "G", first, small)
+    ms += [_mos(5 + i, "G", small, f"e{i}") for i in range(3)]
+    for order in (ms, ms[::-1]):
+        order = [_mos(k, m.gate, *m.sd) for k, m in enumerate(order)]
+        found = arrays.find_arrays(order, set())
+        assert [(a.source, len(a.units)) for a in found] == [(first, 5)]
+
+
+@pytest.mark.parametrize("long_first", [True, False])
+def test_a_tie_goes_to_the_larger_gate_area(long_first):
+    """Four cascoded units on one output: the current sources (L 20 um) and the cascodes
+    (L 1 um) each share a net with four; the current sources are the array."""
+    ms = []
+    for u in range(4):
+        src = _mos(0, "VB", "VS", f"x{u}", l=20000, x=u)
+        cas = _mos(0, "VC", f"x{u}", "OUT", l=1000, x=u)
+        ms += [src, cas] if long_first else [cas, src]
+    ms = [_mos(k, m.gate, *m.sd, l=m.l) for k, m in enumerate(ms)]
+    series = {f"x{u}" for u in range(4)}
+    found = arrays.find_arrays(ms, series)
+    assert [(a.gate, a.source, len(a.units)) for a in found] == [("VB", "VS", 4)]

@@ -35,13 +35,19 @@ extraction) and the specification rows. Only a run whose last line is `SIGNOFF P
 signed off. `SIGNOFF OPEN` means that everything that failed is an open item in
 `signoff/pending`; it is not a sign-off.
 
+`make lvs-klayout` builds the SG13G2 cells and runs the kit's own KLayout LVS deck
+(`sg13g2.lvs`, through its `run_lvs.py`) on each, layout against its xschem netlist; the
+deck's verdict decides, and a deck that cannot run or a report that cannot be read fails.
+One run folder per cell: `build/lvs_klayout/CELL/` (`verdict.txt`, the deck's log and report).
+
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `neptrim/` | the library: `kit.py`, `geom.py`, `prims/`, `cli.py`; rule tables in `neptrim/kits/` |
 | `designs/trim/` | the trim block's sizing tables, per kit |
-| `xschem/sky130/` | schematics and symbols, netlisted by `scripts/netlist_xschem.sh` |
+| `xschem/sky130/`, `xschem/sg13g2/` | schematics and symbols, netlisted by `scripts/netlist_xschem.sh` |
+| `scripts/` | xschem netlisting; `lvs_klayout.py`, the SG13G2 kit's KLayout LVS deck on our cells |
 | `signoff/` | sign-off configurations, the locked limits (copies), `pending` |
 | `benches/` | simulation benches |
 | `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere |
