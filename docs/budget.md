@@ -1,3 +1,39 @@
+# Budgets: CI time, run time and area
+
+## CI minutes per step, both kits (2026-12-23)
+
+`bash .ci/run` on a clean clone of main with an empty HOME (CI=true, 8 cores), after the
+second kit, the array check and the KLayout LVS deck were added. The clone had no
+shared/ beside it, so signoff's lock check was not applicable there; `signoff lock` in the
+work tree passes.
+
+| step | minutes |
+|---|---|
+| install | 0.03 |
+| test (`make test`, 173 tests) | 0.50 |
+| build_sky130 | 0.00 |
+| check_arrays_sky130 | 0.02 |
+| signoff_sky130 (drc, lvs, pex, faults: cut_spacing, guard_ring_deleted) | 0.17 |
+| build_sg13g2 | 0.00 |
+| check_arrays_sg13g2 | 0.02 |
+| lvs_klayout_sg13g2 (`make lvs-klayout`, cs_unit and cs_array) | 0.12 |
+| signoff_sg13g2 (drc, lvs, pex, faults: cut_spacing, guard_ring_deleted) | 0.22 |
+| total | 1.10 |
+
+Budget (architecture section 5): CI whole <= 30 min on 8 cores. No bench runs yet.
+
+## Array areas
+
+Bounding boxes as drawn by the library from the sizing tables (`signoff run`'s area
+figure, the same runs as above).
+
+| cell | kit | area | budget (architecture section 1) | state |
+|---|---|---|---|---|
+| cs_unit | SKY130 | 114.17 um2 | | |
+| cs_array | SKY130 | 5795.5 um2 (25.55 x 226.83 um) | <= 6,000 um2 | within; about 1:9, to be redrawn near square (M-2) |
+| cs_unit | SG13G2 | 140.39 um2 | | |
+| cs_array | SG13G2 | 6965.5 um2 (30.31 x 229.81 um) | <= 6,000 um2 | over by 966 um2: the same 10 x 10 sites on a wider pitch (Metal1 spacing 0.22 um of M1.e, Via1 0.19 um, ThickGateOx 0.34 um past the gates) and a wider ring margin; the near-square redraw of the arrays (M-2) is where the outline is set again |
+
 # CI time budget: SKY130 ngspice stand-in (DR-2)
 
 One ngspice transient of a stand-in shaped like the trim top cell, timed against the
