@@ -229,18 +229,13 @@ def read_report(lvsdb: Path, cell: str) -> Verdict:
             warnings += sum(1 for n in xref.each_net_pair(cp) if n.status() == X.MatchWithWarning)
             continue
         details.append(f"circuit {_name(a)} vs {_name(b)}: {cp.status()}")
-        for n in xref.each_net_pair(cp):
-            if n.status() not in good:
-                details.append(f"  net {_name(n.first())} vs {_name(n.second())}: {n.status()}")
-        for d in xref.each_device_pair(cp):
-            if d.status() not in good:
-                details.append(f"  device {_device(d.first())} vs {_device(d.second())}: {d.status()}")
-        for p in xref.each_pin_pair(cp):
-            if p.status() not in good:
-                details.append(f"  pin {_name(p.first())} vs {_name(p.second())}: {p.status()}")
-        for s in xref.each_subcircuit_pair(cp):
-            if s.status() not in good:
-                details.append(f"  subcircuit {_name(s.first())} vs {_name(s.second())}: {s.status()}")
+        for kind, pairs, show in (("net", xref.each_net_pair(cp), _name),
+                                  ("device", xref.each_device_pair(cp), _device),
+                                  ("pin", xref.each_pin_pair(cp), _name),
+                                  ("subcircuit", xref.each_subcircuit_pair(cp), _name)):
+            for pr in pairs:
+                if pr.status() not in good:
+                    details.append(f"  {kind} {show(pr.first())} vs {show(pr.second())}: {pr.status()}")
     if top is None:
         raise LvsError(f"{lvsdb}: no cross-reference of cell {cell} with its schematic")
     nl = sum(1 for _ in top.first().each_device())
