@@ -14,11 +14,6 @@ from neptrim.check.arrays import CheckError, Mos
 from neptrim.prims import cs_array, cs_unit, mos
 
 KITS = ["sky130", "sg13g2"]
-# The marker layer proposed for each kit, added to a copy of the kit where its rule table
-# lacks one: sky130 met5.blockage, which Magic's GDS reading ignores by name and the
-# KLayout deck does not read; sg13g2 Exchange0, the layout rules' layer for data exchange,
-# not used in mask preparation.
-MARKER = {"sky130": (72, 10), "sg13g2": (190, 0)}
 CONFIG = {"cs_array": 1, "cs_unit": 0}
 
 
@@ -28,9 +23,9 @@ def kit(request):
 
 
 def marked(kit):
-    k = copy.deepcopy(kit)
-    k.layers.setdefault(arrays.MARKER, MARKER[kit.name])
-    return k
+    """The kit with its marker layer (each rule table names one: array_marker)."""
+    assert arrays.MARKER in kit.layers, f"{kit.name}: no {arrays.MARKER} layer in the rule table"
+    return copy.deepcopy(kit)
 
 
 # -- building and damaging cells -----------------------------------------------------------
