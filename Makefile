@@ -6,21 +6,25 @@
 #   make lvs-klayout     SG13G2 cells against their schematics, the kit's KLayout LVS deck
 KIT ?= sky130
 PYTHON ?= python3
-CELLS_sky130 := cs_unit cs_array
-CELLS_sg13g2 := cs_unit cs_array
+CELLS_sky130 := cs_unit cs_array inv nand2 nor2 bias cdac trim
+CELLS_sg13g2 := cs_unit cs_array inv nand2 nor2 bias cdac trim
 CELLS := $(CELLS_$(KIT))
 
 GDS_DIR := build/gds/$(KIT)
 NET_DIR := build/netlists/$(KIT)
 GDS := $(foreach c,$(CELLS),$(GDS_DIR)/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS),$(NET_DIR)/$(c).spice)
+# the benches' decks, netlisted from their xschem testbenches (signoff runs them)
+BENCHES := dac_tb
+BENCH_DIR := build/benches/$(KIT)
+DECKS := $(foreach b,$(BENCHES),$(BENCH_DIR)/$(b).spice)
 
 .PHONY: default all layouts netlists signoff check-arrays test sizing standin-timing clean lvs-klayout
 default: all
 all: layouts netlists signoff
 
 layouts: $(GDS)
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(DECKS)
 
 # the layout and the library's own netlist of each cell
 $(GDS_DIR)/%.gds: neptrim/*.py neptrim/prims/*.py neptrim/kits/$(KIT).toml designs/trim/sizing_$(KIT).toml
@@ -29,6 +33,9 @@ $(GDS_DIR)/%.gds: neptrim/*.py neptrim/prims/*.py neptrim/kits/$(KIT).toml desig
 # the schematic that signoff's LVS compares: xschem, netlisted from source
 $(NET_DIR)/%.spice: xschem/$(KIT)/%.sch xschem/$(KIT)/*.sym scripts/netlist_xschem.sh
 	bash scripts/netlist_xschem.sh $* $(NET_DIR) $(KIT)
+
+$(BENCH_DIR)/%.spice: xschem/$(KIT)/%.sch xschem/$(KIT)/*.sym scripts/netlist_xschem.sh
+	bash scripts/netlist_xschem.sh $* $(BENCH_DIR) $(KIT)
 
 signoff: layouts netlists
 	signoff run signoff/trim_$(KIT).toml
@@ -48,13 +55,20 @@ lvs-klayout:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the operating point that cs_unit's sizing table quotes
+# the operating points that the sizing table quotes: cs_unit, and the bias at each corner
+# of the specification (process:temperature in C:vdd in V)
 # (SG13G2's PSP models load through the kit's .spiceinit, copied into the run folder)
 sizing:
 	mkdir -p build/sizing/$(KIT)
 	cp benches/sizing/cs_unit_$(KIT).spice build/sizing/$(KIT)/
 	if [ $(KIT) = sg13g2 ]; then cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/$(KIT)/; fi
 	cd build/sizing/$(KIT) && PDK=ihp-sg13g2 ngspice -b cs_unit_$(KIT).spice | grep -E '^[a-z_]+ = '
+	for c in tt:27:3.3 ss:-40:3.0 ff:85:3.6; do \
+	  set -- $$(echo $$c | tr : ' '); echo "corner = $$1 $$2 C $$3 V"; \
+	  sed -e "s/CORNER/$$1/" -e "s/TEMP/$$2/" -e "s/VDD/$$3/" benches/sizing/bias_$(KIT).spice \
+	    > build/sizing/$(KIT)/bias_$$1.spice; \
+	  (cd build/sizing/$(KIT) && PDK=ihp-sg13g2 ngspice -b bias_$$1.spice | grep -E '^[a-z_]+ = '); \
+	done
 
 # DR-2: one ngspice run of a 300-MOS stand-in of the top, and of the model load alone
 # (docs/budget.md)

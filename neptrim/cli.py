@@ -1,5 +1,6 @@
 """python -m neptrim build --kit KIT --cell NAME --out DIR
 python -m neptrim check arrays --kit KIT --config TABLE GDS...
+python -m neptrim measure dac --coarse FILE    (neptrim/measure.py: DNL, LSB and full scale)
 
 build writes DIR/NAME.gds and DIR/NAME.spice. Any error (unknown kit, garbled rule table,
 unknown cell or parameter, a size off the grid or below the kit's minimum) is printed,
@@ -20,7 +21,7 @@ from pathlib import Path
 from . import kit as kitmod
 from .geom import ParamError
 from .kit import KitError
-from .prims import PRIMITIVES
+from .prims import COMPOSITES, PRIMITIVES
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -53,6 +54,8 @@ def build_cell(kit_name: str, cell: str, sizing: Path | None = None):
     if prim not in PRIMITIVES:
         raise BuildError(f"{path}: cell '{cell}' names no known primitive: {prim!r}")
     params.setdefault("name", cell)
+    if prim in COMPOSITES:  # a cell of cells takes its parts' sizes from the same table
+        params["sizing"] = table
     c = PRIMITIVES[prim](kit, params)
     c.label_ports()
     return c
@@ -94,9 +97,17 @@ def main(argv: list[str] | None = None) -> int:
     a.add_argument("--kit", required=True)
     a.add_argument("--config", required=True, type=Path, help="array table (designs/trim/arrays_KIT.toml)")
     a.add_argument("gds", nargs="*", type=Path)
+    m = sub.add_parser("measure", help="measurements from a bench's ngspice output")
+    benches = m.add_subparsers(dest="bench", required=True)
+    d = benches.add_parser("dac", help="DNL, LSB and full scale of the dac bench's sweep")
+    d.add_argument("--coarse", required=True, type=Path,
+                   help="the coarse sweep's wrdata file (dac_coarse.txt)")
     args = ap.parse_args(argv)
     if args.cmd == "check":
         return check_arrays(args.kit, args.config, args.gds)
+    if args.cmd == "measure":
+        from . import measure
+        return measure.run_dac(args.coarse)
     try:
         c = build_cell(args.kit, args.cell, args.sizing)
         gds, spice = write_cell(c, args.out)

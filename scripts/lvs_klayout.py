@@ -238,8 +238,7 @@ def read_report(lvsdb: Path, cell: str) -> Verdict:
                     details.append(f"  {kind} {show(pr.first())} vs {show(pr.second())}: {pr.status()}")
     if top is None:
         raise LvsError(f"{lvsdb}: no cross-reference of cell {cell} with its schematic")
-    nl = sum(1 for _ in top.first().each_device())
-    ns = sum(1 for _ in top.second().each_device())
+    nl, ns = flat_devices(top.first()), flat_devices(top.second())
     match = not details and nl == ns and nl > 0
     if nl != ns:
         details.append(f"devices: {nl} in the layout, {ns} in the schematic")
@@ -249,6 +248,13 @@ def read_report(lvsdb: Path, cell: str) -> Verdict:
     text = lvsdb.read_text()
     details += [f"  deck: {m}" for m in re.findall(r"M\(E B\('(.*?)'\)\)", text)]
     return Verdict(match, nl, ns, details, warnings)
+
+
+def flat_devices(circuit) -> int:
+    """Devices of a circuit and of all that it places, counted once per placement: a top
+    cell that only places others (trim: bias and cdac) holds them all."""
+    return sum(1 for _ in circuit.each_device()) + sum(
+        flat_devices(sc.circuit_ref()) for sc in circuit.each_subcircuit())
 
 
 def read_verdict(run_dir: Path, base: str, cell: str, exit_code: int) -> Verdict:

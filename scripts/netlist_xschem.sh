@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
-# Netlist one xschem schematic to a SPICE subcircuit for LVS.
+# Netlist one xschem schematic to a SPICE subcircuit for LVS, or a testbench to its deck.
 # Usage: scripts/netlist_xschem.sh CELL OUTDIR [KIT]
 #   reads xschem/KIT/CELL.sch, writes OUTDIR/CELL.spice holding ".subckt CELL <ports>".
+#   A CELL named *_tb is a testbench: its deck is netlisted as a top level (no .subckt
+#   around it) and must hold the control block of its measurement.
 set -euo pipefail
 
 out=
@@ -41,7 +43,10 @@ rm -f "$out"
 # undo_type memory: runs started together do not share an undo directory.
 # bespice_listen_port {}: no TCP listener, which parallel runs would fight over.
 # The kit's folder is on the symbol path so that cells find each other's symbols.
-tcl="set undo_type memory; set lvs_netlist 1; set top_is_subckt 1"
+case $cell in
+  *_tb) tcl="set undo_type memory; set lvs_netlist 0; set top_is_subckt 0" ;;
+  *) tcl="set undo_type memory; set lvs_netlist 1; set top_is_subckt 1" ;;
+esac
 tcl="$tcl; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH {:$libdir}"
 
 if ! PDK=$pdk xschem -n -s -q -x -r --rcfile "$rcfile" --tcl "$tcl" \
@@ -56,8 +61,11 @@ if grep -q "Tcl_AppInit() error" "$log"; then
 fi
 
 [ -s "$out" ] || { cat "$log" >&2; die "no netlist written to $out"; }
-grep -qiE "^\.subckt[[:space:]]+$cell([[:space:]]|$)" "$out" \
-  || die "$out has no '.subckt $cell' line"
+case $cell in
+  *_tb) grep -qi "^\.control" "$out" || die "$out has no .control block" ;;
+  *) grep -qiE "^\.subckt[[:space:]]+$cell([[:space:]]|$)" "$out" \
+       || die "$out has no '.subckt $cell' line" ;;
+esac
 # xschem exits 0 even when a symbol is not found; it leaves a comment instead.
 if grep -q "IS MISSING" "$out" || grep -q "Symbol not found" "$log"; then
   grep -h "IS MISSING\|Symbol not found" "$out" "$log" >&2 || true

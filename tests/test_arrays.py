@@ -14,7 +14,7 @@ from neptrim.check.arrays import CheckError, Mos
 from neptrim.prims import cs_array, cs_unit, mos
 
 KITS = ["sky130", "sg13g2"]
-CONFIG = {"cs_array": 1, "cs_unit": 0}
+CONFIG = {"cs_array": 1, "cs_unit": 0, "inv": 0, "nand2": 0, "nor2": 0, "bias": 1, "cdac": 1, "trim": 2}
 
 
 @pytest.fixture(params=KITS)

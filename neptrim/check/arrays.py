@@ -358,9 +358,35 @@ def stacks(mos: list[Mos], series: set) -> list[int]:
     return [root(i) for i in range(len(mos))]
 
 
+def clusters(ms: list[Mos]) -> list[list[Mos]]:
+    """Devices apart by no more than a device's longer side, joined in chains: two arrays
+    that share their nets but lie apart (a reference and the array it feeds) stay two."""
+    parent = list(range(len(ms)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    # a device read without its shapes stands at its gate centre
+    boxes = [m.gates.bbox() if not m.gates.is_empty() else db.Box(m.x, m.y, m.x, m.y) for m in ms]
+    for i in range(len(ms)):
+        reach = max(ms[i].w, ms[i].l)
+        near = boxes[i].enlarged(reach, reach)
+        for j in range(i + 1, len(ms)):
+            if near.touches(boxes[j]):
+                parent[root(j)] = root(i)
+    out: dict[int, list[Mos]] = {}
+    for i, m in enumerate(ms):
+        out.setdefault(root(i), []).append(m)
+    return list(out.values())
+
+
 def find_arrays(mos: list[Mos], series: set, names: dict | None = None) -> list[Array]:
     """Groups of MIN_UNITS or more devices of one device, W and L with a common gate net
-    and a common source/drain net, largest first; a stack joins one array at most.
+    and a common source/drain net, lying together (clusters), largest first; a stack joins
+    one array at most.
 
     Of two groups equally large, the one of the larger gate area is taken: that is a
     current source's side of a stack rather than its cascode's. They tie only where every
@@ -377,8 +403,9 @@ def find_arrays(mos: list[Mos], series: set, names: dict | None = None) -> list[
             for n in set(m.sd):
                 count.setdefault(n, []).append(m)
         for net, ms in count.items():
-            if len(ms) >= MIN_UNITS:
-                candidates.append((-len(ms), -w * l, dev, w, l, gate, net, ms))
+            for part in clusters(ms):
+                if len(part) >= MIN_UNITS:
+                    candidates.append((-len(part), -w * l, dev, w, l, gate, net, part))
     name = (lambda n: names.get(n, str(n))) if names else str
     candidates.sort(key=lambda c: (*c[:5], name(c[5]), name(c[6])))
     stack_of = stacks(mos, series)

@@ -1,6 +1,15 @@
 """Primitives: each a function (kit, params) -> Cell with its ports and netlist."""
 from .array import common_centroid, cs_array, cs_unit
+from .logic import inv, nand2, nor2
 from .mos import mos
 from .ring import ring, tap
 
-PRIMITIVES = {"mos": mos, "tap": tap, "ring": ring, "cs_unit": cs_unit, "cs_array": cs_array}
+PRIMITIVES = {"mos": mos, "tap": tap, "ring": ring, "cs_unit": cs_unit, "cs_array": cs_array,
+              "inv": inv, "nand2": nand2, "nor2": nor2}
+
+# The trim block's own cells: channels of parts whose sizes come from the same table.
+from .assemble import mos_row  # noqa: E402
+from .trim import bias, cdac, trim  # noqa: E402
+
+PRIMITIVES.update({"mos_row": mos_row, "bias": bias, "cdac": cdac, "trim": trim})
+COMPOSITES = {"bias", "cdac", "trim"}

@@ -252,7 +252,7 @@ def cs_array(kit: Kit, params: dict) -> Cell:
     c.netlist = (cs_unit_netlist(kit, dev, unit, w, l1, l2)
                  + f".subckt {c.name} {' '.join(order)}\n{body}\n.ends\n")
     c.info.update(grid=grid, full=full, pitch_x=pitch_x, pitch_y=pitch_y, segments=segments,
-                  units=len(lines), guard_ring=guard)
+                  units=len(lines), guard_ring=guard, ring=rg)
     return c
 
 

@@ -1,0 +1,40 @@
+* Bias operating point on SG13G2 at one corner: IREF = 1 uA into the reference (4 cascoded
+* units, a diode at the cascode's drain), VC from the diode MVC fed through the PMOS mirror,
+* and one unit of the array at VCM through its switch. Prints the unit's current and the
+* Vds that VC leaves its current source (the sizing table quotes them).
+* Run: make sizing KIT=sg13g2 (the kit's .spiceinit loads the PSP models; the target sets CORNER, TEMP and VDD for tt, ss_3v0_m40 and ff_3v6_85).
+.lib cornerMOShv.lib mos_CORNER
+.temp TEMP
+.param vdd=VDD
+.subckt unit D VB VC VS
+xm1 x VB VS 0 sg13_hv_nmos w=0.84u l=20u ng=1 m=1
+xm2 D VC x 0 sg13_hv_nmos w=0.84u l=1u ng=1 m=1
+.ends
+vdd vdd 0 {vdd}
+iref vdd vb 1u
+xr1 vb vb vc 0 unit
+xr2 vb vb vc 0 unit
+xr3 vb vb vc 0 unit
+xr4 vb vb vc 0 unit
+xleg pg vb 0 0 sg13_hv_nmos w=3.36u l=20u ng=1 m=1
+xp1 pg pg vdd vdd sg13_hv_pmos w=0.84u l=4u ng=1 m=1
+xp2 vc pg vdd vdd sg13_hv_pmos w=0.84u l=4u ng=1 m=1
+xvc vc vc 0 0 sg13_hv_nmos w=0.84u l=20u ng=1 m=1
+vcm cm 0 {vdd/2}
+xu1 d vb vc 0 unit
+xsw cm vdd d 0 sg13_hv_nmos w=0.42u l=0.45u ng=1 m=1
+.control
+set num_threads=1
+op
+let bias_vb_v = v(vb)
+let bias_vc_v = v(vc)
+let unit_vds_v = v(xu1.x)
+let unit_current_ua = -i(vcm) * 1e6
+let bias_idd_ua = -i(vdd) * 1e6
+echo "bias_vb_v = $&bias_vb_v"
+echo "bias_vc_v = $&bias_vc_v"
+echo "unit_vds_v = $&unit_vds_v"
+echo "unit_current_ua = $&unit_current_ua"
+echo "bias_idd_ua = $&bias_idd_ua"
+.endc
+.end

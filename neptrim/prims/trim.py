@@ -1,0 +1,122 @@
+"""The offset-trim block's own cells: bias, cdac and the top cell trim.
+
+Each is a channel (assemble.py) of parts drawn by the other primitives; sizes come from
+the kit's sizing table (designs/trim/sizing_KIT.toml), which the build hands over whole.
+"""
+from __future__ import annotations
+
+from ..geom import Cell, ParamError
+from ..kit import Kit
+from .array import cs_array
+from .assemble import channel, gate_row, mos_row, pins_up_array
+from .base import Rules, check_params
+
+
+def _section(table: dict, name: str) -> dict:
+    if name not in table:
+        raise ParamError(f"sizing table has no section [{name}]")
+    d = dict(table[name])
+    d.pop("primitive", None)
+    return d
+
+
+def _array_part(kit: Kit, params: dict, name: str) -> Cell:
+    p = dict(params)
+    p["name"] = name
+    return pins_up_array(cs_array(kit, p), Rules(kit))
+
+
+BIAS_PARAMS = {"sizing", "name", "reference", "leg", "vc_diode", "p_mirror"}
+
+
+def bias_parts(kit: Kit, params: dict) -> list:
+    """IREF into a diode-connected reference of cascoded units (a 2 x 2 cs_array with its
+    dummy ring), whose cascode gate VC comes from a diode fed through a PMOS mirror."""
+    check_params(params, BIAS_PARAMS, "bias")
+    table = params["sizing"]
+    ref = _section(table, params.get("reference", "cs_ref"))
+    leg, vcd, pm = params.get("leg"), params.get("vc_diode"), params.get("p_mirror")
+    for n, v in (("leg", leg), ("vc_diode", vcd), ("p_mirror", pm)):
+        if not isinstance(v, dict) or "w" not in v or "l" not in v:
+            raise ParamError(f"bias: parameter {n} must be {{w = um, l = um}}")
+    ref_cell = _array_part(kit, ref, "cs_ref")
+    nrow = mos_row(kit, {"device": "nmos", "ring": "VSS", "name": "bias_n", "devices": [
+        {"name": "MLEG", "w": leg["w"], "l": leg["l"], "gates": ["VB"], "regions": ["VSS", "PG"]},
+        {"name": "MVC", "w": vcd["w"], "l": vcd["l"], "gates": ["VC"], "regions": ["VSS", "VC"]}]})
+    prow = mos_row(kit, {"device": "pmos", "ring": "VDD", "name": "bias_p", "devices": [
+        {"name": "MP1", "w": pm["w"], "l": pm["l"], "gates": ["PG"], "regions": ["VDD", "PG"]},
+        {"name": "MP2", "w": pm["w"], "l": pm["l"], "gates": ["PG"], "regions": ["VDD", "VC"]}]})
+    return [(ref_cell, {"REF": "VB", "VS": "VSS", "GR": "VSS"}), (nrow, {}), (prow, {})]
+
+
+def bias(kit: Kit, params: dict) -> Cell:
+    """Ports: VB (IREF flows in here), VC, VDD, VSS."""
+    return channel(kit, params.get("name", "bias"), bias_parts(kit, params),
+                   ["VB", "VC", "VDD", "VSS"])
+
+
+SEGMENTS = ["D1", "D2", "D4", "D8", "D16A", "D16B", "D16C"]
+
+# The code drivers: each segment's switch pair takes Bk (to OUTP) and BBk (to OUTN).
+# C3..C0 drive the binary segments; C5 and C4 decode to the thermometer segments,
+# D16A on from code 16 (C4 or C5), D16B from 32 (C5), D16C from 48 (C4 and C5).
+DRIVERS = [
+    ("inv", {"A": "C0", "Y": "BB0"}), ("inv", {"A": "BB0", "Y": "B0"}),
+    ("inv", {"A": "C1", "Y": "BB1"}), ("inv", {"A": "BB1", "Y": "B1"}),
+    ("inv", {"A": "C2", "Y": "BB2"}), ("inv", {"A": "BB2", "Y": "B2"}),
+    ("inv", {"A": "C3", "Y": "BB3"}), ("inv", {"A": "BB3", "Y": "B3"}),
+    ("nor2", {"A": "C4", "B": "C5", "Y": "BB4"}), ("inv", {"A": "BB4", "Y": "B4"}),
+    ("inv", {"A": "C5", "Y": "BB5"}), ("inv", {"A": "BB5", "Y": "B5"}),
+    ("nand2", {"A": "C4", "B": "C5", "Y": "BB6"}), ("inv", {"A": "BB6", "Y": "B6"}),
+]
+
+CDAC_PARAMS = {"sizing", "name", "array", "switch_l", "switch_w_unit", "switch_w_max"}
+
+
+def switch_row(kit: Kit, params: dict, units: dict[str, int]) -> Cell:
+    """One differential NMOS pair per segment on one diffusion: OUTP at the bottom, the
+    segment's drain in the middle, OUTN at the top. Width in proportion to the segment's
+    units (capped), so every pair drops about the same voltage."""
+    l = params.get("switch_l")
+    wu = params.get("switch_w_unit")
+    wmax = params.get("switch_w_max")
+    devs = []
+    for k, seg in enumerate(SEGMENTS):
+        w = round(min(wu * units[seg], wmax), 3)
+        devs.append({"name": f"MSW{k}", "w": w, "l": l, "gates": [f"B{k}", f"BB{k}"],
+                     "regions": ["OUTP", seg, "OUTN"]})
+    return mos_row(kit, {"device": "nmos", "devices": devs, "ring": "VSS", "name": "cdac_sw"})
+
+
+def cdac_parts(kit: Kit, params: dict) -> list:
+    check_params(params, CDAC_PARAMS, "cdac")
+    table = params["sizing"]
+    arr = _section(table, params.get("array", "cs_array"))
+    segs = {str(n): k for n, k in arr.get("segments", [])}
+    if sorted(segs) != sorted(SEGMENTS):
+        raise ParamError(f"cdac: the array's segments must be {', '.join(SEGMENTS)}")
+    array = _array_part(kit, arr, "cs_array")
+    sw = switch_row(kit, params, segs)
+    gates = gate_row(kit, [(_section(table, kind) | {"kind": kind}, nets) for kind, nets in DRIVERS],
+                     "cdac_drv")
+    return [(array, {"VS": "VSS", "GR": "VSS"}), (sw, {}), (gates, {})]
+
+
+def cdac(kit: Kit, params: dict) -> Cell:
+    """Ports: VB VC VDD VSS C0..C5 OUTP OUTN."""
+    return channel(kit, params.get("name", "cdac"), cdac_parts(kit, params),
+                   ["VB", "VC", "VDD", "VSS"] + [f"C{i}" for i in range(6)] + ["OUTP", "OUTN"])
+
+
+TRIM_PARAMS = {"sizing", "name", "bias", "cdac"}
+
+
+def trim(kit: Kit, params: dict) -> Cell:
+    """The top cell as built so far: bias and cdac. Ports: IREF VDD VSS C0..C5 OUTP OUTN;
+    IREF is the bias's VB, the reference's diode node."""
+    check_params(params, TRIM_PARAMS, "trim")
+    table = params["sizing"]
+    b = bias(kit, dict(_section(table, params.get("bias", "bias")), sizing=table, name="bias"))
+    d = cdac(kit, dict(_section(table, params.get("cdac", "cdac")), sizing=table, name="cdac"))
+    return channel(kit, params.get("name", "trim"), [(b, {"VB": "IREF"}), (d, {"VB": "IREF"})],
+                   ["IREF", "VDD", "VSS"] + [f"C{i}" for i in range(6)] + ["OUTP", "OUTN"])

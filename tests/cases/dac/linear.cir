@@ -1,0 +1,16 @@
+* Ideal coarse DAC, perfectly linear: OUTP sinks iu per code, OUTN the complement.
+.param iu = 250n
+vcode code 0 0
+vcm cm 0 0.9
+vop cm outp 0
+von cm outn 0
+bp outp 0 i = {iu} * v(code)
+bn outn 0 i = {iu} * (63 - v(code))
+.control
+set num_threads=1
+dc vcode 0 63 1
+set wr_singlescale
+set wr_vecnames
+wrdata dac_coarse.txt i(vop) i(von)
+.endc
+.end

@@ -1,0 +1,93 @@
+"""Rows of devices and the channel that wires blocks (neptrim/prims/assemble.py)."""
+import pytest
+
+from neptrim.geom import ParamError
+from neptrim.prims.assemble import channel, column_pitch, land, mos_row
+from neptrim.prims.base import Rules
+
+PAIR = {"name": "MSW", "w": 0.84, "l": 20, "gates": ["B", "BB"], "regions": ["OUTP", "S", "OUTN"]}
+ONE = {"name": "MLEG", "w": 3.36, "l": 20, "gates": ["VB"], "regions": ["VSS", "PG"]}
+
+
+def row(kit, devices, device="nmos", ring="VSS", name="r"):
+    return mos_row(kit, {"device": device, "devices": devices, "ring": ring, "name": name})
+
+
+def devices_of(netlist):
+    return [ln.split() for ln in netlist.splitlines() if ln.startswith("X")]
+
+
+def test_a_pair_is_two_devices_in_series_through_its_middle_region(anykit):
+    c = row(anykit, [PAIR])
+    d = devices_of(c.netlist)
+    # drain gate source body: the lower gate joins OUTP to S, the upper S to OUTN
+    assert [x[1:5] for x in d] == [["S", "B", "OUTP", "VSS"], ["OUTN", "BB", "S", "VSS"]]
+    assert sorted(c.port_order) == sorted(["B", "BB", "OUTP", "S", "OUTN", "VSS"])
+
+
+def test_every_terminal_and_the_ring_rise_to_one_top_edge(anykit):
+    c = row(anykit, [PAIR, ONE])
+    R = Rules(anykit)
+    pins = c.info["pins"]
+    assert {p[0] for p in pins} == {"B", "BB", "OUTP", "S", "OUTN", "VSS", "VB", "PG"}
+    # 5 terminals of the pair, 3 of the single device, 1 ring
+    assert len(pins) == 9
+    tops = {p[3] for p in pins}
+    assert tops == {c.bbox(["met2"])[3]}
+    cols = sorted(p[1] for p in pins)
+    assert all(b - a >= land(R) + R.met2_space for a, b in zip(cols, cols[1:]))
+
+
+def test_a_pmos_row_sits_in_a_well_that_covers_its_ring(anykit):
+    c = row(anykit, [ONE], device="pmos", ring="VDD")
+    well, metal = c.bbox(["nwell"]), c.bbox(["met1"])  # the ring is the outermost met1
+    assert well[0] < metal[0] and well[1] < metal[1] and well[2] > metal[2] and well[3] > metal[3]
+    assert devices_of(c.netlist)[0][4] == "VDD"
+
+
+@pytest.mark.parametrize("bad, says", [
+    ({"devices": []}, "devices"),
+    ({"devices": [dict(PAIR, regions=["OUTP", "S"])]}, "one more regions"),
+    ({"devices": [dict(ONE, w=0.1)]}, "MLEG.w"),
+    ({"devices": [dict(ONE, l=0.1)]}, "MLEG.l"),
+    ({"devices": [dict(ONE, w=0.8433)]}, "off the"),
+    ({"ring": ""}, "ring"),
+])
+def test_what_a_row_cannot_draw_fails_by_name(sky130, bad, says):
+    params = {"device": "nmos", "devices": [ONE], "ring": "VSS", "name": "r"} | bad
+    with pytest.raises(ParamError, match=says):
+        mos_row(sky130, params)
+
+
+def test_a_channel_joins_each_net_on_one_track(anykit):
+    a = row(anykit, [ONE])
+    b = row(anykit, [dict(ONE, name="M2", regions=["VSS", "VB"], gates=["VB"])], name="r2")
+    c = channel(anykit, "two", [(a, {}), (b, {})], ["VB", "VSS", "PG"])
+    R = Rules(anykit)
+    # one met1 track per net of the parts: VB, VSS, PG
+    import klayout.db as db
+    m1 = db.Region(c.cell.begin_shapes_rec(c.layout.layer(*anykit.layer("met1"))))
+    top_parts = max(b[3] for b in [c.bbox(["met2"])])  # the channel is the highest met1
+    tracks = [p for p in m1.merged().each() if p.bbox().bottom > max(a.bbox()[3], b.bbox()[3])]
+    assert len(tracks) == 3
+    assert c.port_order == ["VB", "VSS", "PG"]
+    assert "\nXr VB PG VSS r\n" in c.netlist and "\nXr2 VB VSS r2\n" in c.netlist
+    assert column_pitch(c, R) >= land(R) + max(R.met1_space, R.met2_space)
+    assert top_parts > 0
+
+
+def test_a_net_that_reaches_one_pin_only_fails(sky130):
+    a = row(sky130, [ONE])
+    with pytest.raises(ParamError, match="reaches only one pin"):
+        channel(sky130, "one", [(a, {})], ["VSS"])
+
+
+def test_an_external_net_that_meets_no_part_fails(sky130):
+    a = row(sky130, [ONE])
+    with pytest.raises(ParamError, match="meets no part"):
+        channel(sky130, "one", [(a, {})], ["VB", "VSS", "PG", "NOPE"])
+
+
+def test_two_parts_of_one_name_fail(sky130):
+    with pytest.raises(ParamError, match="share a name"):
+        channel(sky130, "two", [(row(sky130, [ONE]), {}), (row(sky130, [ONE]), {})], ["VSS"])

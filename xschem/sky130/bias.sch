@@ -1,0 +1,94 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias: IREF (1 uA) flows into VB, the drains of the reference cs_ref (4 units,
+a diode at the cascode's drain); the array's units copy 0.25 uA each.
+VC: the cascode gate, from the diode MVC fed with about 1 uA by the PMOS mirror
+MP1/MP2 from the leg MLEG (4 units wide) on VB; it keeps the units' current
+sources at Vds = 0.47 to 0.65 V over the corners (sizing table)} -400 -500 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -160 0 0 {name=p1 lab=VB}
+C {opin.sym} -300 -130 0 0 {name=p2 lab=VC}
+C {iopin.sym} -300 -100 0 0 {name=p3 lab=VDD}
+C {iopin.sym} -300 -70 0 0 {name=p4 lab=VSS}
+C {cs_ref.sym} 0 0 0 0 {name=XREF}
+C {lab_pin.sym} 80 10 2 0 {name=l1 sig_type=std_logic lab=VB}
+C {lab_pin.sym} -80 10 0 0 {name=l2 sig_type=std_logic lab=VB}
+C {lab_pin.sym} -80 30 0 0 {name=l3 sig_type=std_logic lab=VC}
+C {lab_pin.sym} -80 50 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 70 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=MLEG
+W=3.36
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -30 3 0 {name=l6 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 320 30 1 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 0 2 0 {name=l9 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 0 0 0 {name=MVC
+W=0.84
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -30 3 0 {name=l10 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 480 0 0 0 {name=l11 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 520 30 1 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 0 2 0 {name=l13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -200 0 0 {name=MP1
+W=0.84
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -170 3 0 {name=l14 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 280 -200 0 0 {name=l15 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 320 -230 1 0 {name=l16 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 -200 2 0 {name=l17 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 -200 0 0 {name=MP2
+W=0.84
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -170 3 0 {name=l18 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 480 -200 0 0 {name=l19 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 520 -230 1 0 {name=l20 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 -200 2 0 {name=l21 sig_type=std_logic lab=VDD}

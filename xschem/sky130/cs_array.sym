@@ -1,0 +1,49 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 60 -10 60 150 {}
+L 4 60 150 -60 150 {}
+L 4 -60 150 -60 -10 {}
+L 4 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=D1 dir=inout}
+T {D1} -55 4 0 0 0.2 0.2 {}
+L 4 -80 30 -60 30 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=D2 dir=inout}
+T {D2} -55 24 0 0 0.2 0.2 {}
+L 4 -80 50 -60 50 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=D4 dir=inout}
+T {D4} -55 44 0 0 0.2 0.2 {}
+L 4 -80 70 -60 70 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=D8 dir=inout}
+T {D8} -55 64 0 0 0.2 0.2 {}
+L 4 -80 90 -60 90 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=D16A dir=inout}
+T {D16A} -55 84 0 0 0.2 0.2 {}
+L 4 -80 110 -60 110 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=D16B dir=inout}
+T {D16B} -55 104 0 0 0.2 0.2 {}
+L 4 -80 130 -60 130 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=D16C dir=inout}
+T {D16C} -55 124 0 0 0.2 0.2 {}
+L 4 60 10 80 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=VB dir=in}
+T {VB} 55 4 0 1 0.2 0.2 {}
+L 4 60 30 80 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=VC dir=in}
+T {VC} 55 24 0 1 0.2 0.2 {}
+L 4 60 50 80 50 {}
+B 5 77.5 47.5 82.5 52.5 {name=VS dir=inout}
+T {VS} 55 44 0 1 0.2 0.2 {}
+L 4 60 70 80 70 {}
+B 5 77.5 67.5 82.5 72.5 {name=GR dir=inout}
+T {GR} 55 64 0 1 0.2 0.2 {}
+T {@symname} -40 -30 0 0 0.25 0.25 {}
+T {@name} 65 -30 0 0 0.25 0.25 {}
