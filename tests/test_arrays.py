@@ -267,6 +267,49 @@ def test_two_placed_arrays_with_the_same_labels_are_two_arrays(sky130, tmp_path)
     assert text.count("guard ring closed") == 2
 
 
+def bias(kit):
+    """bias as the build draws it: its reference cs_ref is 2 x 2 units in a ring of dummies,
+    each unit a diode (the bias joins its drain to the gate net VB)."""
+    from neptrim.cli import build_cell
+    return build_cell(kit.name, "bias")
+
+
+def remove_reference_unit(c, row, col):
+    """One site's unit of the bias's cs_ref, in that cell's own coordinates."""
+    from neptrim.geom import Cell
+    sub = next(ci for ci in c.layout.each_cell() if ci.name == "cs_ref")
+    pitches = {k: design(c.kit).info[k] for k in ("pitch_x", "pitch_y")}
+    remove_unit(Cell(c.kit, c.layout, sub, info=pitches), row, col)
+
+
+def test_a_diode_reference_counts_its_units_as_active(kit, tmp_path):
+    text, ok = check(kit, tmp_path, [bias(kit)], {"bias": 1})
+    assert ok, text
+    assert "16 units (4 active, 12 dummies) on 4 x 4 sites" in text
+
+
+@pytest.mark.parametrize("row, col, side", [(0, 1, "below"), (3, 2, "above"), (1, 0, "left"),
+                                            (2, 3, "right")])
+def test_a_diode_reference_missing_a_dummy_fails(kit, tmp_path, row, col, side):
+    c = bias(kit)
+    remove_reference_unit(c, row, col)
+    text, ok = check(kit, tmp_path, [c], {"bias": 1})
+    assert not ok
+    assert f"FAIL bias: missing dummy {side}" in text
+
+
+def test_two_arrays_on_the_same_nets_but_apart_are_two(sky130, tmp_path):
+    """In trim the bias's reference and cdac's cs_array share their gate net (IREF) and
+    source net (VSS), wired; lying apart in rings of their own they are two arrays."""
+    from neptrim.cli import build_cell
+    c = build_cell("sky130", "trim")
+    text, ok = check(sky130, tmp_path, [c], {"trim": 2})
+    assert ok, text
+    assert "trim: 2 arrays, 116 units, 49 dummies" in text
+    assert "gate IREF, source VSS: 100 units" in text and "gate IREF, source VSS: 16 units" in text
+    assert text.count("guard ring closed") == 2
+
+
 # -- inputs that are missing or garbled ----------------------------------------------------
 
 def test_missing_empty_and_garbled_gds_fail(sky130, tmp_path):
@@ -439,3 +482,21 @@ def test_a_tie_goes_to_the_larger_gate_area(long_first):
     series = {f"x{u}" for u in range(4)}
     found = arrays.find_arrays(ms, series)
     assert [(a.gate, a.source, len(a.units)) for a in found] == [("VB", "VS", 4)]
+
+
+@pytest.mark.parametrize("extra, arrays_found", [(0, [8]), (1, [4, 4])])
+def test_units_apart_by_a_unit_length_join_one_step_further_do_not(extra, arrays_found):
+    """Two rows of four equal units on one gate and source net: a gap of exactly a unit's
+    longer side (L) joins them into one array, one dbu more leaves two; both orders."""
+    w, l = 840, 20000
+
+    def unit(i, x, y):
+        return Mos(i, "nmos", w, l, "G", ("S", f"d{i}"), x + w // 2, y + l // 2,
+                   db.Region(db.Box(x, y, x + w, y + l)))
+
+    first = [unit(i, i * 2 * w, 0) for i in range(4)]
+    second = [unit(4 + i, i * 2 * w, l + l + extra) for i in range(4)]
+    for ms in (first + second, second + first):
+        ms = [Mos(k, m.device, m.w, m.l, m.gate, m.sd, m.x, m.y, m.gates) for k, m in enumerate(ms)]
+        found = arrays.find_arrays(ms, set())
+        assert sorted(len(a.units) for a in found) == arrays_found

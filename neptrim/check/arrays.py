@@ -20,8 +20,9 @@ such a group too. A device belongs to one array only, and
 so does every device in series with it (joined through nodes that hold exactly two
 source/drain terminals and nothing else, as a cascode's inner node): the largest group is
 taken first, so an array's cascodes, which share their drains in groups, are not arrays of
-their own. A device is a dummy when its drain is the array's source or gate net, or leads
-through series devices only to a node that is the source net. A labelled node is a port,
+their own. A device is a dummy when its drain is the array's source net, or leads through
+series devices only to a node that is the source net; a drain on the gate net is a diode
+(a bias reference's unit) and counts as active. A labelled node is a port,
 never a series node: an output is told from an inner node by its label, so a cell is
 checked as `neptrim build` writes it, with its ports labelled.
 
@@ -421,12 +422,13 @@ def find_arrays(mos: list[Mos], series: set, names: dict | None = None) -> list[
 
 
 def is_dummy(m: Mos, source, gate, mos: list[Mos], drawn: Drawn, series: set) -> bool:
-    """The device's current path ends back on the array's source or gate net."""
+    """The device's current path ends back on the array's source net. A path that ends on
+    the gate net is a diode (a reference's unit), which is active."""
     a, b = m.sd
     node = b if a == source else a
     here, seen = m.index, {m.index}
     while True:
-        if node in (source, gate):
+        if node == source:
             return True
         if node not in series:
             return False

@@ -7,11 +7,23 @@ offset trim of a fully differential in-amp (6-bit segmented coarse DAC, 8-bit
 current-division fine DAC, hysteresis comparator, SAR at 100 kHz), to be signed off on
 SKY130 (nfet/pfet_g5v0d10v5) and SG13G2 (sg13_hv_nmos/pmos).
 
-Built so far: the rule tables of SKY130 and SG13G2, the primitives (the same code draws on
-both; the kits differ only in their tables), and the coarse DAC's unit cell `cs_unit` and
-its 8 x 8 common-centroid array `cs_array` on both kits, with xschem schematics; the
-array check, which holds every current-source array it finds to its guard ring and its
-ring of dummies. What is not built yet is listed, row by row, in `signoff/pending`.
+Built so far, on both kits (the same code draws on both; the kits differ only in their
+rule tables): the coarse DAC whole and the top cell `trim` as far as it goes.
+
+| cell | what | drawn by |
+|---|---|---|
+| `cs_unit`, `cs_array` | the cascoded unit sink (0.25 uA) and its 8 x 8 common-centroid array in a ring of dummies and a guard ring | `neptrim/prims/array.py` |
+| `inv`, `nand2`, `nor2` | 3.3 V CMOS gates, each with its own body taps | `neptrim/prims/logic.py` |
+| `bias` | IREF (1 uA) into a 2 x 2 reference array (`cs_ref`); the cascode gate VC from a diode fed through a PMOS mirror | `neptrim/prims/trim.py` |
+| `cdac` | cs_array, one switch pair per segment, the code drivers and the 2-to-3 thermometer decoder | `neptrim/prims/trim.py` |
+| `trim` | bias and cdac; pins VDD VSS IREF OUTP OUTN C0..C5 | `neptrim/prims/trim.py` |
+
+Each has an xschem schematic in `xschem/KIT/`. A cell of cells is a channel
+(`neptrim/prims/assemble.py`): its parts stand side by side and bring every net up to
+their top edge on met2; one met1 track per net above them joins them. The array check
+holds every current-source array it finds to its guard ring and its ring of dummies.
+The fine DAC, the comparator and the SAR are not built yet; what is not built is listed,
+row by row, in `signoff/pending`.
 
 ## Set up and run
 
@@ -30,7 +42,7 @@ Per kit (KIT=sky130 or sg13g2):
 
     make all KIT=sg13g2            # the same as make, for SG13G2
     make check-arrays KIT=sg13g2   # the array check on every built cell of the kit
-    make sizing KIT=sg13g2         # the operating point that cs_unit's sizing table quotes
+    make sizing KIT=sg13g2         # the operating points that the sizing table quotes
 
 One cell on its own: `python3 -m neptrim build --kit sky130 --cell cs_array --out DIR`
 writes `DIR/cs_array.gds` and `DIR/cs_array.spice`.
@@ -54,6 +66,18 @@ many arrays each cell holds. It does not yet find an M-2M ladder (`signoff/pendi
 (`sg13g2.lvs`, through its `run_lvs.py`) on each, layout against its xschem netlist; the
 deck's verdict decides, and a deck that cannot run or a report that cannot be read fails.
 One run folder per cell: `build/lvs_klayout/CELL/` (`verdict.txt`, the deck's log and report).
+
+## Benches
+
+`dac` (`xschem/KIT/dac_tb.sch`, netlisted by `make netlists` to
+`build/benches/KIT/dac_tb.spice`): OUTP and OUTN held at VCM = vdd/2 by 0 V sources, IREF
+from an ideal 1 uA source, the coarse code walked 0..63 as one DC sweep of a
+code-decoding source, `.options reltol=1e-6 vntol=1e-9 abstol=1e-15`. The deck writes
+`dac_coarse.txt`; the measurement, `python3 -m neptrim measure dac --coarse FILE`
+(`neptrim/measure.py`), prints `coarse_dnl_lsb` (largest DNL magnitude of the 63 steps of
+I(OUTP), LSB the endpoint average), `coarse_lsb_na`, `coarse_fs_ua` and `coarse_dnl_code`,
+and prints nothing at all when its input is missing or garbled. signoff runs it on the
+extracted `trim` at the three corners and over 40 mismatch samples (docs/coarse_dac.md).
 
 ## Layout of the repository
 

@@ -34,6 +34,43 @@ figure, the same runs as above).
 | cs_unit | SG13G2 | 140.39 um2 | | |
 | cs_array | SG13G2 | 6965.5 um2 (30.31 x 229.81 um) | <= 6,000 um2 | over by 966 um2: the same 10 x 10 sites on a wider pitch (Metal1 spacing 0.22 um of M1.e, Via1 0.19 um, ThickGateOx 0.34 um past the gates) and a wider ring margin; the near-square redraw of the arrays (M-2) is where the outline is set again |
 
+## One dac run on the extracted top
+
+The deck that signoff ran for the `dac` bench at tt (`run.sp`, with signoff's models and
+the extracted `trim`, 282 MOS) in its run folder `build/signoff/trim_KIT/spec/dac/tt/`,
+copied to /tmp and run three times with `/usr/bin/time` (signoff's log gives no per-run
+time). SG13G2 ran with the kit's `.spiceinit` (PSP models through OSDI) and PDK=ihp-sg13g2.
+The deck walks the 64 coarse codes only; the fine part (256 more points) comes with step 4.
+
+| kit | run 1 | run 2 | run 3 | budget (architecture section 5) |
+|---|---|---|---|---|
+| SKY130 | 2.89 s wall, 2.70 s user | 2.56 s, 2.34 s | 2.78 s, 2.63 s | dac <= 12 s |
+| SG13G2 | 8.68 s wall, 8.58 s user | 8.99 s, 8.90 s | 7.70 s, 7.61 s | dac <= 18 s |
+
+The coarse DAC's issue quoted the first budget (6 s and 10 s); the architecture's
+budget was revised after the stand-in's measurement (M-1) to 12 s and 18 s. Both runs fit
+either. The extracted top holds 282 MOS now (bias 36, cdac 246: 200 in cs_array, 14
+switches, 32 in the gates); the fine ladder and the comparator will take it past the
+300-MOS budget of section 5, which will be counted again with step 4.
+
+## Areas of the top cell and its parts
+
+Bounding boxes as drawn by the library (`signoff run`'s area figures, the runs of
+docs/coarse_dac.md).
+
+| cell | SKY130 | SG13G2 | budget |
+|---|---|---|---|
+| bias | 3962.5 um2 | 4586.1 um2 | (in top <= 32,000 with the rest) |
+| cdac | 28158 um2 | 33063 um2 | |
+| trim (bias and cdac) | 41981 um2 | 48934 um2 | stretch row: <= 50,000 um2; the plan: top <= 32,000 |
+
+The top is over the plan's 32,000 um2 already on both kits, and the stretch row's
+50,000 um2 leaves no room for fdac and comp. The cause is the floorplan: cs_array is tall
+and narrow (about 26 x 227 um), and the channel that wires the parts runs above all of
+them, so the short parts (switches, gates, bias rows) leave empty space below it. The
+near-square redraw of the arrays (issue of the arrays, M-2) and the floorplan of step 6
+are where this is won back.
+
 # CI time budget: SKY130 ngspice stand-in (DR-2)
 
 One ngspice transient of a stand-in shaped like the trim top cell, timed against the
