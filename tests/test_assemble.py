@@ -91,3 +91,57 @@ def test_an_external_net_that_meets_no_part_fails(sky130):
 def test_two_parts_of_one_name_fail(sky130):
     with pytest.raises(ParamError, match="share a name"):
         channel(sky130, "two", [(row(sky130, [ONE]), {}), (row(sky130, [ONE]), {})], ["VSS"])
+
+
+def test_the_drivers_row_brings_every_pin_up_in_columns_of_their_own(anykit):
+    from neptrim.cli import load_sizing, sizing_path
+    from neptrim.prims.assemble import gate_row
+    import importlib
+    trimmod = importlib.import_module("neptrim.prims.trim")
+    table = load_sizing(sizing_path(anykit.name))
+    gates = [(dict(table[k], kind=k), nets) for k, nets in trimmod.DRIVERS]
+    for g in gates:
+        g[0].pop("primitive")
+    c = gate_row(anykit, gates, "drv")
+    R = Rules(anykit)
+    pins = c.info["pins"]
+    # 14 gates: 12 inverters (A, Y) and two 2-input gates (A, B, Y), and the two rails
+    assert len(pins) == 12 * 2 + 2 * 3 + 2
+    centres = sorted((p[1] + p[2]) // 2 for p in pins)
+    assert all(b - a >= land(R) // 2 + R.met2_space + R.met2_width // 2
+               for a, b in zip(centres, centres[1:]))
+    assert {p[0] for p in pins} >= {"VDD", "VSS"} | {f"C{i}" for i in range(6)}
+
+
+def test_a_gate_whose_output_lies_below_its_inputs_only_fails(sky130):
+    from neptrim.geom import new_cell
+    from neptrim.prims.assemble import gate_pin_vias
+    g = new_cell(sky130, "fake")
+    a = g.rect("met1", 0, 2000, 320, 2320)
+    y = g.rect("met1", 600, 1000, 920, 1320)
+    g.add_port("A", "met1", a)
+    g.add_port("Y", "met1", y)
+    with pytest.raises(ParamError, match="no place for the output"):
+        gate_pin_vias(sky130, g)
+
+
+@pytest.mark.parametrize("short_dbu, fails", [(0, False), (5, True)])
+def test_stubs_too_close_for_a_landing_fail_in_the_channel(sky130, short_dbu, fails):
+    """Two narrow stubs whose landings at the tracks keep exactly a met2 space from the
+    other stub pass; one grid step closer fails."""
+    from neptrim.geom import new_cell
+    R = Rules(sky130)
+    w = R.met2_width
+    x2 = w // 2 + land(R) // 2 + R.met2_space - short_dbu
+    for names in (("A", "B"), ("B", "A")):
+        part = new_cell(sky130, "p")
+        part.rect("met2", 0, 0, w, 1000)
+        part.rect("met2", x2, 0, x2 + w, 1000)
+        part.info["pins"] = [(names[0], 0, w, 1000), (names[1], x2, x2 + w, 1000),
+                             (names[0], 3000, 3000 + w, 1000), (names[1], 6000, 6000 + w, 1000)]
+        part.port_order = list(names)
+        if fails:
+            with pytest.raises(ParamError, match="no room for a via landing"):
+                channel(sky130, "c", [(part, {})], [])
+        else:
+            channel(sky130, "c", [(part, {})], [])

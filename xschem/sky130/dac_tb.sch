@@ -66,6 +66,8 @@ C {code_shown.sym} 300 -300 0 0 {name=CONTROL only_toplevel=false value="* toler
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 .control
 set num_threads=1
+* no file of an earlier run is left to be measured if this one stops
+shell rm -f dac_coarse.txt
 dc VCODE 0 63 1
 set wr_singlescale
 set wr_vecnames

@@ -38,7 +38,7 @@ figure, the same runs as above).
 
 The deck that signoff ran for the `dac` bench at tt (`run.sp`, with signoff's models and
 the extracted `trim`, 282 MOS) in its run folder `build/signoff/trim_KIT/spec/dac/tt/`,
-copied to /tmp and run three times with `/usr/bin/time` (signoff's log gives no per-run
+copied to a temporary folder and run three times with `/usr/bin/time` (signoff's log gives no per-run
 time). SG13G2 ran with the kit's `.spiceinit` (PSP models through OSDI) and PDK=ihp-sg13g2.
 The deck walks the 64 coarse codes only; the fine part (256 more points) comes with step 4.
 

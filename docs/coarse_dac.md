@@ -45,7 +45,7 @@ rebuilds the copy and runs spec:coarse_dnl_mc alone.
 | SKY130 | spec:coarse_dnl_mc | 0.356 to 0.607 LSB (worst tt sample 34) | 14 of 40 |
 | SG13G2 | spec:coarse_dnl_mc | 0.417 to 0.632 LSB (worst tt sample 33) | 28 of 40 |
 
-A trial of the same patch with `signoff sim ... dac` (a copy of the tree in /tmp, before
+A trial of the same patch with `signoff sim ... dac` (a copy of the tree in a temporary folder, before
 the last layout change) gave the corners too: SKY130 0.484 / 0.571 / 0.415 LSB at tt /
 ss_3v0_m40 / ff_3v6_85, SG13G2 0.529 / 0.549 / 0.514 LSB; the largest step error sits at
 code 16 in every run. So a half-width unit carries 0.43 to 0.58 of a unit's current here,
