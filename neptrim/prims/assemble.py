@@ -61,7 +61,6 @@ def mos_row(kit: Kit, params: dict) -> Cell:
     c = new_cell(kit, params.get("name", "mos_row"))
     g = c.grid()
     L = land(R)
-    e = max(R.met1_via1_enclosure_end, R.met2_via1_enclosure_end)
     cp = column_pitch(c, R)
     # poly contact's right edge, left of the diffusion (a p+ one keeps its implant off the contact)
     contact_x = R.poly_cut_pdiff_space if dev.well else R.poly_cut_diff_space
@@ -221,7 +220,7 @@ def channel(kit: Kit, name: str, parts: list, external: list[str]) -> Cell:
     stubs = []         # (net, x1, x2, y_top) in the parent
     subckts, insts = [], []
     tops = []
-    for k, (child, nets) in enumerate(parts):
+    for child, nets in parts:
         if "pins" not in child.info:
             raise ParamError(f"{name}: part {child.name} has no pins up")
         b = child.bbox()

@@ -2,25 +2,25 @@
 
 ## CI minutes per step, both kits (2026-12-23)
 
-`bash .ci/run` on a clean clone of main with an empty HOME (CI=true, 8 cores), after the
-second kit, the array check and the KLayout LVS deck were added. The clone had no
-shared/ beside it, so signoff's lock check was not applicable there; `signoff lock` in the
-work tree passes.
+`bash .ci/run` on a clean clone of main at commit ec7f777 (the coarse DAC), with an empty
+HOME, CI=true and a read-only copy of shared/ beside it (8 cores). Exit 0; both signoff
+runs end in SIGNOFF OPEN, with lock, drc, lvs, pex and faults passing.
 
 | step | minutes |
 |---|---|
-| install | 0.03 |
-| test (`make test`, 173 tests) | 0.50 |
-| build_sky130 | 0.00 |
+| install | 0.02 |
+| test (`make test`, 399 tests) | 0.88 |
+| build_sky130 (8 cells and the dac deck) | 0.08 |
 | check_arrays_sky130 | 0.02 |
-| signoff_sky130 (drc, lvs, pex, faults: cut_spacing, guard_ring_deleted) | 0.17 |
-| build_sg13g2 | 0.00 |
+| signoff_sky130 (drc, lvs, pex on 8 cells; dac bench 3 corners and 40 samples; faults cut_spacing, guard_ring_deleted, thermo_unit_half) | 1.10 |
+| build_sg13g2 | 0.08 |
 | check_arrays_sg13g2 | 0.02 |
-| lvs_klayout_sg13g2 (`make lvs-klayout`, cs_unit and cs_array) | 0.12 |
-| signoff_sg13g2 (drc, lvs, pex, faults: cut_spacing, guard_ring_deleted) | 0.22 |
-| total | 1.10 |
+| lvs_klayout_sg13g2 (`make lvs-klayout`, 8 cells) | 0.63 |
+| signoff_sg13g2 (as on SKY130) | 3.05 |
+| total | 5.88 |
 
-Budget (architecture section 5): CI whole <= 30 min on 8 cores. No bench runs yet.
+Budget (architecture section 5): CI whole <= 30 min on 8 cores; the specification's
+bound is 60 min.
 
 ## Array areas
 
