@@ -338,9 +338,9 @@ def series_nets(drawn: Drawn) -> set[int]:
     return found
 
 
-def stacks(mos: list[Mos], series: set) -> list[int]:
-    """Each device's stack: devices joined through series nodes share one number."""
-    parent = list(range(len(mos)))
+def roots(n: int, pairs) -> list[int]:
+    """Union-find over n items joined by pairs (i, j): each item's group number."""
+    parent = list(range(n))
 
     def root(i):
         while parent[i] != i:
@@ -348,39 +348,33 @@ def stacks(mos: list[Mos], series: set) -> list[int]:
             i = parent[i]
         return i
 
+    for i, j in pairs:
+        parent[root(j)] = root(i)
+    return [root(i) for i in range(n)]
+
+
+def stacks(mos: list[Mos], series: set) -> list[int]:
+    """Each device's stack: devices joined through series nodes share one number."""
     by_net: dict = {}
     for m in mos:
         for n in set(m.sd):
             if n in series:
                 by_net.setdefault(n, []).append(m.index)
-    for members in by_net.values():
-        for other in members[1:]:
-            parent[root(other)] = root(members[0])
-    return [root(i) for i in range(len(mos))]
+    return roots(len(mos), ((members[0], other) for members in by_net.values()
+                            for other in members[1:]))
 
 
 def clusters(ms: list[Mos]) -> list[list[Mos]]:
     """Devices apart by no more than a device's longer side, joined in chains: two arrays
     that share their nets but lie apart (a reference and the array it feeds) stay two."""
-    parent = list(range(len(ms)))
-
-    def root(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
     # a device read without its shapes stands at its gate centre
     boxes = [m.gates.bbox() if not m.gates.is_empty() else db.Box(m.x, m.y, m.x, m.y) for m in ms]
-    for i in range(len(ms)):
-        reach = max(ms[i].w, ms[i].l)
-        near = boxes[i].enlarged(reach, reach)
-        for j in range(i + 1, len(ms)):
-            if near.touches(boxes[j]):
-                parent[root(j)] = root(i)
+    near = [b.enlarged(max(m.w, m.l), max(m.w, m.l)) for m, b in zip(ms, boxes)]
+    group = roots(len(ms), ((i, j) for i in range(len(ms)) for j in range(i + 1, len(ms))
+                            if near[i].touches(boxes[j])))
     out: dict[int, list[Mos]] = {}
-    for i, m in enumerate(ms):
-        out.setdefault(root(i), []).append(m)
+    for g, m in zip(group, ms):
+        out.setdefault(g, []).append(m)
     return list(out.values())
 
 

@@ -97,23 +97,29 @@ def li_mcon_met1(c: Cell, R: Rules, x1: int, y1: int, x2: int, y2: int, directio
     return c.rect("met1", *m)
 
 
-def diff_contact(c: Cell, R: Rules, dx1: int, dx2: int, cy: int):
-    """One row of licons across a diffusion (dx1..dx2) at cut bottom cy, li, mcon, met1.
+def diff_contact(c: Cell, R: Rules, d1: int, d2: int, at: int, direction: str = "x"):
+    """One line of licons across a diffusion, li, mcon, met1; returns the met1 box.
 
-    Returns the met1 box.
+    direction "x": a row across d1..d2 (x) with the cuts' bottom at y = at; "y": a column
+    across d1..d2 (y) with the cuts' left edge at x = at.
     """
     g = c.grid()
     # cuts far enough inside that their landing pad (li.5 or the met1 end cap along the
-    # row) stays over the diffusion
+    # line) stays over the diffusion
     inset = max(R.diff_cut_enclosure, R.land_cut_enclosure_end)
-    xs = cut_row(dx1 + inset, dx2 - inset, R.cut_width, R.cut_space, g)
-    if not xs:
-        raise ParamError(f"{c.name}: diffusion {dx2 - dx1} dbu is too narrow for a contact")
-    for x in xs:
-        c.rect("licon", x, cy, x + R.cut_width, cy + R.cut_width)
-    lx1 = xs[0] - R.land_cut_enclosure_end
-    lx2 = xs[-1] + R.cut_width + R.land_cut_enclosure_end
-    return li_mcon_met1(c, R, lx1, cy, lx2, cy + R.cut_width, "x")
+    cuts = cut_row(d1 + inset, d2 - inset, R.cut_width, R.cut_space, g)
+    if not cuts:
+        raise ParamError(f"{c.name}: diffusion {d2 - d1} dbu is too narrow for a contact")
+    w, e = R.cut_width, R.land_cut_enclosure_end
+    for v in cuts:
+        if direction == "x":
+            c.rect("licon", v, at, v + w, at + w)
+        else:
+            c.rect("licon", at, v, at + w, v + w)
+    lo, hi = cuts[0] - e, cuts[-1] + w + e
+    if direction == "x":
+        return li_mcon_met1(c, R, lo, at, hi, at + w, "x")
+    return li_mcon_met1(c, R, at, lo, at + w, hi, "y")
 
 
 def poly_contact(c: Cell, R: Rules, x_right: int, y1: int, y2: int, max_span: int | None = None):

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 
 from ..geom import Cell, ParamError, cut_row, new_cell, snap_down, snap_up
 from ..kit import Kit
-from .base import Rules, check_params, li_mcon_met1, um
+from .base import Rules, check_params, diff_contact, li_mcon_met1, um
 from .mos import check_size, device_line, sd_length
 from .ring import tap_width
 
@@ -148,22 +148,6 @@ def profile(kit: Kit, wn: int, wp: int) -> Profile:
                    ptap_inset=ptap_inset, ntap_inset=ntap_inset)
 
 
-def sd_column(c: Cell, R: Rules, cx: int, dy1: int, dy2: int):
-    """A column of first cuts (left edge cx) across a diffusion dy1..dy2, landed to met1.
-
-    Returns the met1 box.
-    """
-    g = c.grid()
-    inset = max(R.diff_cut_enclosure, R.land_cut_enclosure_end)
-    ys = cut_row(dy1 + inset, dy2 - inset, R.cut_width, R.cut_space, g)
-    if not ys:
-        raise ParamError(f"{c.name}: diffusion {dy2 - dy1} dbu is too narrow for a contact")
-    for y in ys:
-        c.rect("licon", cx, y, cx + R.cut_width, y + R.cut_width)
-    e = R.land_cut_enclosure_end
-    return li_mcon_met1(c, R, cx, ys[0] - e, cx + R.cut_width, ys[-1] + R.cut_width + e, "y")
-
-
 def gate_contact(c: Cell, R: Rules, gx1: int, gx2: int, cy: int):
     """One poly cut on a vertical gate gx1..gx2 with its bottom at cy, landed to met1.
 
@@ -257,8 +241,8 @@ def _gate(kit: Kit, params: dict, kind: str) -> Cell:
     def cut_x(i: int) -> int:  # a region's contact column: against the end, else after its gate
         return regions[i][0] + (R.diff_cut_enclosure_end if i == 0 else R.diff_cut_gate_space)
 
-    ncols = {i: sd_column(c, R, cut_x(i), *p.ndiff) for i, n in enumerate(nnets) if n}
-    pcols = {i: sd_column(c, R, cut_x(i), *p.pdiff) for i, n in enumerate(pnets) if n}
+    ncols = {i: diff_contact(c, R, *p.ndiff, cut_x(i), "y") for i, n in enumerate(nnets) if n}
+    pcols = {i: diff_contact(c, R, *p.pdiff, cut_x(i), "y") for i, n in enumerate(pnets) if n}
 
     # gate contacts between the diffusions, and the input pads
     pads = {}
