@@ -6,8 +6,8 @@
 #   make lvs-klayout     SG13G2 cells against their schematics, the kit's KLayout LVS deck
 KIT ?= sky130
 PYTHON ?= python3
-CELLS_sky130 := cs_unit cs_array inv nand2 nor2 bias cdac trim
-CELLS_sg13g2 := cs_unit cs_array inv nand2 nor2 bias cdac trim
+CELLS_sky130 := cs_unit cs_array inv nand2 nor2 bias cdac ladder fdac trim
+CELLS_sg13g2 := cs_unit cs_array inv nand2 nor2 bias cdac ladder fdac trim
 CELLS := $(CELLS_$(KIT))
 
 GDS_DIR := build/gds/$(KIT)
@@ -47,18 +47,23 @@ check-arrays: layouts
 	$(PYTHON) -m neptrim check arrays --kit $(KIT) --config designs/trim/arrays_$(KIT).toml $(GDS_DIR)/*.gds
 
 # SG13G2: the kit's own KLayout LVS deck on each cell, its layout against its xschem
-# netlist; the deck's verdict decides, one run folder per cell in build/lvs_klayout/
+# netlist; the deck's verdict decides, one run folder per cell in build/lvs_klayout/.
+# The cells that place the ladder are compared flat: in the deck's deep mode the ladder,
+# which matches on its own, does not pair as a circuit inside fdac or trim (chains of
+# equal series fingers; docs/fine_dac.md)
+LVS_FLAT := fdac trim
 lvs-klayout:
 	$(MAKE) layouts netlists KIT=sg13g2
-	$(PYTHON) scripts/lvs_klayout.py $(CELLS_sg13g2)
+	$(PYTHON) scripts/lvs_klayout.py $(filter-out $(LVS_FLAT),$(CELLS_sg13g2))
+	$(PYTHON) scripts/lvs_klayout.py --mode flat $(LVS_FLAT)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the operating points that the sizing table quotes: cs_unit, and the bias at each corner
-# of the specification (process:temperature in C:vdd in V)
+# the operating points that the sizing table quotes: cs_unit, and the bias and the fine
+# ladder at each corner of the specification (process:temperature in C:vdd in V)
 # (SG13G2's PSP models load through the kit's .spiceinit, copied into the run folder)
-sizing:
+sizing: $(GDS_DIR)/ladder.gds
 	mkdir -p build/sizing/$(KIT)
 	cp benches/sizing/cs_unit_$(KIT).spice build/sizing/$(KIT)/
 	if [ $(KIT) = sg13g2 ]; then cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/$(KIT)/; fi
@@ -68,6 +73,9 @@ sizing:
 	  sed -e "s/CORNER/$$1/" -e "s/TEMP/$$2/" -e "s/VDD/$$3/" benches/sizing/bias_$(KIT).spice \
 	    > build/sizing/$(KIT)/bias_$$1.spice; \
 	  (cd build/sizing/$(KIT) && PDK=ihp-sg13g2 ngspice -b bias_$$1.spice | grep -E '^[a-z_]+ = '); \
+	  sed -e "s/CORNER/$$1/" -e "s/TEMP/$$2/" -e "s/VDD/$$3/" benches/sizing/ladder_$(KIT).spice \
+	    > build/sizing/$(KIT)/ladder_$$1.spice; \
+	  (cd build/sizing/$(KIT) && PDK=ihp-sg13g2 ngspice -b ladder_$$1.spice | grep -E '^[a-z_0-9]+ = '); \
 	done
 
 # DR-2: one ngspice run of a 300-MOS stand-in of the top, and of the model load alone

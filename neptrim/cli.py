@@ -1,6 +1,7 @@
 """python -m neptrim build --kit KIT --cell NAME --out DIR
 python -m neptrim check arrays --kit KIT --config TABLE GDS...
-python -m neptrim measure dac --coarse FILE    (neptrim/measure.py: DNL, LSB and full scale)
+python -m neptrim measure dac --coarse FILE [--fine FILE]    (neptrim/measure.py: coarse DNL,
+    LSB and full scale; fine steps that do not rise, smallest step, LSB, FS in coarse LSBs)
 
 build writes DIR/NAME.gds and DIR/NAME.spice. Any error (unknown kit, garbled rule table,
 unknown cell or parameter, a size off the grid or below the kit's minimum) is printed,
@@ -99,15 +100,18 @@ def main(argv: list[str] | None = None) -> int:
     a.add_argument("gds", nargs="*", type=Path)
     m = sub.add_parser("measure", help="measurements from a bench's ngspice output")
     benches = m.add_subparsers(dest="bench", required=True)
-    d = benches.add_parser("dac", help="DNL, LSB and full scale of the dac bench's sweep")
+    d = benches.add_parser("dac", help="the dac bench's sweeps: coarse DNL, LSB and full "
+                           "scale; fine monotonicity, LSB and full scale in coarse LSBs")
     d.add_argument("--coarse", required=True, type=Path,
                    help="the coarse sweep's wrdata file (dac_coarse.txt)")
+    d.add_argument("--fine", type=Path,
+                   help="the fine sweep's wrdata file (dac_fine.txt); needs --coarse")
     args = ap.parse_args(argv)
     if args.cmd == "check":
         return check_arrays(args.kit, args.config, args.gds)
     if args.cmd == "measure":
         from . import measure
-        return measure.run_dac(args.coarse)
+        return measure.run_dac(args.coarse, args.fine)
     try:
         c = build_cell(args.kit, args.cell, args.sizing)
         gds, spice = write_cell(c, args.out)

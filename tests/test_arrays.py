@@ -14,7 +14,8 @@ from neptrim.check.arrays import CheckError, Mos
 from neptrim.prims import cs_array, cs_unit, mos
 
 KITS = ["sky130", "sg13g2"]
-CONFIG = {"cs_array": 1, "cs_unit": 0, "inv": 0, "nand2": 0, "nor2": 0, "bias": 1, "cdac": 1, "trim": 2}
+CONFIG = {"cs_array": 1, "cs_unit": 0, "inv": 0, "nand2": 0, "nor2": 0, "bias": 1, "cdac": 1,
+          "ladder": 1, "fdac": 1, "trim": 3}
 
 
 @pytest.fixture(params=KITS)
@@ -300,14 +301,16 @@ def test_a_diode_reference_missing_a_dummy_fails(kit, tmp_path, row, col, side):
 
 def test_two_arrays_on_the_same_nets_but_apart_are_two(sky130, tmp_path):
     """In trim the bias's reference and cdac's cs_array share their gate net (IREF) and
-    source net (VSS), wired; lying apart in rings of their own they are two arrays."""
+    source net (VSS), wired; lying apart in rings of their own they are two arrays. The
+    fine ladder is the third."""
     from neptrim.cli import build_cell
     c = build_cell("sky130", "trim")
-    text, ok = check(sky130, tmp_path, [c], {"trim": 2})
+    text, ok = check(sky130, tmp_path, [c], {"trim": 3})
     assert ok, text
-    assert "trim: 2 arrays, 116 units, 49 dummies" in text
+    assert "trim: 3 arrays, 296 units, 121 dummies" in text
     assert "gate IREF, source VSS: 100 units" in text and "gate IREF, source VSS: 16 units" in text
-    assert text.count("guard ring closed") == 2
+    assert "source VSS: 180 units (108 active, 72 dummies)" in text
+    assert text.count("guard ring closed") == 3
 
 
 # -- inputs that are missing or garbled ----------------------------------------------------
@@ -457,8 +460,9 @@ def _mos(i, gate, s, d, w=840, l=20000, x=0):
 
 @pytest.mark.parametrize("first", ["A", "B"])
 def test_the_largest_group_is_taken_first(first):
-    """Five devices share net A, four share B with one of them: A's five form the array,
-    B has three left over, no array; in both orders of the nets' names and of the list."""
+    """Five devices share net A, four share B with one of them: all eight are joined through
+    source/drain nets (as an M-2M ladder's units are), one array whose source is A, the net
+    of more terminals; in both orders of the nets' names and of the list."""
     small = "B" if first == "A" else "A"
     ms = [_mos(i, "G", first, f"d{i}") for i in range(5)]
     ms[0] = _mos(0, "G", first, small)
@@ -466,7 +470,7 @@ def test_the_largest_group_is_taken_first(first):
     for order in (ms, ms[::-1]):
         order = [_mos(k, m.gate, *m.sd) for k, m in enumerate(order)]
         found = arrays.find_arrays(order, set())
-        assert [(a.source, len(a.units)) for a in found] == [(first, 5)]
+        assert [(a.source, len(a.units)) for a in found] == [(first, 8)]
 
 
 @pytest.mark.parametrize("long_first", [True, False])
@@ -500,3 +504,44 @@ def test_units_apart_by_a_unit_length_join_one_step_further_do_not(extra, arrays
         ms = [Mos(k, m.device, m.w, m.l, m.gate, m.sd, m.x, m.y, m.gates) for k, m in enumerate(ms)]
         found = arrays.find_arrays(ms, set())
         assert sorted(len(a.units) for a in found) == arrays_found
+
+
+# -- the fine ladder (second review, case 2) ------------------------------------------------
+
+LADDER = dict(w=3, l=20, fingers=2, rows=3, cols=4, bits=3, diode_units=2)
+
+
+def ladder(kit, **over):
+    from neptrim.prims.ladder import m2m_ladder
+    c = m2m_ladder(kit, dict(LADDER, name="ladder", **over))
+    c.label_ports()
+    return c
+
+
+@pytest.mark.parametrize("marker", [True, False])
+def test_the_ladder_is_found_whole(kit, tmp_path, marker):
+    """Its units join each other through the ladder's nodes, not one source net: one array
+    of 24 active fingers (12 units of 2) and 26 dummy fingers, with or without its marker;
+    the tap strips between rows join the ring, which stays closed."""
+    c = ladder(kit)
+    if not marker:
+        unmark(c, kit)
+    text, ok = check(kit, tmp_path, [c], {"ladder": 1})
+    assert ok, text
+    assert ("ladder: 1 array, 50 units, 26 dummies" in text
+            and "gate VG, source VSS: 50 units (24 active, 26 dummies) on 10 x 5 sites" in text)
+    assert "guard ring closed" in text
+
+
+def test_a_ladder_without_its_guard_ring_fails(kit, tmp_path):
+    """Its tap strips between rows are left, no ring joins them: open."""
+    text, ok = check(kit, tmp_path, [ladder(kit, guard_ring=False)], {"ladder": 1})
+    assert not ok
+    assert "FAIL ladder: open guard ring: the body tap of nmos around the array of 50 units" in text
+
+
+def test_three_equal_devices_joined_are_no_array():
+    ms = [_mos(0, "G", "VSS", "n1"), _mos(1, "G", "n1", "n2"), _mos(2, "G", "n2", "out")]
+    assert arrays.find_arrays(ms, set()) == []
+    ms.append(_mos(3, "G", "n2", "out2"))
+    assert [len(a.units) for a in arrays.find_arrays(ms, set())] == [4]

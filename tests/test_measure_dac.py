@@ -1,9 +1,11 @@
-"""python -m neptrim measure dac: the coarse DNL, LSB and full scale of the dac bench's sweep.
+"""python -m neptrim measure dac: the coarse DNL, LSB and full scale of the dac bench's sweep,
+and the fine sweep's nonpositive steps, smallest step, LSB and full scale in coarse LSBs.
 
 Ideal current-source decks (tests/cases/dac) run in ngspice, one folder per test, and the
-measurement reads the dac_coarse.txt they write. Hand-edited files of that format and the
-command line's errors are read in-process through neptrim.cli.main, which `python -m
-neptrim` calls, to keep the file quick (each subprocess pays for importing klayout).
+measurement reads the dac_coarse.txt and dac_fine.txt they write. Hand-edited files of
+that format and the command line's errors are read in-process through neptrim.cli.main,
+which `python -m neptrim` calls, to keep the file quick (each subprocess pays for
+importing klayout).
 """
 import os
 import re
@@ -209,7 +211,7 @@ def test_bad_file_prints_no_value(capsys, name, says):
 
 @pytest.mark.parametrize("args", [
     ["measure", "dac"],
-    ["measure", "dac", "--coarse", str(DAC / "code_near.txt"), "--fine", "f.txt"],
+    ["measure", "dac", "--fine", str(DAC / "fine_linear.txt")],
     ["measure", "dac", "--bogus"],
     ["measure", "adc", "--coarse", str(DAC / "code_near.txt")],
     ["measure"],
@@ -228,3 +230,250 @@ def test_usage_error_from_python_m(tmp_path):
     assert r.returncode == 2
     assert "--coarse" in r.stderr
     assert r.stdout == ""
+
+
+# --- 6. the fine part ---------------------------------------------------------------------
+# Fine decks run in ngspice, read in-process against coarse_linear.txt (coarse LSB 250 nA).
+
+FU = 2.5 * IU / 256          # the nominal fine LSB, A: 2.44140625 nA
+FINE_CODES = 256
+FINE_NAMES = NAMES + ["fine_nonpositive_steps", "fine_min_step_na", "fine_min_step_code",
+                      "fine_lsb_na", "fine_fs_coarse_lsb", "fine_msb_step_lsb"]
+COARSE_LINEAR = DAC / "coarse_linear.txt"
+
+
+def fine_values(stdout: str) -> dict[str, float]:
+    """The nine lines, each `name = number`, in order; anything else fails."""
+    lines = stdout.splitlines()
+    assert [LINE.match(s).group(1) if LINE.match(s) else s for s in lines] == FINE_NAMES, stdout
+    return {LINE.match(s).group(1): float(LINE.match(s).group(2)) for s in lines}
+
+
+def fine_currents(steps: dict[int, float], lsb: float = FU) -> list[float]:
+    """I(0..255) in A, as the deck writes them: steps of lsb, steps[k] (A) at step k."""
+    i = [0.0]
+    for k in range(1, FINE_CODES):
+        i.append(float(f"{i[-1] + steps.get(k, lsb):.12e}"))
+    return i
+
+
+def fine_deck(i: list[float]) -> str:
+    table = ",\n".join(f"+ {k}, {x:.12e}" for k, x in enumerate(i))
+    text = (DAC / "fine_steps.cir.in").read_text()
+    return text.replace("@TABLE@", table).replace("@FS@", f"{i[-1]:.12e}")
+
+
+def read_back(folder) -> list[float]:
+    """i(vop) of dac_fine.txt as the deck wrote it; its header must be the bench's."""
+    lines = (folder / "dac_fine.txt").read_text().splitlines()
+    assert lines[0].split() == ["fine_code", "i(vop)", "i(von)"], lines[0]
+    rows = [[float(w) for w in s.split()] for s in lines[1:]]
+    assert [r[0] for r in rows] == list(range(FINE_CODES))
+    return [r[1] for r in rows]
+
+
+def measure_fine(capsys, fine, coarse=COARSE_LINEAR):
+    """cli.main for --coarse COARSE --fine FINE: (exit status, stdout, stderr)."""
+    status = cli.main(["measure", "dac", "--coarse", str(coarse), "--fine", str(fine)])
+    out = capsys.readouterr()
+    return status, out.out, out.err
+
+
+def run_fine(tmp_path, capsys, i: list[float]):
+    """Run the step deck of I(0..255); check that the file holds what was built (9 digits),
+    then measure it."""
+    r = ngspice(fine_deck(i), tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    read = read_back(tmp_path)
+    for k, (x, y) in enumerate(zip(i, read)):
+        assert abs(y - x) <= 6e-9 * abs(x) + 1e-18, (k, x, y)
+    status, out, err = measure_fine(capsys, tmp_path / "dac_fine.txt")
+    assert status == 0, err
+    return fine_values(out), read
+
+
+# 1. a step of exactly 0 or of -0.01 nA does not rise, one of +0.01 nA does
+
+@pytest.mark.parametrize("step_na, nonpositive", [(0.0, 1), (-0.01, 1), (+0.01, 0)])
+def test_fine_nonpositive_step(tmp_path, capsys, step_na, nonpositive):
+    v, read = run_fine(tmp_path, capsys, fine_currents({128: step_na * 1e-9}))
+    if step_na == 0:
+        assert read[128] == read[127]
+    else:
+        assert (read[128] - read[127]) * 1e9 == pytest.approx(step_na, abs=1e-5)
+    assert v["fine_nonpositive_steps"] == nonpositive
+    assert v["fine_min_step_na"] == pytest.approx(step_na, abs=1e-5)
+    assert v["fine_min_step_code"] == 128
+    assert v["fine_lsb_na"] == pytest.approx(2.44, abs=0.01)
+
+
+# 2. the smallest step and its code, wherever it lies and whichever of two comes first
+
+SMALL = {  # name: (steps in nA by code, the smallest step in nA, its code)
+    "0.5 nA at 1": ({1: 0.5}, 0.5, 1),
+    "0.5 nA at 255": ({255: 0.5}, 0.5, 255),
+    "0.49 nA at 64, 0.5 nA at 192": ({64: 0.49, 192: 0.5}, 0.49, 64),
+    "0.5 nA at 64, 0.49 nA at 192": ({64: 0.5, 192: 0.49}, 0.49, 192),
+    # read back, the step at 200 is 1.1e-6 nA below the one at 16 (9 digits): still a tie
+    "tie: 0.5 nA at 16 and 200": ({16: 0.5, 200: 0.5}, 0.5, 16),
+}
+
+
+@pytest.mark.parametrize("name", SMALL)
+def test_fine_smallest_step_and_its_code(tmp_path, capsys, name):
+    steps, smallest, code = SMALL[name]
+    v, read = run_fine(tmp_path, capsys, fine_currents({k: x * 1e-9 for k, x in steps.items()}))
+    for k, x in steps.items():
+        assert (read[k] - read[k - 1]) * 1e9 == pytest.approx(x, abs=1e-5)
+    if name.startswith("tie"):
+        assert read[200] - read[199] < read[16] - read[15]
+    assert v["fine_nonpositive_steps"] == 0
+    assert v["fine_min_step_na"] == pytest.approx(smallest, abs=1e-5)
+    assert v["fine_min_step_code"] == code
+
+
+# 3. the fine full scale in coarse LSBs (250 nA)
+
+@pytest.mark.parametrize("fs_coarse_lsb", [1.99, 4.01])
+def test_fine_full_scale_in_coarse_lsb(tmp_path, capsys, fs_coarse_lsb):
+    lsb = fs_coarse_lsb * IU / 255
+    v, read = run_fine(tmp_path, capsys, fine_currents({}, lsb))
+    assert (read[-1] - read[0]) / IU == pytest.approx(fs_coarse_lsb, abs=1e-6)
+    assert v["fine_fs_coarse_lsb"] == pytest.approx(fs_coarse_lsb, abs=1e-3)
+    assert v["fine_lsb_na"] == pytest.approx(lsb * 1e9, rel=1e-4)
+
+
+def test_fine_full_scale_follows_the_coarse_lsb(tmp_path, capsys):
+    """A coarse deck of 200 nA per code: the same fine file reads 622.56 / 200 coarse LSB."""
+    deck = (DAC / "linear.cir").read_text().replace(".param iu = 250n", ".param iu = 200n")
+    r = ngspice(deck, tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    status, out, err = measure_fine(capsys, DAC / "fine_linear.txt", tmp_path / "dac_coarse.txt")
+    assert status == 0, err
+    v = fine_values(out)
+    assert v["coarse_lsb_na"] == pytest.approx(200, rel=1e-6)
+    assert v["fine_fs_coarse_lsb"] == pytest.approx(255 * FU / 200e-9, abs=1e-3)
+
+
+# 4. the linear decks, through python -m neptrim as the bench runs it
+
+def test_fine_linear_deck(tmp_path):
+    for deck in ("linear.cir", "fine_linear.cir"):
+        r = ngspice((DAC / deck).read_text(), tmp_path)
+        assert r.returncode == 0, r.stdout + r.stderr
+    read = read_back(tmp_path)
+    assert all(abs(y - k * FU) <= 6e-9 * k * FU for k, y in enumerate(read))
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    m = subprocess.run([sys.executable, "-m", "neptrim", "measure", "dac", "--coarse",
+                        "dac_coarse.txt", "--fine", "dac_fine.txt"], cwd=tmp_path,
+                       capture_output=True, text=True, env=env)
+    assert m.returncode == 0, m.stderr
+    assert m.stderr == ""
+    v = fine_values(m.stdout)
+    assert v["fine_lsb_na"] == pytest.approx(2.44140625, rel=1e-4)
+    assert v["fine_nonpositive_steps"] == 0
+    assert v["fine_min_step_na"] == pytest.approx(2.44140625, rel=1e-4)
+    assert v["fine_min_step_code"] == 1
+    assert v["fine_fs_coarse_lsb"] == pytest.approx(255 / 256 * 2.5, abs=1e-3)
+    assert v["fine_msb_step_lsb"] == pytest.approx(1.0, abs=1e-6)
+    # the coarse lines are those that --coarse alone prints
+    alone = measure(tmp_path)
+    assert alone.returncode == 0, alone.stderr
+    assert m.stdout.splitlines()[:len(NAMES)] == alone.stdout.splitlines()
+
+
+def test_fine_linear_file(capsys):
+    status, out, err = measure_fine(capsys, DAC / "fine_linear.txt")
+    assert status == 0, err
+    v = fine_values(out)
+    assert v["coarse_lsb_na"] == pytest.approx(250, rel=1e-6)
+    assert v["coarse_fs_ua"] == pytest.approx(15.75, rel=1e-6)
+    assert v["fine_nonpositive_steps"] == 0
+    assert v["fine_min_step_na"] == pytest.approx(2.44140625, rel=1e-4)
+    assert v["fine_min_step_code"] == 1       # all steps equal: the lowest code
+    assert v["fine_lsb_na"] == pytest.approx(2.44140625, rel=1e-4)
+    assert v["fine_fs_coarse_lsb"] == pytest.approx(2.49023, abs=1e-5)
+
+
+# 5. a fine file missing or garbled, or a fine deck that fails: an error, and no value
+
+@pytest.mark.parametrize("name, says", [
+    ("fine_no_such_file.txt", "no such file"),
+    ("empty.txt", "empty file"),
+    ("fine_no_header.txt", "line 1: no header of vector names"),
+    ("fine_header_swapped.txt", "line 1: header 'fine_code i(von) i(vop)', expected the sweep, "
+                                "then i(vop) i(von)"),
+    ("fine_short_row.txt", "line 102: 2 fields, expected 3"),
+    ("fine_nan.txt", "line 102: 'nan' is not a finite number"),
+    ("fine_word.txt", "line 102: 'error' is not a number"),
+    ("fine_missing_code.txt", "line 102: code 101 where 100 is expected"),
+    ("fine_points_255.txt", "255 points, expected 256"),
+    ("fine_points_257.txt", "257 points, expected 256"),
+    ("fine_code_off.txt", "line 102: code 100.00001 where 100 is expected"),
+    ("linear.cir", "line 1: header '* Ideal coarse DAC"),
+    ("coarse_linear.txt", "64 points, expected 256"),
+])
+def test_bad_fine_file_prints_no_value(capsys, name, says):
+    path = DAC / name
+    status, out, err = measure_fine(capsys, path)
+    assert status == 2
+    assert out == ""
+    assert f"{path}: " in err
+    assert says in err
+
+
+@pytest.mark.parametrize("deck, says", [
+    ("fine_garbled_source.cir", "dac_fine.txt: no such file"),
+    ("fine_aborted_sweep.cir", "dac_fine.txt: 101 points, expected 256"),
+])
+def test_bad_fine_deck_prints_no_value(tmp_path, capsys, deck, says):
+    r = ngspice((DAC / deck).read_text(), tmp_path)
+    assert r.returncode != 0, r.stdout + r.stderr
+    status, out, err = measure_fine(capsys, tmp_path / "dac_fine.txt")
+    assert status == 2
+    assert out == ""
+    assert says in err
+
+
+@pytest.mark.parametrize("name", ["zero_fs.txt", "points_63.txt", "no_such_file.txt"])
+def test_bad_coarse_file_with_fine_prints_no_value(capsys, name):
+    status, out, err = measure_fine(capsys, DAC / "fine_linear.txt", DAC / name)
+    assert status == 2
+    assert out == ""
+    assert f"{DAC / name}: " in err
+
+
+# 6. a fine full scale that is zero or falls
+
+@pytest.mark.parametrize("name, says", [
+    ("fine_zero_fs.txt", "= 0 A is not positive"),
+    ("fine_reversed.txt", "= -6.22559e-07 A is not positive"),
+])
+def test_fine_full_scale_not_positive_fails(capsys, name, says):
+    status, out, err = measure_fine(capsys, DAC / name)
+    assert status == 2
+    assert out == ""
+    assert f"{DAC / name}: full scale i(vop)(code 255) - i(vop)(code 0) " in err
+    assert says in err
+
+
+# 7. --fine needs --coarse
+
+def test_fine_without_coarse_is_a_usage_error(capsys):
+    with pytest.raises(SystemExit) as exc:
+        cli.main(["measure", "dac", "--fine", str(DAC / "fine_linear.txt")])
+    assert exc.value.code == 2
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "--coarse" in out.err
+
+
+def test_fine_msb_step_is_the_127_to_128_step(tmp_path, capsys):
+    """A step of 0 at code 128 reads 0 LSB there, and one of 2.2 fine LSB reads 2.2 (in the
+    LSB of the full scale read back), whatever the least step elsewhere (code 5)."""
+    for at128 in (0.0, 2.2 * FU):
+        v, read = run_fine(tmp_path, capsys, fine_currents({128: at128, 5: -0.5 * FU}))
+        lsb = (read[255] - read[0]) / 255
+        assert v["fine_msb_step_lsb"] == pytest.approx((read[128] - read[127]) / lsb, abs=1e-5)
+        assert v["fine_msb_step_lsb"] == pytest.approx(at128 / lsb, abs=1e-5)
+        assert v["fine_min_step_code"] == 5

@@ -77,13 +77,15 @@ def test_the_bias_reference_is_a_diode_at_the_cascodes_drain(built):
     # cs_ref ports: REF VB VC VS GR -> all four units' drains and gates on VB
     assert ref[1:6] == ["VB", "VB", "VC", "VSS", "VSS"]
     p = subckt(cells["bias"].netlist, "bias_p")
-    assert [d[1:5] for d in p] == [["PG", "PG", "VDD", "VDD"], ["VC", "PG", "VDD", "VDD"]]
+    assert [d[1:5] for d in p] == [["PG", "PG", "VDD", "VDD"], ["VC", "PG", "VDD", "VDD"],
+                                   ["IF", "PG", "VDD", "VDD"]]
 
 
 def test_trim_has_the_pins_of_the_block_built_so_far(built):
     cells, _ = built
     t = cells["trim"]
-    want = ["IREF", "VDD", "VSS"] + [f"C{i}" for i in range(6)] + ["OUTP", "OUTN"]
+    want = (["IREF", "VDD", "VSS"] + [f"C{i}" for i in range(6)] + [f"F{i}" for i in range(8)]
+            + ["OUTP", "OUTN"])
     assert t.port_order == want
     assert sorted(t.ports) == sorted(want)
     assert all(p.layer == "met2" for p in t.ports.values())

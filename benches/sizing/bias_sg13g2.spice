@@ -1,7 +1,9 @@
 * Bias operating point on SG13G2 at one corner: IREF = 1 uA into the reference (4 cascoded
 * units, a diode at the cascode's drain), VC from the diode MVC fed through the PMOS mirror,
 * and one unit of the array at VCM through its switch. Prints the unit's current and the
-* Vds that VC leaves its current source (the sizing table quotes them).
+* Vds that VC leaves its current source (the sizing table quotes them), and the current
+* that the fine mirror MP3 sources into the fine ladder's bias diode (held here by a source
+* at about the diode's voltage).
 * Run: make sizing KIT=sg13g2 (the kit's .spiceinit loads the PSP models; the target sets CORNER, TEMP and VDD for tt, ss_3v0_m40 and ff_3v6_85).
 .lib cornerMOShv.lib mos_CORNER
 .temp TEMP
@@ -19,6 +21,9 @@ xr4 vb vb vc 0 unit
 xleg pg vb 0 0 sg13_hv_nmos w=3.36u l=20u ng=1 m=1
 xp1 pg pg vdd vdd sg13_hv_pmos w=0.84u l=4u ng=1 m=1
 xp2 vc pg vdd vdd sg13_hv_pmos w=0.84u l=4u ng=1 m=1
+xp3 if pg vdd vdd sg13_hv_pmos w=1.05u l=4u ng=1 m=1
+* the fine mirror into a source at about the fine ladder's diode voltage
+vif if 0 1.30
 xvc vc vc 0 0 sg13_hv_nmos w=0.84u l=20u ng=1 m=1
 vcm cm 0 {vdd/2}
 xu1 d vb vc 0 unit
@@ -31,10 +36,12 @@ let bias_vc_v = v(vc)
 let unit_vds_v = v(xu1.x)
 let unit_current_ua = -i(vcm) * 1e6
 let bias_idd_ua = -i(vdd) * 1e6
+let fine_mirror_ua = i(vif) * 1e6
 echo "bias_vb_v = $&bias_vb_v"
 echo "bias_vc_v = $&bias_vc_v"
 echo "unit_vds_v = $&unit_vds_v"
 echo "unit_current_ua = $&unit_current_ua"
 echo "bias_idd_ua = $&bias_idd_ua"
+echo "fine_mirror_ua = $&fine_mirror_ua"
 .endc
 .end

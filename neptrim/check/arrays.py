@@ -14,20 +14,24 @@ read from the table alone. klayout.db's LayoutToNetlist extracts them from a fla
 copy of the cell. A gate shape (poly AND diff) that no device of the table claims fails
 the cell: a device the check cannot read is not passed over.
 
-Arrays. Four or more MOS of one device, W and L whose gates share a net and which share a
-source/drain net (that net is the array's source); one MOS of four or more fingers is
-such a group too. A device belongs to one array only, and
+Arrays. Four or more MOS of one device, W and L whose gates share a net, lying together,
+and joined to each other through source/drain nets that two or more of them share: units
+on one source net, or an M-2M ladder, whose sources sit on successive ladder nodes (second
+review, case 2). The net that most of their terminals sit on is the array's source; one
+MOS of four or more fingers is such a group too. A device belongs to one array only, and
 so does every device in series with it (joined through nodes that hold exactly two
 source/drain terminals and nothing else, as a cascode's inner node): the largest group is
 taken first, so an array's cascodes, which share their drains in groups, are not arrays of
-their own. A device is a dummy when its drain is the array's source net, or leads through
-series devices only to a node that is the source net; a drain on the gate net is a diode
-(a bias reference's unit) and counts as active. A labelled node is a port,
+their own. A device is a dummy when both ends of its current path, followed through
+series devices, are the array's source net; a path that ends on the gate net is a diode
+(a bias reference's unit) and counts as active, and so does an inner finger of a series
+stack whose path leads to an output. A labelled node is a port,
 never a series node: an output is told from an inner node by its label, so a cell is
 checked as `neptrim build` writes it, with its ports labelled.
 
-Each array must have a closed guard ring (the merged body tap of its device has a hole
-that holds every device of the array) and an occupied site left, right, above and below
+Each array must have a closed guard ring (one shape of its device's merged body tap holds
+every device of the array in its holes: a ring, or a ring joined by tap strips across the
+array) and an occupied site left, right, above and below
 every active unit (sites: the grid of the devices' positions, pitch inferred). A marker
 shape on the table's `array_marker` layer names an array; a marker that holds no whole
 array fails. Each cell's number of arrays must equal its entry in the configuration table
@@ -378,10 +382,38 @@ def clusters(ms: list[Mos]) -> list[list[Mos]]:
     return list(out.values())
 
 
+def joined(ms: list[Mos]) -> list[list[Mos]]:
+    """Devices joined to each other through source/drain nets that two or more of them
+    share, in chains: units on one source net, and an M-2M ladder, whose sources sit on
+    successive ladder nodes."""
+    by_net: dict = {}
+    for k, m in enumerate(ms):
+        for n in set(m.sd):
+            by_net.setdefault(n, []).append(k)
+    group = roots(len(ms), ((members[0], other) for members in by_net.values()
+                            for other in members[1:]))
+    out: dict[int, list[Mos]] = {}
+    for g, m in zip(group, ms):
+        out.setdefault(g, []).append(m)
+    return list(out.values())
+
+
+def source_net(ms: list[Mos], names: dict | None = None):
+    """The source/drain net that most of the devices' terminals sit on (the array's
+    source); of nets equally used, the first by name."""
+    count: dict = {}
+    for m in ms:
+        for n in m.sd:
+            count[n] = count.get(n, 0) + 1
+    name = (lambda n: names.get(n, str(n))) if names else str
+    return min(count, key=lambda n: (-count[n], name(n)))
+
+
 def find_arrays(mos: list[Mos], series: set, names: dict | None = None) -> list[Array]:
-    """Groups of MIN_UNITS or more devices of one device, W and L with a common gate net
-    and a common source/drain net, lying together (clusters), largest first; a stack joins
-    one array at most.
+    """Groups of MIN_UNITS or more devices of one device, W and L with a common gate net,
+    lying together (clusters) and joined through shared source/drain nets (joined),
+    largest first; a stack joins one array at most. The array's source is the net most
+    of its terminals sit on.
 
     Of two groups equally large, the one of the larger gate area is taken: that is a
     current source's side of a stack rather than its cascode's. They tie only where every
@@ -393,13 +425,10 @@ def find_arrays(mos: list[Mos], series: set, names: dict | None = None) -> list[
         groups.setdefault((m.device, m.w, m.l, m.gate), []).append(m)
     candidates = []
     for (dev, w, l, gate), members in groups.items():
-        count: dict = {}
-        for m in members:
-            for n in set(m.sd):
-                count.setdefault(n, []).append(m)
-        for net, ms in count.items():
-            for part in clusters(ms):
+        for near in clusters(members):
+            for part in joined(near):
                 if len(part) >= MIN_UNITS:
+                    net = source_net(part, names)
                     candidates.append((-len(part), -w * l, dev, w, l, gate, net, part))
     name = (lambda n: names.get(n, str(n))) if names else str
     candidates.sort(key=lambda c: (*c[:5], name(c[5]), name(c[6])))
@@ -415,24 +444,27 @@ def find_arrays(mos: list[Mos], series: set, names: dict | None = None) -> list[
     return arrays
 
 
-def is_dummy(m: Mos, source, gate, mos: list[Mos], drawn: Drawn, series: set) -> bool:
-    """The device's current path ends back on the array's source net. A path that ends on
-    the gate net is a diode (a reference's unit), which is active."""
-    a, b = m.sd
-    node = b if a == source else a
+def _path_end(m: Mos, node, mos: list[Mos], drawn: Drawn, series: set):
+    """Where the current path leaving device m through node ends: the first node that is
+    not a series node (None on a loop or a fork)."""
     here, seen = m.index, {m.index}
-    while True:
-        if node == source:
-            return True
-        if node not in series:
-            return False
+    while node in series:
         nxt = [i for i, _ in drawn.terminals[node] if i != here]
         if len(nxt) != 1 or nxt[0] in seen:
-            return False
+            return None
         here = nxt[0]
         seen.add(here)
         a, b = mos[here].sd
         node = b if a == node else a
+    return node
+
+
+def is_dummy(m: Mos, source, gate, mos: list[Mos], drawn: Drawn, series: set) -> bool:
+    """Both ends of the device's current path (followed through series nodes) are the
+    array's source net. A path that ends on the gate net is a diode (a reference's unit),
+    which is active; so is an inner finger of a stack whose path leads to an output."""
+    a, b = m.sd
+    return all(_path_end(m, n, mos, drawn, series) == source for n in (a, b))
 
 
 def pitch(values: list[int]) -> int | None:
@@ -500,23 +532,25 @@ def holds(marker: db.Polygon, a: Array) -> bool:
 
 
 def ring_fault(a: Array, drawn: Drawn) -> str | None:
-    """None when the device's merged body tap has a hole that holds every device of a."""
+    """None when one shape of the device's merged body tap holds every device of a in its
+    holes: a ring, or a ring joined by tap strips across the array (rows between them)."""
     gates = gates_of(a)
     body = drawn.bodies[a.device].interacting(gates) + gates
     taps = drawn.taps[a.device]
     for poly in taps.each():
+        holes = db.Region()
         for h in range(poly.holes()):
-            hole = db.Region(db.Polygon(list(poly.each_point_hole(h))))
-            if (body - hole).is_empty():
-                return None
+            holes.insert(db.Polygon(list(poly.each_point_hole(h))))
+        if poly.holes() and (body - holes).is_empty():
+            return None
     b = body.bbox()
     reach = max(b.width(), b.height())
     near = taps.interacting(db.Region(b.enlarged(reach, reach)))
     name = f"array of {len(a.units)} units (gate {drawn.names[a.gate]}, source {drawn.names[a.source]})"
     if near.is_empty():
         return f"missing guard ring: no body tap of {a.device} around the {name}"
-    return (f"open guard ring: the body tap of {a.device} around the {name} has no hole "
-            f"that holds all its devices")
+    return (f"open guard ring: the body tap of {a.device} around the {name} has no holes "
+            f"that hold all its devices")
 
 
 def check_cell(kit: Kit, layout: db.Layout, top: db.Cell, config: dict[str, int],

@@ -10,6 +10,7 @@ from ..kit import Kit
 from .array import cs_array
 from .assemble import channel, gate_row, mos_row, pins_up_array
 from .base import Rules, check_params
+from .ladder import m2m_ladder
 
 
 def _section(table: dict, name: str) -> dict:
@@ -26,17 +27,19 @@ def _array_part(kit: Kit, params: dict, name: str) -> Cell:
     return pins_up_array(cs_array(kit, p), Rules(kit))
 
 
-BIAS_PARAMS = {"sizing", "name", "reference", "leg", "vc_diode", "p_mirror"}
+BIAS_PARAMS = {"sizing", "name", "reference", "leg", "vc_diode", "p_mirror", "fine_mirror"}
 
 
 def bias_parts(kit: Kit, params: dict) -> list:
     """IREF into a diode-connected reference of cascoded units (a 2 x 2 cs_array with its
-    dummy ring), whose cascode gate VC comes from a diode fed through a PMOS mirror."""
+    dummy ring), whose cascode gate VC comes from a diode fed through a PMOS mirror; a
+    third PMOS of that mirror sources the fine ladder's bias current at IF."""
     check_params(params, BIAS_PARAMS, "bias")
     table = params["sizing"]
     ref = _section(table, params.get("reference", "cs_ref"))
     leg, vcd, pm = params.get("leg"), params.get("vc_diode"), params.get("p_mirror")
-    for n, v in (("leg", leg), ("vc_diode", vcd), ("p_mirror", pm)):
+    fm = params.get("fine_mirror")
+    for n, v in (("leg", leg), ("vc_diode", vcd), ("p_mirror", pm), ("fine_mirror", fm)):
         if not isinstance(v, dict) or "w" not in v or "l" not in v:
             raise ParamError(f"bias: parameter {n} must be {{w = um, l = um}}")
     ref_cell = _array_part(kit, ref, "cs_ref")
@@ -45,14 +48,15 @@ def bias_parts(kit: Kit, params: dict) -> list:
         {"name": "MVC", "w": vcd["w"], "l": vcd["l"], "gates": ["VC"], "regions": ["VSS", "VC"]}]})
     prow = mos_row(kit, {"device": "pmos", "ring": "VDD", "name": "bias_p", "devices": [
         {"name": "MP1", "w": pm["w"], "l": pm["l"], "gates": ["PG"], "regions": ["VDD", "PG"]},
-        {"name": "MP2", "w": pm["w"], "l": pm["l"], "gates": ["PG"], "regions": ["VDD", "VC"]}]})
+        {"name": "MP2", "w": pm["w"], "l": pm["l"], "gates": ["PG"], "regions": ["VDD", "VC"]},
+        {"name": "MP3", "w": fm["w"], "l": fm["l"], "gates": ["PG"], "regions": ["VDD", "IF"]}]})
     return [(ref_cell, {"REF": "VB", "VS": "VSS", "GR": "VSS"}), (nrow, {}), (prow, {})]
 
 
 def bias(kit: Kit, params: dict) -> Cell:
-    """Ports: VB (IREF flows in here), VC, VDD, VSS."""
+    """Ports: VB (IREF flows in here), VC, IF (the fine ladder's bias current out), VDD, VSS."""
     return channel(kit, params.get("name", "bias"), bias_parts(kit, params),
-                   ["VB", "VC", "VDD", "VSS"])
+                   ["VB", "VC", "IF", "VDD", "VSS"])
 
 
 SEGMENTS = ["D1", "D2", "D4", "D8", "D16A", "D16B", "D16C"]
@@ -108,15 +112,60 @@ def cdac(kit: Kit, params: dict) -> Cell:
                    ["VB", "VC", "VDD", "VSS"] + [f"C{i}" for i in range(6)] + ["OUTP", "OUTN"])
 
 
-TRIM_PARAMS = {"sizing", "name", "bias", "cdac"}
+FINE_BITS = 8
+
+# The fine drivers: F7 is the MSB, whose leg is the ladder's T1.
+FINE_DRIVERS = [d for b in range(FINE_BITS) for d in (
+    ("inv", {"A": f"F{b}", "Y": f"FBB{b}"}), ("inv", {"A": f"FBB{b}", "Y": f"FB{b}"}))]
+
+FDAC_PARAMS = {"sizing", "name", "ladder", "switch_w", "switch_l"}
+
+
+def fine_switch_row(kit: Kit, params: dict) -> Cell:
+    """One differential NMOS pair per leg (bit 1 steers the leg to OUTP, bit 0 to OUTN),
+    and the termination's switch, always on (gate at VDD), to OUTN: every pair alike."""
+    w, l = params.get("switch_w"), params.get("switch_l")
+    devs = []
+    for i in range(1, FINE_BITS + 1):
+        b = FINE_BITS - i
+        devs.append({"name": f"MSW{b}", "w": w, "l": l, "gates": [f"FB{b}", f"FBB{b}"],
+                     "regions": ["OUTP", f"T{i}", "OUTN"]})
+    devs.append({"name": "MSWT", "w": w, "l": l, "gates": ["VDD"], "regions": ["TT", "OUTN"]})
+    return mos_row(kit, {"device": "nmos", "devices": devs, "ring": "VSS", "name": "fdac_sw"})
+
+
+def fdac_parts(kit: Kit, params: dict) -> list:
+    check_params(params, FDAC_PARAMS, "fdac")
+    table = params["sizing"]
+    lad = _section(table, params.get("ladder", "ladder"))
+    lad["name"] = "ladder"
+    if lad.get("bits", FINE_BITS) != FINE_BITS:
+        raise ParamError(f"fdac: the ladder must have {FINE_BITS} bits")
+    ladder = m2m_ladder(kit, lad)
+    sw = fine_switch_row(kit, params)
+    gates = gate_row(kit, [(_section(table, kind) | {"kind": kind}, nets)
+                           for kind, nets in FINE_DRIVERS], "fdac_drv")
+    return [(ladder, {"GR": "VSS"}), (sw, {}), (gates, {})]
+
+
+def fdac(kit: Kit, params: dict) -> Cell:
+    """Ports: VG (the bias current flows in here), VDD VSS F0..F7 OUTP OUTN."""
+    return channel(kit, params.get("name", "fdac"), fdac_parts(kit, params),
+                   ["VG", "VDD", "VSS"] + [f"F{i}" for i in range(FINE_BITS)] + ["OUTP", "OUTN"])
+
+
+TRIM_PARAMS = {"sizing", "name", "bias", "cdac", "fdac"}
 
 
 def trim(kit: Kit, params: dict) -> Cell:
-    """The top cell as built so far: bias and cdac. Ports: IREF VDD VSS C0..C5 OUTP OUTN;
-    IREF is the bias's VB, the reference's diode node."""
+    """The top cell as built so far: bias, cdac and fdac. Ports: IREF VDD VSS C0..C5
+    F0..F7 OUTP OUTN; IREF is the bias's VB, the reference's diode node."""
     check_params(params, TRIM_PARAMS, "trim")
     table = params["sizing"]
     b = bias(kit, dict(_section(table, params.get("bias", "bias")), sizing=table, name="bias"))
     d = cdac(kit, dict(_section(table, params.get("cdac", "cdac")), sizing=table, name="cdac"))
-    return channel(kit, params.get("name", "trim"), [(b, {"VB": "IREF"}), (d, {"VB": "IREF"})],
-                   ["IREF", "VDD", "VSS"] + [f"C{i}" for i in range(6)] + ["OUTP", "OUTN"])
+    f = fdac(kit, dict(_section(table, params.get("fdac", "fdac")), sizing=table, name="fdac"))
+    return channel(kit, params.get("name", "trim"),
+                   [(b, {"VB": "IREF", "IF": "VG"}), (d, {"VB": "IREF"}), (f, {})],
+                   ["IREF", "VDD", "VSS"] + [f"C{i}" for i in range(6)]
+                   + [f"F{i}" for i in range(FINE_BITS)] + ["OUTP", "OUTN"])

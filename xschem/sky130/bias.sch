@@ -9,7 +9,8 @@ T {bias: IREF (1 uA) flows into VB, the drains of the reference cs_ref (4 units,
 a diode at the cascode's drain); the array's units copy 0.25 uA each.
 VC: the cascode gate, from the diode MVC fed with about 1 uA by the PMOS mirror
 MP1/MP2 from the leg MLEG (4 units wide) on VB; it keeps the units' current
-sources at Vds = 0.47 to 0.65 V over the corners (sizing table)} -400 -500 0 0 0.3 0.3 {}
+sources at Vds = 0.47 to 0.65 V over the corners (sizing table).
+IF: MP3, 1.25 x MP1's width, sources about 1.25 uA into the fine ladder's bias diode} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=VB}
 C {opin.sym} -300 -130 0 0 {name=p2 lab=VC}
 C {iopin.sym} -300 -100 0 0 {name=p3 lab=VDD}
@@ -92,3 +93,22 @@ C {lab_pin.sym} 520 -170 3 0 {name=l18 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 480 -200 0 0 {name=l19 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 520 -230 1 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -200 2 0 {name=l21 sig_type=std_logic lab=VDD}
+C {opin.sym} -300 -40 0 0 {name=p11 lab=IF}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -200 0 0 {name=MP3
+W=1.05
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -170 3 0 {name=l101 sig_type=std_logic lab=IF}
+C {lab_pin.sym} 680 -200 0 0 {name=l102 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 720 -230 1 0 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 -200 2 0 {name=l104 sig_type=std_logic lab=VDD}

@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 60 -10 60 190 {}
-L 4 60 190 -60 190 {}
-L 4 -60 190 -60 -10 {}
+L 4 60 -10 60 350 {}
+L 4 60 350 -60 350 {}
+L 4 -60 350 -60 -10 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=IREF dir=inout}
 T {IREF} -55 4 0 0 0.2 0.2 {}
@@ -39,6 +39,30 @@ T {C4} -55 144 0 0 0.2 0.2 {}
 L 4 -80 170 -60 170 {}
 B 5 -82.5 167.5 -77.5 172.5 {name=C5 dir=in}
 T {C5} -55 164 0 0 0.2 0.2 {}
+L 4 -80 190 -60 190 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=F0 dir=in}
+T {F0} -55 184 0 0 0.2 0.2 {}
+L 4 -80 210 -60 210 {}
+B 5 -82.5 207.5 -77.5 212.5 {name=F1 dir=in}
+T {F1} -55 204 0 0 0.2 0.2 {}
+L 4 -80 230 -60 230 {}
+B 5 -82.5 227.5 -77.5 232.5 {name=F2 dir=in}
+T {F2} -55 224 0 0 0.2 0.2 {}
+L 4 -80 250 -60 250 {}
+B 5 -82.5 247.5 -77.5 252.5 {name=F3 dir=in}
+T {F3} -55 244 0 0 0.2 0.2 {}
+L 4 -80 270 -60 270 {}
+B 5 -82.5 267.5 -77.5 272.5 {name=F4 dir=in}
+T {F4} -55 264 0 0 0.2 0.2 {}
+L 4 -80 290 -60 290 {}
+B 5 -82.5 287.5 -77.5 292.5 {name=F5 dir=in}
+T {F5} -55 284 0 0 0.2 0.2 {}
+L 4 -80 310 -60 310 {}
+B 5 -82.5 307.5 -77.5 312.5 {name=F6 dir=in}
+T {F6} -55 304 0 0 0.2 0.2 {}
+L 4 -80 330 -60 330 {}
+B 5 -82.5 327.5 -77.5 332.5 {name=F7 dir=in}
+T {F7} -55 324 0 0 0.2 0.2 {}
 L 4 60 10 80 10 {}
 B 5 77.5 7.5 82.5 12.5 {name=OUTP dir=inout}
 T {OUTP} 55 4 0 1 0.2 0.2 {}

@@ -8,21 +8,24 @@ current-division fine DAC, hysteresis comparator, SAR at 100 kHz), to be signed 
 SKY130 (nfet/pfet_g5v0d10v5) and SG13G2 (sg13_hv_nmos/pmos).
 
 Built so far, on both kits (the same code draws on both; the kits differ only in their
-rule tables): the coarse DAC whole and the top cell `trim` as far as it goes.
+rule tables): the coarse DAC and the fine DAC whole, and the top cell `trim` as far as it
+goes.
 
 | cell | what | drawn by |
 |---|---|---|
 | `cs_unit`, `cs_array` | the cascoded unit sink (0.25 uA) and its 8 x 8 common-centroid array in a ring of dummies and a guard ring | `neptrim/prims/array.py` |
 | `inv`, `nand2`, `nor2` | 3.3 V CMOS gates, each with its own body taps | `neptrim/prims/logic.py` |
-| `bias` | IREF (1 uA) into a 2 x 2 reference array (`cs_ref`); the cascode gate VC from a diode fed through a PMOS mirror | `neptrim/prims/trim.py` |
+| `bias` | IREF (1 uA) into a 2 x 2 reference array (`cs_ref`); the cascode gate VC from a diode fed through a PMOS mirror, whose third branch (IF) feeds the fine ladder's bias diode | `neptrim/prims/trim.py` |
 | `cdac` | cs_array, one switch pair per segment, the code drivers and the 2-to-3 thermometer decoder | `neptrim/prims/trim.py` |
-| `trim` | bias and cdac; pins VDD VSS IREF OUTP OUTN C0..C5 | `neptrim/prims/trim.py` |
+| `ladder` | the fine DAC's 8-bit M-2M current divider: 25 identical units (4 series fingers of 3 x 20 um on SKY130, 6 on SG13G2) and a bias diode of two more, in common centroid, in a ring of dummy fingers and a guard ring with tap strips between rows | `neptrim/prims/ladder.py` |
+| `fdac` | the ladder, one switch pair per leg, the termination's switch (always on, to OUTN) and two inverters a bit | `neptrim/prims/trim.py` |
+| `trim` | bias, cdac and fdac; pins VDD VSS IREF OUTP OUTN C0..C5 F0..F7 | `neptrim/prims/trim.py` |
 
 Each has an xschem schematic in `xschem/KIT/`. A cell of cells is a channel
 (`neptrim/prims/assemble.py`): its parts stand side by side and bring every net up to
 their top edge on met2; one met1 track per net above them joins them. The array check
 holds every current-source array it finds to its guard ring and its ring of dummies.
-The fine DAC, the comparator and the SAR are not built yet; what is not built is listed,
+The comparator and the SAR are not built yet; what is not built is listed,
 row by row, in `signoff/pending`.
 
 ## Set up and run
@@ -57,27 +60,38 @@ signed off. `SIGNOFF OPEN` means that everything that failed is an open item in
 
 The array check (`neptrim/check/arrays.py`) reads each cell back from its GDS with the
 kit's rule table and finds current-source arrays from the drawn devices: four or more MOS
-of one size whose gates share a net and whose sources share a net. Each must have a closed
-guard ring and a dummy beside every active unit on all four sides; a marker shape (layer
+of one size whose gates share a net and which join each other through shared source or
+drain nets (units on one source net, or an M-2M ladder, whose sources sit on successive
+ladder nodes); the net most of their terminals sit on is the array's source. Each must lie
+in the holes of one closed body tap (a guard ring, with or without tap strips across the
+array) and have a dummy beside every active unit on all four sides; a marker shape (layer
 `array_marker` of the table) only names an array. `designs/trim/arrays_KIT.toml` says how
-many arrays each cell holds. It does not yet find an M-2M ladder (`signoff/pending`).
+many arrays each cell holds. The planted fault ladder_ring_deleted is not run yet
+(`signoff/pending`).
 
 `make lvs-klayout` builds the SG13G2 cells and runs the kit's own KLayout LVS deck
 (`sg13g2.lvs`, through its `run_lvs.py`) on each, layout against its xschem netlist; the
 deck's verdict decides, and a deck that cannot run or a report that cannot be read fails.
+fdac and trim, which place the ladder, are compared in the deck's flat mode (docs/fine_dac.md).
 One run folder per cell: `build/lvs_klayout/CELL/` (`verdict.txt`, the deck's log and report).
 
 ## Benches
 
 `dac` (`xschem/KIT/dac_tb.sch`, netlisted by `make netlists` to
 `build/benches/KIT/dac_tb.spice`): OUTP and OUTN held at VCM = vdd/2 by 0 V sources, IREF
-from an ideal 1 uA source, the coarse code walked 0..63 as one DC sweep of a
-code-decoding source, `.options reltol=1e-6 vntol=1e-9 abstol=1e-15`. The deck writes
-`dac_coarse.txt`; the measurement, `python3 -m neptrim measure dac --coarse FILE`
-(`neptrim/measure.py`), prints `coarse_dnl_lsb` (largest DNL magnitude of the 63 steps of
-I(OUTP), LSB the endpoint average), `coarse_lsb_na`, `coarse_fs_ua` and `coarse_dnl_code`,
-and prints nothing at all when its input is missing or garbled. signoff runs it on the
-extracted `trim` at the three corners and over 40 mismatch samples (docs/coarse_dac.md).
+from an ideal 1 uA source, one DC sweep of a code-decoding source: the coarse code 0..63
+with F = 0, then F = 0..255 with the coarse code at 0, `.options reltol=1e-6 vntol=1e-9
+abstol=1e-15` (SG13G2's deck takes two points a code, the bits ramping between them, so
+that each point starts near the last, and the KLU solver). The deck writes `dac_coarse.txt` and
+`dac_fine.txt`; the measurement, `python3 -m neptrim measure dac --coarse FILE --fine
+FILE` (`neptrim/measure.py`), prints `coarse_dnl_lsb` (largest DNL magnitude of the 63
+steps of I(OUTP), LSB the endpoint average), `coarse_lsb_na`, `coarse_fs_ua`,
+`coarse_dnl_code`, and of the fine part `fine_nonpositive_steps` (steps of I(OUTP) that are
+zero or negative, of 255), `fine_min_step_na`, `fine_min_step_code`, `fine_lsb_na` and
+`fine_fs_coarse_lsb` (the fine full scale in coarse LSB) and `fine_msb_step_lsb` (the 127 to
+128 step, which the ladder's first split sets); it prints nothing at all when an
+input is missing or garbled. signoff runs it on the extracted `trim` at the three corners
+and over 40 mismatch samples (docs/coarse_dac.md, docs/fine_dac.md).
 
 ## Layout of the repository
 

@@ -36,40 +36,48 @@ figure, the same runs as above).
 
 ## One dac run on the extracted top
 
-The deck that signoff ran for the `dac` bench at tt (`run.sp`, with signoff's models and
-the extracted `trim`, 282 MOS) in its run folder `build/signoff/trim_KIT/spec/dac/tt/`,
-copied to a temporary folder and run three times with `/usr/bin/time` (signoff's log gives no per-run
-time). SG13G2 ran with the kit's `.spiceinit` (PSP models through OSDI) and PDK=ihp-sg13g2.
-The deck walks the 64 coarse codes only; the fine part (256 more points) comes with step 4.
+The deck that signoff ran for the `dac` bench (`run.sp`, with signoff's models and the
+extracted `trim` with the fine DAC: 512 MOS on SKY130, 596 on SG13G2) in its run folder
+`build/signoff/trim_KIT/spec/dac/CORNER/` of the runs of docs/fine_dac.md, copied to a
+temporary folder and run with `/usr/bin/time` (signoff's log gives no per-run time), one
+run after another; other signoff runs (two ngspice processes of a faults check) ran on
+the machine's other cores meanwhile. SG13G2 ran with the kit's `.spiceinit` (PSP models
+through OSDI) and PDK=ihp-sg13g2. The deck walks the 64 coarse codes and the 256 fine
+codes: 320 points on SKY130; 639 on SG13G2, whose deck takes two points a code and KLU
+(docs/fine_dac.md, "Simulating it").
 
-| kit | run 1 | run 2 | run 3 | budget (architecture section 5) |
+| kit, corner | run 1 | run 2 | run 3 | budget (architecture section 5) |
 |---|---|---|---|---|
-| SKY130 | 2.89 s wall, 2.70 s user | 2.56 s, 2.34 s | 2.78 s, 2.63 s | dac <= 12 s |
-| SG13G2 | 8.68 s wall, 8.58 s user | 8.99 s, 8.90 s | 7.70 s, 7.61 s | dac <= 18 s |
+| SKY130, tt | 13.49 s wall, 13.18 s user | 14.50 s, 14.23 s | 16.38 s, 16.07 s | dac <= 12 s: over |
+| SG13G2, tt | 42.14 s wall, 42.00 s user | 53.77 s, 53.61 s | 59.05 s, 58.85 s | dac <= 18 s: over |
+| SG13G2, ss_3v0_m40 | 55.75 s wall, 55.63 s user | | | dac <= 18 s: over |
 
-The coarse DAC's issue quoted the first budget (6 s and 10 s); the architecture's
-budget was revised after the stand-in's measurement (M-1) to 12 s and 18 s. Both runs fit
-either. The extracted top holds 282 MOS now (bias 36, cdac 246: 200 in cs_array, 14
-switches, 32 in the gates); the fine ladder and the comparator will take it past the
-300-MOS budget of section 5, which will be counted again with step 4.
+Both kits are over the per-run budget with the fine DAC: the coarse-only deck took 2.6 to
+2.9 s (SKY130) and 7.7 to 9.0 s (SG13G2) on 282 MOS and 64 points. The fine part adds
+256 points and the ladder 180 (SKY130) and 264 (SG13G2) MOS, of which 72 and 102 are
+dummy fingers; the extracted top is past the 300-MOS budget of section 5. The
+specification's bound is on CI as a whole (60 minutes), which the table above keeps.
 
 ## Areas of the top cell and its parts
 
 Bounding boxes as drawn by the library (`signoff run`'s area figures, the runs of
-docs/coarse_dac.md).
+docs/fine_dac.md).
 
 | cell | SKY130 | SG13G2 | budget |
 |---|---|---|---|
-| bias | 3962.5 um2 | 4586.1 um2 | (in top <= 32,000 with the rest) |
+| bias | 4315 um2 | 4974.9 um2 | (in top <= 32,000 with the rest) |
 | cdac | 28158 um2 | 33063 um2 | |
-| trim (bias and cdac) | 41981 um2 | 48934 um2 | stretch row: <= 50,000 um2; the plan: top <= 32,000 |
+| ladder | 17516 um2 (131.97 x 132.73 um) | 27370 um2 (198.75 x 137.71 um) | (fdac <= 15,000) |
+| fdac | 32076 um2 | 46579 um2 | fdac <= 15,000 um2 (architecture section 1) |
+| trim (bias, cdac and fdac) | 99030 um2 | 129010 um2 | stretch row: <= 50,000 um2; the plan: top <= 32,000 |
 
-The top is over the plan's 32,000 um2 already on both kits, and the stretch row's
-50,000 um2 leaves no room for fdac and comp. The cause is the floorplan: cs_array is tall
-and narrow (about 26 x 227 um), and the channel that wires the parts runs above all of
-them, so the short parts (switches, gates, bias rows) leave empty space below it. The
-near-square redraw of the arrays (issue of the arrays, M-2) and the floorplan of step 6
-are where this is won back.
+The ladder alone is over fdac's 15,000 um2: its ring of dummy fingers (72 of 180 fingers
+on SKY130, 102 of 264 on SG13G2), the tap strips between rows (the kits' latch-up
+distance) and its trunks. The top is about twice the stretch row's bound: the channel
+places its parts side by side on one baseline, so the tall cs_array (227 um) and the
+ladder (133 to 138 um) leave the short parts' space above them empty. The near-square
+redraw of cs_array (the arrays issue, M-2) and the floorplan of step 6 are where this is
+won back; `plan:trim_*:stretch/area` stays open.
 
 # CI time budget: SKY130 ngspice stand-in (DR-2)
 

@@ -1,10 +1,11 @@
-# Cases of the dac bench's coarse measurement
+# Cases of the dac bench's coarse and fine measurement
 
 Inputs of tests/test_measure_dac.py for `python -m neptrim measure dac --coarse FILE`
-(neptrim/measure.py). The decks are ideal current sources, not the DAC: a voltage source
-`vcode` swept 0..63 by `dc`, behavioural sources sinking a known current from OUTP and
-OUTN, 0 V sources `vop` and `von` holding both at 0.9 V, and the bench's `wrdata` lines.
-The tests run each deck with `ngspice -b` in a folder of its own.
+(neptrim/measure.py); those of `--fine FILE` are under "The fine part". The decks are
+ideal current sources, not the DAC: a voltage source `vcode` swept 0..63 by `dc`,
+behavioural sources sinking a known current from OUTP and OUTN, 0 V sources `vop` and
+`von` holding both at 0.9 V, and the bench's `wrdata` lines. The tests run each deck with
+`ngspice -b` in a folder of its own.
 
 | deck | what it is | ngspice (45) | measurement |
 |---|---|---|---|
@@ -19,7 +20,8 @@ The data files are the output of linear.cir with one edit each (line 22 holds co
 
 | file | the edit | measurement |
 |---|---|---|
-| empty.txt | no bytes | fails: empty file |
+| coarse_linear.txt | none: linear.cir's output as written | measured: LSB 250 nA, FS 15.75 uA; the fine cases' coarse file |
+| empty.txt | no bytes | fails: empty file (also as the fine file) |
 | no_header.txt | header line removed | fails: no header |
 | header_swapped.txt | header names i(von) before i(vop) | fails: header |
 | short_row.txt | code 20's i(von) cut off | fails: 2 fields |
@@ -34,3 +36,42 @@ The data files are the output of linear.cir with one edit each (line 22 holds co
 | points_65.txt | code 64 added | fails: 65 points |
 | reversed.txt | i(vop) falls from 15.75 uA to 0 | fails: full scale not positive |
 | zero_fs.txt | i(vop) 0 at every code | fails: full scale not positive |
+
+## The fine part
+
+The fine decks sweep `vcode` 0..255 and copy the sweep into a plot of its own, scale
+`fine_code`, before `wrdata dac_fine.txt i(vop) i(von)`, as the bench's fine sweep does;
+ngspice 45 writes the header `fine_code i(vop) i(von)`. They set `.options reltol=1e-6
+vntol=1e-9 abstol=1e-15`; the tests check that each current read back is the one built to
+within 6e-9 of it (the file's 9 digits). Unless a row says otherwise the tests measure a
+fine file with coarse_linear.txt (coarse LSB 250 nA), in-process.
+
+| deck | what it is | ngspice (45) | measurement |
+|---|---|---|---|
+| fine_linear.cir | OUTP sinks 2.44140625 nA (2.5 * 250 nA / 256) per code | writes 256 points, header `fine_code i(vop) i(von)` | 0 nonpositive steps, smallest step 2.44141 nA at code 1 (all equal: the lowest), LSB 2.44141 nA, FS 2.49023 coarse LSB |
+| fine_steps.cir.in | template: the test writes the table I(code) for `@TABLE@` and the full scale for `@FS@` | writes 256 points | as built: steps of 0, -0.01, +0.01 nA at code 128 (1, 1, 0 nonpositive); 0.5 nA at code 1 or 255; 0.49 and 0.5 nA at 64 and 192 either way round (0.49 nA at its code); 0.5 nA at 16 and 200 (read back 1.1e-6 nA apart: a tie, code 16); FS 1.99 and 4.01 coarse LSB |
+| fine_garbled_source.cir | fine_linear.cir with its OUTP source's `i =` lost | stops, exit 1, no file | fails: no such file |
+| fine_aborted_sweep.cir | OUTP is the sqrt of a negative past code 100.5 | dc aborts at code 101, exit 1; the control block runs on and writes the 101 points it has | fails: 101 points |
+| linear.cir, `iu` made 200n by the test | coarse LSB 200 nA, with fine_linear.txt | writes 64 points | FS 3.11279 coarse LSB (622.56 nA / 200 nA) |
+
+The fine data files are the output of fine_linear.cir with one edit each (line 102 holds
+code 100):
+
+| file | the edit | measurement |
+|---|---|---|
+| fine_linear.txt | none: fine_linear.cir's output as written | as fine_linear.cir |
+| fine_no_header.txt | header line removed | fails: no header |
+| fine_header_swapped.txt | header names i(von) before i(vop) | fails: header |
+| fine_short_row.txt | code 100's i(von) cut off | fails: 2 fields |
+| fine_nan.txt | code 100's i(vop) is `nan` | fails: not a finite number |
+| fine_word.txt | code 100's i(vop) is `error` | fails: not a number |
+| fine_missing_code.txt | code 100 missing, codes run on to 256 (256 points) | fails: code 101 where 100 |
+| fine_code_off.txt | code 100 written as 100.00001 (1e-5 off) | fails: code 100.00001 where 100 |
+| fine_points_255.txt | code 255 dropped | fails: 255 points |
+| fine_points_257.txt | code 256 added | fails: 257 points |
+| fine_reversed.txt | i(vop) and i(von) swapped: i(vop) falls from 622.56 nA to 0 | fails: full scale not positive |
+| fine_zero_fs.txt | i(vop) 0 at every code | fails: full scale not positive |
+
+Given as the fine file, coarse_linear.txt fails (64 points) and linear.cir fails (header).
+With fine_linear.txt as the fine file, the coarse files zero_fs.txt, points_63.txt and a
+missing one fail as they do alone, and print no fine line either.
