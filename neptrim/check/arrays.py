@@ -374,12 +374,8 @@ def clusters(ms: list[Mos]) -> list[list[Mos]]:
     # a device read without its shapes stands at its gate centre
     boxes = [m.gates.bbox() if not m.gates.is_empty() else db.Box(m.x, m.y, m.x, m.y) for m in ms]
     near = [b.enlarged(max(m.w, m.l), max(m.w, m.l)) for m, b in zip(ms, boxes)]
-    group = roots(len(ms), ((i, j) for i in range(len(ms)) for j in range(i + 1, len(ms))
-                            if near[i].touches(boxes[j])))
-    out: dict[int, list[Mos]] = {}
-    for g, m in zip(group, ms):
-        out.setdefault(g, []).append(m)
-    return list(out.values())
+    return _grouped(ms, roots(len(ms), ((i, j) for i in range(len(ms)) for j in range(i + 1, len(ms))
+                                        if near[i].touches(boxes[j]))))
 
 
 def joined(ms: list[Mos]) -> list[list[Mos]]:
@@ -390,8 +386,12 @@ def joined(ms: list[Mos]) -> list[list[Mos]]:
     for k, m in enumerate(ms):
         for n in set(m.sd):
             by_net.setdefault(n, []).append(k)
-    group = roots(len(ms), ((members[0], other) for members in by_net.values()
-                            for other in members[1:]))
+    return _grouped(ms, roots(len(ms), ((members[0], other) for members in by_net.values()
+                                        for other in members[1:])))
+
+
+def _grouped(ms: list[Mos], group: list[int]) -> list[list[Mos]]:
+    """The devices of each group number, in order of first appearance."""
     out: dict[int, list[Mos]] = {}
     for g, m in zip(group, ms):
         out.setdefault(g, []).append(m)

@@ -20,8 +20,6 @@ right of the grid. Dummy fingers have both ends on VSS.
 """
 from __future__ import annotations
 
-import math
-
 from ..geom import Cell, ParamError, new_cell, snap_up
 from ..kit import Kit
 from .array import common_centroid, guard_ring
