@@ -2,25 +2,27 @@
 
 ## CI minutes per step, both kits (2026-12-23)
 
-`bash .ci/run` on a clean clone of main at commit ec7f777 (the coarse DAC), with an empty
+`bash .ci/run` on a clean clone of main at commit 2f94757 (the fine DAC), with an empty
 HOME, CI=true and a read-only copy of shared/ beside it (8 cores). Exit 0; both signoff
 runs end in SIGNOFF OPEN, with lock, drc, lvs, pex and faults passing.
 
-| step | minutes |
-|---|---|
-| install | 0.02 |
-| test (`make test`, 399 tests) | 0.88 |
-| build_sky130 (8 cells and the dac deck) | 0.08 |
-| check_arrays_sky130 | 0.02 |
-| signoff_sky130 (drc, lvs, pex on 8 cells; dac bench 3 corners and 40 samples; faults cut_spacing, guard_ring_deleted, thermo_unit_half) | 1.10 |
-| build_sg13g2 | 0.08 |
-| check_arrays_sg13g2 | 0.02 |
-| lvs_klayout_sg13g2 (`make lvs-klayout`, 8 cells) | 0.63 |
-| signoff_sg13g2 (as on SKY130) | 3.05 |
-| total | 5.88 |
+| step | minutes | with the coarse DAC only (ec7f777) |
+|---|---|---|
+| install | 0.02 | 0.02 |
+| test (`make test`, 457 tests) | 0.78 | 0.88 (399 tests) |
+| build_sky130 (10 cells and the dac deck) | 0.08 | 0.08 |
+| check_arrays_sky130 | 0.02 | 0.02 |
+| signoff_sky130 (drc, lvs, pex on 10 cells; dac bench 3 corners and 40 samples; faults cut_spacing, guard_ring_deleted, thermo_unit_half, fine_msb_half) | 7.02 | 1.10 |
+| build_sg13g2 | 0.07 | 0.08 |
+| check_arrays_sg13g2 | 0.03 | 0.02 |
+| lvs_klayout_sg13g2 (`make lvs-klayout`, 10 cells) | 0.53 | 0.63 |
+| signoff_sg13g2 (as on SKY130; its faults check alone 1436 s) | 31.27 | 3.05 |
+| total | 39.82 | 5.88 |
 
-Budget (architecture section 5): CI whole <= 30 min on 8 cores; the specification's
-bound is 60 min.
+Budget (architecture section 5): CI whole <= 30 min on 8 cores: over, by the SG13G2 dac
+runs (one run 42 to 59 s, below); the specification's bound, 60 min, holds. signoff's
+faults check ran two simulations at a time, so thermo_unit_half's 40 samples on SG13G2
+took most of its 1436 s.
 
 ## Array areas
 
