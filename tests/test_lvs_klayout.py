@@ -2,10 +2,13 @@
 
 The deck runs only on cs_unit (about 3 s a run), drawn by the library into tmp_path.
 """
+import errno
 import os
 import shutil
 import subprocess
 import sys
+import time
+from pathlib import Path
 
 import pytest
 
@@ -19,9 +22,9 @@ NETLIST = ROOT / "scripts" / "netlist_xschem.sh"
 REPORTS = CASES / "lvs_klayout"
 
 
-def lvs(*args, env=None):
+def lvs(*args, env=None, timeout=None):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True,
-                          text=True, env=env or dict(os.environ))
+                          text=True, env=env or dict(os.environ), timeout=timeout)
 
 
 @pytest.fixture(scope="module")
@@ -37,9 +40,9 @@ def unit(tmp_path_factory):
             "sch": d / "sch" / "cs_unit.spice"}
 
 
-def run_unit(unit, netlist, out, *extra, gds=None, env=None):
+def run_unit(unit, netlist, out, *extra, gds=None, env=None, timeout=None):
     return lvs("cs_unit", "--gds", gds or unit["gds"], "--netlist", netlist, "--out", out, *extra,
-               env=env)
+               env=env, timeout=timeout)
 
 
 # --- the real deck on cs_unit ------------------------------------------------------------
@@ -115,10 +118,65 @@ def test_deck_not_on_this_machine_fails(unit, tmp_path):
     assert "the kit's LVS deck has no" in r.stderr
 
 
+NEVER_ENDING_DECK = """#!{python}
+# Stand-in for the kit's LVS deck that never ends: it starts one child (as run_lvs.py starts
+# klayout -b) and both open a pipe for reading that nothing ever writes.
+import subprocess, sys
+subprocess.Popen([sys.executable, "-c", "open({fifo!r}).read()"])
+open({fifo!r}).read()
+"""
+
+
+def processes_naming(path, looks=100):
+    """Pids of the processes whose command line names path, looked up until none is left or
+    `looks` times 20 ms: a killed process can take a moment to go."""
+    for _ in range(looks):
+        pids = []
+        for proc in Path("/proc").iterdir():
+            try:
+                if proc.name.isdigit() and str(path).encode() in (proc / "cmdline").read_bytes():
+                    pids.append(int(proc.name))
+            except OSError:
+                pass
+        if not pids:
+            break
+        time.sleep(0.02)
+    return pids
+
+
+def release_readers(fifo):
+    """True if a process still had the pipe open for reading; opening it for writing and
+    closing it gives such a reader end of file, so that it ends."""
+    try:
+        fd = os.open(fifo, os.O_WRONLY | os.O_NONBLOCK)
+    except OSError as exc:
+        if exc.errno == errno.ENXIO:  # no reader
+            return False
+        raise
+    os.close(fd)
+    return True
+
+
 def test_deck_past_its_time_fails(unit, tmp_path):
-    r = run_unit(unit, unit["sch"], tmp_path, "--timeout", "0.5")
+    """The deck is a stand-in that blocks on a pipe, so it is certain to run past 0.5 s; the
+    script must kill it and the child it started, and report the time-out."""
+    fifo = tmp_path / "never_written"
+    os.mkfifo(fifo)
+    deck = tmp_path / "never_ending_deck"
+    deck.write_text(NEVER_ENDING_DECK.format(python=sys.executable, fifo=str(fifo)))
+    deck.chmod(0o755)
+    env = dict(os.environ, PYTHON_EXE=str(deck))
+    try:
+        # bounded so that the test ends even if the script does not kill its deck
+        r = run_unit(unit, unit["sch"], tmp_path / "run", "--timeout", "0.5", env=env,
+                     timeout=300)
+    finally:
+        left = processes_naming(tmp_path)
+        held = release_readers(fifo)
     assert r.returncode == 1
     assert "the deck ran past 0.5 s" in r.stderr
+    assert left == [], f"processes of the stand-in deck left running: {left}"
+    assert not held, "a process still held the stand-in deck's pipe open"
 
 
 # --- the netlist form the deck reads -----------------------------------------------------
