@@ -50,7 +50,7 @@ check-arrays: layouts
 # netlist; the deck's verdict decides, one run folder per cell in build/lvs_klayout/.
 # The cells that place the ladder are compared flat: in the deck's deep mode the ladder,
 # which matches on its own, does not pair as a circuit inside fdac or trim (chains of
-# equal series fingers; docs/fine_dac.md)
+# equal series fingers; "Fine DAC: measured", section "Simulating it")
 LVS_FLAT := fdac trim
 lvs-klayout:
 	$(MAKE) layouts netlists KIT=sg13g2
@@ -79,7 +79,8 @@ sizing: $(GDS_DIR)/ladder.gds
 	done
 
 # DR-2: one ngspice run of a 300-MOS stand-in of the top, and of the model load alone
-# (docs/budget.md)
+# ("Budgets: CI time, run time and area", section "CI time budget: SKY130 ngspice
+# stand-in (DR-2)")
 standin-timing:
 	$(PYTHON) benches/standin/make_standin.py build/standin/standin.spice
 	$(PYTHON) benches/standin/make_standin.py build/standin/load_only.spice --load-only

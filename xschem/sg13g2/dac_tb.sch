@@ -100,7 +100,7 @@ C {lab_pin.sym} 900 530 1 0 {name=l547 sig_type=std_logic lab=GND}
 C {code_shown.sym} 300 -300 0 0 {name=CONTROL only_toplevel=false value="* tolerances that resolve a fine step of about 2.4 nA on microamperes (DR-4)
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 * KLU: at -40 C the default solver (SPARSE) spent 39 of 44 s of a 5-point sweep factoring
-* the matrix, KLU 0.1 s; on the whole sweep at tt both agree to 1e-13 A (docs/fine_dac.md)
+* the matrix, KLU 0.1 s; on the whole sweep at tt both agree to 1e-13 A ('Fine DAC: measured', section 'Simulating it')
 .options klu
 .control
 set num_threads=1

@@ -1,0 +1,364 @@
+===================
+Design review table
+===================
+
+One row for each finding of the architecture's design review: its first round (DR-1 to
+DR-11), its second review (R2-1, R2-2), the findings after the first measurement (M-1 to
+M-3) and its third review, after the fine DAC (T-1 to T-7). Each row gives the failing
+case, its severity, the fix or the reason for none, the test or run that covers it in this
+repository (or the step of the order of work, architecture section 6, in which its part
+gets built), and what stands today, with figures and the run that made them. A row that
+says "not built yet" has no test yet; its item stands in ``signoff/pending``.
+
+Severity is high, medium or low. The third review gives T-1 to T-7 theirs. The severities
+of DR-1 to DR-11, R2-1, R2-2 and M-1 to M-3 were assigned in this table, not by the review,
+from the failing case, on the scale that the third review's own severities follow: high
+where the block or CI would miss a bound of the specification, or no design could meet the
+plan; medium where a failure could pass unseen (by a bench, a check, a planted fault, or in
+a layout the benches cannot judge) or a rule or test could fail a good design; low where
+only the plan's order or the documents were at fault.
+
+The second review's cases came from a reading of the plan and the specification (no
+simulation was part of that reading); each rule stands in the description of its open row
+in ``signoff/pending`` until the part and its test are built. For T-1 to T-7 the fix is
+written as the review states it; T-1, T-2 and T-5 are in work (issue: review repairs after
+the fine DAC), T-6 and T-7 come with the supply and sar benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 20 23 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - state
+   * - DR-1
+     - The supply bench would measure the comparator at its balance point. OUTP = OUTN =
+       VCM puts the comparator inside its hysteresis band; a symmetric operating point
+       lands on the middle state, and the output inverter at its trip point draws up to
+       about 50 uA at ff, 3.6 V, 85 C (one minimum inverter, simulated), against the
+       45 uA row.
+     - medium
+     - OUTP and OUTN held at VCM +- 25 mV and swapped; the larger current is printed
+       (widened by R2-1 and T-6).
+     - a supply run in both comparator states and a case at balance: step 5 (comparator,
+       supply bench)
+     - not built yet (``trim_sky130:spec:supply_current`` open)
+   * - DR-2
+     - CI would not end within its time; runs must be short. About 300 runs a kit at the
+       first budget (sar 15 s) is about 68 CPU-min a kit, about 136 for both, before DRC,
+       LVS, extraction, faults and prims: CI would not end within 60 min on 2 cores.
+     - high
+     - Budget in CPU-minutes: <= 90 over both kits. Runs of <= 6 s (SKY130) and <= 10 s
+       (SG13G2); dac as one DC sweep; sar <= 1,000 points; <= 300 MOS with one switch pair
+       per segment; the 40-sample residual run at 3.0 V, -40 C waits until the time is
+       measured. (The budgets were set again from the measurement by M-1, T-1 and T-5.)
+     - the 300-MOS stand-in timed once (``make standin-timing``; "Budgets: CI time, run
+       time and area", section "CI time budget: SKY130 ngspice stand-in (DR-2)"); one dac
+       run on each kit's extracted trim timed from its signoff run folder (the same
+       document, section "One dac run on the extracted top"); CI prints its minutes per
+       step (``.ci/run``)
+     - dac runs with the coarse DAC only (282 MOS): SKY130 2.6 to 2.9 s, SG13G2 7.7 to
+       9.0 s wall; with the fine DAC (512 and 596 MOS): SKY130 13.5 to 16.4 s, SG13G2 42
+       to 59 s, against 12 s and 18 s: over. The sar and supply runs come with step 5
+   * - DR-3
+     - The fine ladder is a current-source array the check must find. An unmarked ladder
+       of about 25 equal NMOS on one gate net passes ``make check-arrays``; its undummied
+       end devices carry a systematic error of the order of 0.4 %, one fine LSB at the 127
+       to 128 step.
+     - medium
+     - fdac drawn with the array primitive, dummy ring and guard ring; the check finds
+       arrays from the devices (>= 4 equal MOS sharing gate and source nets) and fails an
+       unmarked one, and a configured cell in which none is found (and, after R2-2, equal
+       MOS on one gate net joined through source or drain nets).
+     - the array check, neptrim/check/arrays.py, run by CI as ``make check-arrays
+       KIT=sky130`` and ``KIT=sg13g2`` on every built cell. Its cases in
+       tests/test_arrays.py, each on both kits: ::test_intact_array_passes,
+       ::test_intact_array_with_its_marker_passes, ::test_ring_deleted_fails,
+       ::test_ring_opened_by_one_gap_fails, ::test_one_dummy_removed_fails (left, right,
+       top, bottom), ::test_unmarked_array_without_ring_or_dummies_fails (the failing case
+       of DR-3: an unmarked array without ring), ::test_marker_without_an_array_fails,
+       ::test_configured_cell_without_an_array_fails,
+       ::test_three_equal_devices_are_no_array_four_are; and on SKY130
+       ::test_missing_empty_and_garbled_gds_fail. The fault guard_ring_deleted
+       (tests/faults/guard_ring_deleted.patch) is caught by the check in signoff's faults
+       check on both kits
+     - the check finds arrays of equal MOS that share gate and source nets and lie together
+       (apart by no more than a unit's longer side), marked or not, and holds them to a
+       closed guard ring and a dummy on every side; a unit whose drain is on the gate net
+       (the bias reference's diodes) is active. With the coarse DAC:
+       ::test_two_arrays_on_the_same_nets_but_apart_are_two (trim's reference and
+       cs_array), ::test_units_apart_by_a_unit_length_join_one_step_further_do_not,
+       ::test_a_diode_reference_counts_its_units_as_active,
+       ::test_a_diode_reference_missing_a_dummy_fails (four sides, both kits). With the
+       fine DAC the check also joins equal MOS on one gate net through shared source/drain
+       nets (R2-2): ::test_the_ladder_is_found_whole (with and without its marker, both
+       kits), ::test_a_ladder_without_its_guard_ring_fails,
+       ::test_three_equal_devices_joined_are_no_array; ``make check-arrays`` finds the
+       ladder in ladder, fdac and trim on both kits (SKY130: 180 fingers, 108 active, 72
+       dummies on 30 x 6 sites; SG13G2: 264, 162, 102 on 44 x 6), guard ring closed. The
+       planted fault ladder_ring_deleted is not run yet (``plan:prims_*:array_check``
+       open)
+   * - DR-4
+     - The dac bench cannot resolve one fine step at default tolerances. One fine step is
+       about 2.4 nA per output; with the coarse code mid-scale OUTP carries about 8 uA, and
+       reltol 1e-3 allows about 8 nA, so the count of non-positive steps is decided by the
+       solver.
+     - medium
+     - The dac deck sets reltol 1e-6, vntol 1e-9, abstol 1e-15; fine steps read on OUTP
+       with the coarse code at 0; fine_min_step_na printed beside the count.
+     - the dac deck (xschem/KIT/dac_tb.sch) sets ``.options reltol=1e-6 vntol=1e-9
+       abstol=1e-15`` and reads the fine steps on OUTP with the coarse code at 0,
+       fine_min_step_na printed beside the count; the measurement's cases
+       (tests/test_measure_dac.py: a step of 0, -0.01 nA and +0.01 nA at code 128 on a
+       2.44 nA LSB); one fine LSB against the hand figure in ``signoff run
+       signoff/trim_KIT.toml`` ("Fine DAC: measured", section "The fine LSB against the
+       hand value (DR-4)")
+     - fine_lsb_na at tt: 2.583 nA (SKY130) and 2.769 nA (SG13G2) against the hand value
+       2.5 Iu / 256 = 2.441 nA, 6 % and 13 % above: the fine mirror sources 1.37 and
+       1.41 uA, not 1.25 (``make sizing``), and 1.37 uA x 0.482 (the ladder's share on
+       SKY130) / 256 = 2.58 nA, 1.41 uA x 0.503 / 256 = 2.77 nA; a factor of 2 would show.
+       Steps of 0.01 nA on 600 nA are resolved in the measurement's decks
+   * - DR-5
+     - The fine DAC's area budget against 8-bit monotonicity. SKY130 nfet_g5v0d10v5 has
+       8.2 mV.um per device (kit models), SG13G2 hv nmos about 7; the 127 to 128 split
+       needs about 0.2 % (1 sigma), so about 200 to 450 um2 of gate per unit and about
+       12,000 um2 drawn, against the first budget of 8,000.
+     - high
+     - fdac <= 12,000 um2, cs_array <= 6,000 (its 2.2 % per unit needs far less);
+       identical ladder units; overdrive near 0.45 V. (M-3 set the first split at about
+       0.1 % and fdac at 15,000 um2.)
+     - the hand calculation of the first split's sigma in the sizing tables ([ladder] of
+       designs/trim/sizing_KIT.toml) against the 40-sample spread of the 127 to 128 step in
+       ``signoff run signoff/trim_KIT.toml`` (fine_msb_step_lsb; "Fine DAC: measured",
+       section "The first split's sigma against the 40 samples (DR-5, M-3)")
+     - expected 1 sigma of the step: 256 x 0.079 % = 0.20 LSB (SKY130), 256 x 0.058 % =
+       0.15 LSB (SG13G2); the 40 samples show sigma 0.182 LSB (3.19 to 3.99 LSB; SKY130)
+       and 0.118 LSB (0.56 to 1.03 LSB; SG13G2). fine_steps_mc: 0 non-positive steps in all
+       40 samples on both kits. The ladder takes 17,516 um2 (SKY130) and 27,370 um2
+       (SG13G2), fdac 32,076 and 46,579 um2, over the 15,000 um2 of the plan
+       (``plan:trim_*:stretch/area`` open)
+   * - DR-6
+     - The primitives' rows could not fail under C-only extraction. signoff extracts
+       capacitance only by default; with no wiring resistance and no mismatch, every
+       mirror, pair and array variant reads near zero, good layout or bad; an array with
+       per-segment drains only averages.
+     - medium
+     - prims cells extracted with ``parasitics = "rc"``; array variants with one drain pin
+       per unit.
+     - prims cells extracted with ``parasitics = "rc"`` and a planted long, thin source
+       strap: step 7 (variant sweep)
+     - not built yet (``prims_sky130:spec:*`` open)
+   * - DR-7
+     - Calibration would start before supply and bias settle. On a 10 ms ramp the search
+       would run at 2.60 to 2.65 V; on a 1 us ramp the first decisions come before the
+       bias line (about 10 to 25 pF from 1 uA) has charged, and a SAR keeps an early wrong
+       decision.
+     - high
+     - The SAR waits 256 clocks (2.56 ms) after release; a brown-out restarts the wait.
+     - powerup bench at 1 us and 10 ms ramps and a SAR test of the wait: steps 5 and 8
+     - not built yet
+   * - DR-8
+     - The fine range covers the coarse residue from one side only. After the coarse
+       search the residue is below one coarse step, at most 1.5 LSB with DNL 0.5; a fine
+       DAC held at mid-code during the coarse search reaches only +-1.25 LSB.
+     - high
+     - The SAR holds F = 0 during the coarse search; the fine range 0 to 2.5 LSB covers
+       1.5 with 1 LSB to spare.
+     - a sar run with a coarse step of 1.4 LSB that converges below 100 uV: step 5
+     - not built yet
+   * - DR-9
+     - Steps 1 and 6 were too large: the whole top on two kits, two full DRC decks, LVS
+       and all rows in one step; the skeleton and the hardest primitive in one step.
+     - low
+     - Step 6 split in three (SKY130 top; SG13G2 top; corners and mismatch); step 1 holds
+       the skeleton, the unit cell and the array, nothing else.
+     - the order of work in the architecture (section 6); step 1 here holds the skeleton,
+       cs_unit and cs_array only
+     - held: this step built only those
+   * - DR-10
+     - ``make mc`` with 500 samples does not fit a session, and no step ran it: about 500
+       x (1 dac + 2 sar + 1 supply) runs a kit, several CPU-hours a kit.
+     - low
+     - ``make mc KIT=... BENCH=...``, its own step, run apart from CI; the datasheet quotes
+       Monte-Carlo figures only from a recorded run.
+     - ``make mc KIT=... BENCH=...`` run apart from CI, quoted from a recorded run: step
+       10
+     - not built yet (``plan:mc:make_mc`` open)
+   * - DR-11
+     - A half-width unit is not exactly -0.5 LSB. Narrow-width effects give a half-width
+       g5v0d10v5 0.40 to 0.54 of a unit's current, so the nominal DNL is -0.46 to -0.60
+       depending on size and corner.
+     - medium
+     - thermo_unit_half names spec:coarse_dnl_mc, confirmed by a run; faults that change
+       layout or rules carry ``build =``.
+     - ``thermo_unit_half`` (tests/faults/thermo_unit_half_KIT.patch), run by signoff's
+       faults check in ``signoff run signoff/trim_KIT.toml``
+     - caught by spec:coarse_dnl_mc on both kits: SKY130 40-sample DNL 0.356 to 0.607
+       LSB, 14 of 40 over 0.5; SG13G2 0.417 to 0.632 LSB, 28 of 40 over ("Coarse DAC:
+       measured", section "The fault thermo_unit_half"). At the corners the fault gave
+       0.415 to 0.571 LSB (SKY130) and 0.514 to 0.549 LSB (SG13G2), so the half-width unit
+       carries 0.43 to 0.58 of a unit here
+   * - R2-1
+     - The supply bench reads the comparator far from the balance at which a calibrated
+       block rests; a comparator that draws 20 uA more near its trip point passes the
+       bench at 31 uA and draws 51 uA after every calibration. The review's case: the bench
+       held OUTP - OUTN at +-50 mV only; a residual within 100 uV leaves the outputs within
+       12.8 mV of each other, near the comparator's trip point; a comparator drawing 31 uA
+       away from balance and 20 uA more near it draws 51 uA (over 45 uA). Held for the
+       plan: yes: the plan's bench holds the outputs at VCM +- 25 mV only, while a residual
+       within 100 uV leaves V(OUTP) - V(OUTN) within 12.8 mV, near the trip point.
+     - medium
+     - The supply bench also reads the settled current at balance, approached slowly from
+       each side so the comparator holds a real state, and prints the largest reading
+       (made sweeps across the whole band by T-6).
+     - step 5: the supply bench adds the settled current at the balance that the search
+       leaves, approached from each side, and prints the largest reading
+     - not built yet: rows ``trim_sky130:spec:supply_current``, ``_mc`` (and SG13G2) open
+   * - R2-2
+     - The array check's definition (four or more equal MOS on one gate net and one source
+       net) cannot find an M-2M ladder, whose sources sit on successive ladder nodes; a
+       ring-less fine ladder would pass, and a marked correct ladder would fail as a
+       marker without an array. The review's case: in an M-2M ladder the sources sit on
+       successive ladder nodes, two or three devices each, so a ladder drawn without its
+       guard ring or a side of dummies was found by nothing. Held for the plan: yes: in the
+       ladder each node holds the sources of two or three devices only.
+     - medium
+     - The check also groups equal MOS on one gate net that join each other through
+       source or drain nets; a ladder drawn without its guard ring is a planted case that
+       must fail the check.
+     - tests/test_arrays.py::test_the_ladder_is_found_whole (marked and unmarked),
+       ::test_a_ladder_without_its_guard_ring_fails,
+       ::test_three_equal_devices_joined_are_no_array; the fault ladder_ring_deleted and a
+       ladder missing one side's dummies come with the arrays issue
+       (``plan:prims_*:array_check`` open)
+     - the check joins equal MOS on one gate net through shared source/drain nets, and a
+       device is a dummy only when both ends of its path reach the source net
+       (neptrim/check/arrays.py); ``make check-arrays`` finds the ladder whole on both kits
+   * - M-1
+     - The per-run time budget was below the model load: the budget allowed 6 s for a
+       SKY130 sar run on the extracted top; a 272-MOS stand-in transient took 8 to 13 s and
+       loading the combined models alone 4 to 6.6 s, so no design could meet it.
+     - high
+     - Budgets set from the measurement (architecture section 5), with CI bounded at 240
+       CPU-minutes, about 30 minutes on 8 cores, inside the specification's 60.
+     - one dac run on each kit's extracted trim with the fine DAC, timed from its signoff
+       run folder ("Budgets: CI time, run time and area", section "One dac run on the
+       extracted top"), against the revised budget of architecture section 5
+     - over the budget with the fine DAC: one dac run took 13.5 to 16.4 s (SKY130, tt;
+       budget 12 s) and 42 to 59 s (SG13G2, tt and ss_3v0_m40; budget 18 s), 512 and 596
+       MOS over 320 and 639 points. CI as a whole stays inside the specification's 60
+       minutes ("Budgets: CI time, run time and area", section "CI minutes per step, both
+       kits (2026-12-23)")
+   * - M-2
+     - The first cs_array was about 1:9: one L = 20 um finger per site and 8 x 8 sites
+       plus the dummy ring gave 25.6 x 226.8 um; common centroid cancels a linear
+       gradient, but a quadratic one grows with the square of the 227 um span.
+     - medium
+     - Arrays drawn no taller or wider than twice the other side, folding long units into
+       series fingers.
+     - the near-square redraw of cs_array and the ladder: the arrays issue
+     - the ladder is drawn near square: 131.97 x 132.73 um (SKY130), 198.75 x 137.71 um
+       (SG13G2, 1.44:1); cs_array is still 25.55 x 226.83 um (SKY130)
+   * - M-3
+     - DR-5's matching target left the 40-sample row to chance: with the first split at
+       0.2 % (1 sigma), a split error of -0.39 % (which makes the 127 to 128 step zero) is
+       a 2-sigma event, about 2.6 % of samples, so a 40-sample run fails somewhere about
+       two times in three.
+     - high
+     - About 0.1 % (1 sigma) for the first split, roughly 250 to 700 um2 of gate per unit,
+       fdac budget 15,000 um2 (architecture section 1).
+     - the first split sized for about 0.1 % (1 sigma): the hand calculation in [ladder]
+       of designs/trim/sizing_KIT.toml (0.079 % SKY130, 0.058 % SG13G2, 4.9 and 6.7 sigma
+       from the -0.39 % that closes the 127 to 128 step), and fine_steps_mc in ``signoff
+       run signoff/trim_KIT.toml``
+     - fine_steps_mc met on both kits: 0 non-positive steps in each of the 40 samples;
+       least step over the samples 2.306 nA (0.89 LSB) (SKY130) and 1.545 nA (0.56 LSB)
+       (SG13G2)
+   * - T-1
+     - CI time. The clean-clone CI took 47.4 min wall and 155 CPU-minutes with only the
+       static benches; SG13G2's faults check alone took 24 min, most of it
+       thermo_unit_half's 40 samples of the 320-code dac deck, run two at a time. The sar
+       and supply benches add about 250 runs per kit, so CI would pass its 60 minutes.
+     - high
+     - The dac bench split into dac_coarse and dac_fine (the lock's figures renamed, no
+       limit moved), so the fault walks 64 codes; both kits' signoff side by side, SG13G2
+       first and SKY130 at lower priority; section 5 written as a sum of runs per stage;
+       per-run budgets raised above the model load where they were below it (dac_coarse
+       8 s on SKY130).
+     - the dac bench split into two decks (benches dac_coarse and dac_fine,
+       xschem/KIT/dac_coarse_tb.sch and dac_fine_tb.sch); thermo_unit_half simulating
+       dac_coarse alone in signoff's faults check; both kits' signoff runs side by side in
+       ``.ci/run``; CI's printed wall and CPU minutes per step
+     - in work (issue: review repairs after the fine DAC)
+   * - T-2
+     - fine_msb_half misses overlap on SG13G2: with leg 1 halved the fine full scale stays
+       at 2.05 to 2.12 coarse LSB, inside 2 to 4, because the design's full scale is 2.78
+       to 2.89: the fine mirror sources 1.41 uA for 1.25 (its drain far from its
+       reference's). The fault was moved to fine_steps.
+     - medium
+     - The mirror held within 3 % of its ratio, the full scale at its design value within
+       5 %; the fault names overlap as the specification lists it, and stays pending with
+       its figures where overlap still does not fail. The design is never moved for the
+       fault's sake.
+     - the fine mirror held to its ratio (``make sizing`` prints its current at three
+       corners and two supplies); fine_msb_half naming spec:overlap in
+       signoff/trim_KIT.toml, run by signoff's faults check
+     - in work (issue: review repairs after the fine DAC)
+   * - T-3
+     - A time-out test that races: the LVS script's time-out test gives the kit's deck
+       0.5 s and passes only while the deck is slower.
+     - medium
+     - A stand-in deck that never ends.
+     - tests/test_lvs_klayout.py::test_deck_past_its_time_fails: the deck's runner
+       (``PYTHON_EXE``) is a stand-in that starts one child and, like it, opens a FIFO
+       (made with os.mkfifo in tmp_path) for reading that nothing writes; the test asserts
+       exit status 1, "the deck ran past 0.5 s" on stderr, no process left that names the
+       test's folder, and no reader left on the FIFO
+     - done: ``python3 -m pytest -q tests/test_lvs_klayout.py``, 33 passed (2026-12-23,
+       branch docs-move). In a trial with the script's kill narrowed to the deck's own
+       process (not its process group), the test failed on the child left running
+   * - T-4
+     - The review table's place: the specification keeps it as doc/design_review.rst with
+       the failing case, severity, fix and covering test; the project had docs/review.md
+       without severity.
+     - low
+     - Moved, with the columns.
+     - this file, read as reStructuredText by docutils 0.19 (``python3 -m docutils
+       --halt=warning doc/design_review.rst``, no warning)
+     - done
+   * - T-5
+     - CI stages not summed: at the new per-run budgets the spec rows give 78 CPU-minutes
+       on SKY130 and 137 on SG13G2, 27 min of all 8 cores; with SG13G2's faults (7 min two
+       at a time, plus patched builds) and 10 min of the rest, CI takes 48 to 54 min, and
+       prims and powerup were not counted.
+     - high
+     - The sum in section 5, SG13G2 started first, the sar run held near its measured 10 s
+       and 20 s.
+     - the budget document ("Budgets: CI time, run time and area"): the sum of runs per
+       stage and kit
+     - in work (issue: review repairs after the fine DAC)
+   * - T-6
+     - The supply bench misses the trip point: a hysteresis comparator switches at Voff +-
+       h/2; two readings at V(OUTP) = V(OUTN) approached from each side stop inside the
+       band, and with 2 mV of offset sigma both can see the same state. A search can end
+       0.2 mV from the edge where the second review's comparator draws 20 uA more: 31 uA
+       on the bench, 51 uA in use.
+     - medium
+     - DC sweeps of V(OUTP) - V(OUTN) from +15 to -15 mV and back in steps of 0.2 mV or
+       less, each point from the last, largest current printed.
+     - the supply bench's two sweeps (step 5)
+     - not built yet: the supply bench comes with its own issue
+       (``trim_KIT:spec:supply_current`` open)
+   * - T-7
+     - F = 0 called a rail: the fine search only lowers V(OUTP) - V(OUTN); on SG13G2 as
+       measured (fine LSB 2.77 nA, full scale 2.83 coarse LSB) a +9 mV search can keep
+       C = 56 inside the hysteresis band and then drop every fine trial: F = 0 with a
+       residual of 16 uV, which the rail rule would fail.
+     - medium
+     - Only C = 0, C = 63 and F = 255 are rails; a sar case that ends at F = 0 is kept.
+     - the sar bench's rail rule and a sar case that ends at F = 0 (step 5)
+     - not built yet: the sar bench comes with its own issue
+       (``trim_KIT:spec:residual_offset`` open)

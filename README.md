@@ -72,7 +72,8 @@ many arrays each cell holds. The planted fault ladder_ring_deleted is not run ye
 `make lvs-klayout` builds the SG13G2 cells and runs the kit's own KLayout LVS deck
 (`sg13g2.lvs`, through its `run_lvs.py`) on each, layout against its xschem netlist; the
 deck's verdict decides, and a deck that cannot run or a report that cannot be read fails.
-fdac and trim, which place the ladder, are compared in the deck's flat mode (docs/fine_dac.md).
+fdac and trim, which place the ladder, are compared in the deck's flat mode ("Fine DAC:
+measured", section "Simulating it").
 One run folder per cell: `build/lvs_klayout/CELL/` (`verdict.txt`, the deck's log and report).
 
 ## Benches
@@ -91,7 +92,7 @@ zero or negative, of 255), `fine_min_step_na`, `fine_min_step_code`, `fine_lsb_n
 `fine_fs_coarse_lsb` (the fine full scale in coarse LSB) and `fine_msb_step_lsb` (the 127 to
 128 step, which the ladder's first split sets); it prints nothing at all when an
 input is missing or garbled. signoff runs it on the extracted `trim` at the three corners
-and over 40 mismatch samples (docs/coarse_dac.md, docs/fine_dac.md).
+and over 40 mismatch samples ("Coarse DAC: measured", "Fine DAC: measured").
 
 ## Layout of the repository
 
@@ -104,4 +105,4 @@ and over 40 mismatch samples (docs/coarse_dac.md, docs/fine_dac.md).
 | `signoff/` | sign-off configurations, the locked limits (copies), `pending` |
 | `benches/` | simulation benches |
 | `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere, `tests/faults/` the deliberate-bug patches of signoff's faults check |
-| `docs/` | review table, budgets, reports |
+| `doc/` | the design review table, budgets, reports |

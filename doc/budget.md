@@ -40,13 +40,13 @@ figure, the same runs as above).
 
 The deck that signoff ran for the `dac` bench (`run.sp`, with signoff's models and the
 extracted `trim` with the fine DAC: 512 MOS on SKY130, 596 on SG13G2) in its run folder
-`build/signoff/trim_KIT/spec/dac/CORNER/` of the runs of docs/fine_dac.md, copied to a
-temporary folder and run with `/usr/bin/time` (signoff's log gives no per-run time), one
-run after another; other signoff runs (two ngspice processes of a faults check) ran on
-the machine's other cores meanwhile. SG13G2 ran with the kit's `.spiceinit` (PSP models
-through OSDI) and PDK=ihp-sg13g2. The deck walks the 64 coarse codes and the 256 fine
-codes: 320 points on SKY130; 639 on SG13G2, whose deck takes two points a code and KLU
-(docs/fine_dac.md, "Simulating it").
+`build/signoff/trim_KIT/spec/dac/CORNER/` of the runs of the fine DAC report ("Fine DAC:
+measured"), copied to a temporary folder and run with `/usr/bin/time` (signoff's log
+gives no per-run time), one run after another; other signoff runs (two ngspice processes
+of a faults check) ran on the machine's other cores meanwhile. SG13G2 ran with the kit's
+`.spiceinit` (PSP models through OSDI) and PDK=ihp-sg13g2. The deck walks the 64 coarse
+codes and the 256 fine codes: 320 points on SKY130; 639 on SG13G2, whose deck takes two
+points a code and KLU ("Fine DAC: measured", section "Simulating it").
 
 | kit, corner | run 1 | run 2 | run 3 | budget (architecture section 5) |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ specification's bound is on CI as a whole (60 minutes), which the table above ke
 ## Areas of the top cell and its parts
 
 Bounding boxes as drawn by the library (`signoff run`'s area figures, the runs of
-docs/fine_dac.md).
+the fine DAC report, "Fine DAC: measured").
 
 | cell | SKY130 | SG13G2 | budget |
 |---|---|---|---|
