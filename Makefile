@@ -31,7 +31,8 @@ $(GDS_DIR)/%.gds: neptrim/*.py neptrim/prims/*.py neptrim/kits/$(KIT).toml desig
 	$(PYTHON) -m neptrim build --kit $(KIT) --cell $* --out $(GDS_DIR)
 
 # the schematic that signoff's LVS compares: xschem, netlisted from source
-$(NET_DIR)/%.spice: xschem/$(KIT)/%.sch xschem/$(KIT)/*.sym scripts/netlist_xschem.sh
+# (every schematic of the kit: a cell of cells netlists its parts' schematics too)
+$(NET_DIR)/%.spice: xschem/$(KIT)/*.sch xschem/$(KIT)/*.sym scripts/netlist_xschem.sh
 	bash scripts/netlist_xschem.sh $* $(NET_DIR) $(KIT)
 
 $(BENCH_DIR)/%.spice: xschem/$(KIT)/%.sch xschem/$(KIT)/*.sym scripts/netlist_xschem.sh
@@ -72,7 +73,7 @@ sizing: $(GDS_DIR)/ladder.gds
 	  set -- $$(echo $$c | tr : ' '); echo "corner = $$1 $$2 C $$3 V"; \
 	  sed -e "s/CORNER/$$1/" -e "s/TEMP/$$2/" -e "s/VDD/$$3/" benches/sizing/bias_$(KIT).spice \
 	    > build/sizing/$(KIT)/bias_$$1.spice; \
-	  (cd build/sizing/$(KIT) && PDK=ihp-sg13g2 ngspice -b bias_$$1.spice | grep -E '^[a-z_]+ = '); \
+	  (cd build/sizing/$(KIT) && PDK=ihp-sg13g2 ngspice -b bias_$$1.spice | grep -E '^[a-z_0-9]+ = '); \
 	  sed -e "s/CORNER/$$1/" -e "s/TEMP/$$2/" -e "s/VDD/$$3/" benches/sizing/ladder_$(KIT).spice \
 	    > build/sizing/$(KIT)/ladder_$$1.spice; \
 	  (cd build/sizing/$(KIT) && PDK=ihp-sg13g2 ngspice -b ladder_$$1.spice | grep -E '^[a-z_0-9]+ = '); \

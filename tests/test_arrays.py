@@ -269,8 +269,9 @@ def test_two_placed_arrays_with_the_same_labels_are_two_arrays(sky130, tmp_path)
 
 
 def bias(kit):
-    """bias as the build draws it: its reference cs_ref is 2 x 2 units in a ring of dummies,
-    each unit a diode (the bias joins its drain to the gate net VB)."""
+    """bias as the build draws it: its reference cs_ref is 3 x 3 units in a ring of dummies,
+    the four REF units diodes (the bias joins their drain to the gate net VB), the five
+    units of the fine leg FL not."""
     from neptrim.cli import build_cell
     return build_cell(kit.name, "bias")
 
@@ -286,11 +287,12 @@ def remove_reference_unit(c, row, col):
 def test_a_diode_reference_counts_its_units_as_active(kit, tmp_path):
     text, ok = check(kit, tmp_path, [bias(kit)], {"bias": 1})
     assert ok, text
-    assert "16 units (4 active, 12 dummies) on 4 x 4 sites" in text
+    assert "25 units (9 active, 16 dummies) on 5 x 5 sites" in text
 
 
-@pytest.mark.parametrize("row, col, side", [(0, 1, "below"), (3, 2, "above"), (1, 0, "left"),
-                                            (2, 3, "right")])
+# each a ring dummy beside one of the REF diodes: REF sits at (1, 1), (1, 2), (3, 2), (3, 3)
+@pytest.mark.parametrize("row, col, side", [(0, 1, "below"), (4, 2, "above"), (1, 0, "left"),
+                                            (3, 4, "right")])
 def test_a_diode_reference_missing_a_dummy_fails(kit, tmp_path, row, col, side):
     c = bias(kit)
     remove_reference_unit(c, row, col)
@@ -307,8 +309,8 @@ def test_two_arrays_on_the_same_nets_but_apart_are_two(sky130, tmp_path):
     c = build_cell("sky130", "trim")
     text, ok = check(sky130, tmp_path, [c], {"trim": 3})
     assert ok, text
-    assert "trim: 3 arrays, 296 units, 121 dummies" in text
-    assert "gate IREF, source VSS: 100 units" in text and "gate IREF, source VSS: 16 units" in text
+    assert "trim: 3 arrays, 305 units, 125 dummies" in text
+    assert "gate IREF, source VSS: 100 units" in text and "gate IREF, source VSS: 25 units" in text
     assert "source VSS: 180 units (108 active, 72 dummies)" in text
     assert text.count("guard ring closed") == 3
 

@@ -138,4 +138,9 @@ def test_fdac_trim_and_bias_ports(kitname):
     assert "Xfdac VG VDD VSS F0" in t.netlist and "Xbias IREF VC VG VDD VSS bias" in t.netlist
     b = build_cell(kitname, "bias")
     assert b.port_order == ["VB", "VC", "IF", "VDD", "VSS"]
-    assert re.search(r"MP3 IF PG VDD VDD \S+ W=1.05", b.netlist)
+    # the fine mirror: the fine leg's diode MPF1 on PF, MPF2 sourcing IF (wider on SKY130,
+    # where the ladder passes 0.482 of its diode's current; sizing table)
+    w_out = {"sky130": "2.085", "sg13g2": "2"}[kitname]
+    assert re.search(r"MPF1 PF PF VDD VDD \S+ W=2u? L=20u? ", b.netlist)
+    assert re.search(rf"MPF2 IF PF VDD VDD \S+ W={w_out}u? L=20u? ", b.netlist)
+    assert "MP3" not in b.netlist

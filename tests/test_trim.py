@@ -74,11 +74,12 @@ def test_the_bias_reference_is_a_diode_at_the_cascodes_drain(built):
     cells, _ = built
     inst = subckt(cells["bias"].netlist, "bias")
     ref = next(d for d in inst if d[-1] == "cs_ref")
-    # cs_ref ports: REF VB VC VS GR -> all four units' drains and gates on VB
-    assert ref[1:6] == ["VB", "VB", "VC", "VSS", "VSS"]
+    # cs_ref ports: REF FL VB VC VS GR -> the four REF units' drains and gates on VB, the
+    # fine leg's drains on PF, the fine mirror's diode
+    assert ref[1:7] == ["VB", "PF", "VB", "VC", "VSS", "VSS"]
     p = subckt(cells["bias"].netlist, "bias_p")
     assert [d[1:5] for d in p] == [["PG", "PG", "VDD", "VDD"], ["VC", "PG", "VDD", "VDD"],
-                                   ["IF", "PG", "VDD", "VDD"]]
+                                   ["PF", "PF", "VDD", "VDD"], ["IF", "PF", "VDD", "VDD"]]
 
 
 def test_trim_has_the_pins_of_the_block_built_so_far(built):

@@ -31,9 +31,12 @@ BIAS_PARAMS = {"sizing", "name", "reference", "leg", "vc_diode", "p_mirror", "fi
 
 
 def bias_parts(kit: Kit, params: dict) -> list:
-    """IREF into a diode-connected reference of cascoded units (a 2 x 2 cs_array with its
-    dummy ring), whose cascode gate VC comes from a diode fed through a PMOS mirror; a
-    third PMOS of that mirror sources the fine ladder's bias current at IF."""
+    """IREF into a diode-connected reference of cascoded units (a cs_array with its dummy
+    ring), whose cascode gate VC comes from a diode fed through a PMOS mirror. The fine
+    leg (segment FL of the same array, five cascoded units) sinks 5 Iu from the diode of a
+    PMOS mirror (MPF1, MPF2; fine_mirror = {w, l, w_out}, MPF2 w_out wide, default w), which
+    sources the fine ladder's bias current at IF: a unit copy at the units' own drain
+    voltage, so the ratio to the coarse unit holds."""
     check_params(params, BIAS_PARAMS, "bias")
     table = params["sizing"]
     ref = _section(table, params.get("reference", "cs_ref"))
@@ -49,8 +52,10 @@ def bias_parts(kit: Kit, params: dict) -> list:
     prow = mos_row(kit, {"device": "pmos", "ring": "VDD", "name": "bias_p", "devices": [
         {"name": "MP1", "w": pm["w"], "l": pm["l"], "gates": ["PG"], "regions": ["VDD", "PG"]},
         {"name": "MP2", "w": pm["w"], "l": pm["l"], "gates": ["PG"], "regions": ["VDD", "VC"]},
-        {"name": "MP3", "w": fm["w"], "l": fm["l"], "gates": ["PG"], "regions": ["VDD", "IF"]}]})
-    return [(ref_cell, {"REF": "VB", "VS": "VSS", "GR": "VSS"}), (nrow, {}), (prow, {})]
+        {"name": "MPF1", "w": fm["w"], "l": fm["l"], "gates": ["PF"], "regions": ["VDD", "PF"]},
+        {"name": "MPF2", "w": fm.get("w_out", fm["w"]), "l": fm["l"], "gates": ["PF"],
+         "regions": ["VDD", "IF"]}]})
+    return [(ref_cell, {"REF": "VB", "FL": "PF", "VS": "VSS", "GR": "VSS"}), (nrow, {}), (prow, {})]
 
 
 def bias(kit: Kit, params: dict) -> Cell:

@@ -10,13 +10,15 @@ a diode at the cascode's drain); the array's units copy 0.25 uA each.
 VC: the cascode gate, from the diode MVC fed with about 1 uA by the PMOS mirror
 MP1/MP2 from the leg MLEG (4 units wide) on VB; it keeps the units' current
 sources at Vds = 0.47 to 0.65 V over the corners (sizing table).
-IF: MP3, 1.25 x MP1's width, sources about 1.25 uA into the fine ladder's bias diode} -400 -500 0 0 0.3 0.3 {}
+PF: the fine leg FL of cs_ref (5 cascoded units, 1.25 uA) into the diode MPF1;
+IF: MPF2 (1:1, l = 20 um) sources that current into the fine ladder's bias diode} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=VB}
 C {opin.sym} -300 -130 0 0 {name=p2 lab=VC}
 C {iopin.sym} -300 -100 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 -70 0 0 {name=p4 lab=VSS}
 C {cs_ref.sym} 0 0 0 0 {name=XREF}
 C {lab_pin.sym} 80 10 2 0 {name=l1 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 80 30 2 0 {name=l1f sig_type=std_logic lab=PF}
 C {lab_pin.sym} -80 10 0 0 {name=l2 sig_type=std_logic lab=VB}
 C {lab_pin.sym} -80 30 0 0 {name=l3 sig_type=std_logic lab=VC}
 C {lab_pin.sym} -80 50 0 0 {name=l4 sig_type=std_logic lab=VSS}
@@ -70,15 +72,27 @@ C {lab_pin.sym} 480 -200 0 0 {name=l19 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 520 -230 1 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -200 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {opin.sym} -300 -40 0 0 {name=p11 lab=IF}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=MP3
-l=4u
-w=1.05u
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=MPF1
+l=20u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -170 3 0 {name=l101 sig_type=std_logic lab=IF}
-C {lab_pin.sym} 680 -200 0 0 {name=l102 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 720 -170 3 0 {name=l101 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 680 -200 0 0 {name=l102 sig_type=std_logic lab=PF}
 C {lab_pin.sym} 720 -230 1 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -200 2 0 {name=l104 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MPF2
+l=20u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -170 3 0 {name=l105 sig_type=std_logic lab=IF}
+C {lab_pin.sym} 880 -200 0 0 {name=l106 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 920 -230 1 0 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 -200 2 0 {name=l108 sig_type=std_logic lab=VDD}

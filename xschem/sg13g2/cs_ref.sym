@@ -27,5 +27,8 @@ T {GR} -55 64 0 0 0.2 0.2 {}
 L 4 60 10 80 10 {}
 B 5 77.5 7.5 82.5 12.5 {name=REF dir=inout}
 T {REF} 55 4 0 1 0.2 0.2 {}
+L 4 60 30 80 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=FL dir=inout}
+T {FL} 55 24 0 1 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.25 0.25 {}
 T {@name} 65 -30 0 0 0.25 0.25 {}

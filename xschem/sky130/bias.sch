@@ -10,13 +10,16 @@ a diode at the cascode's drain); the array's units copy 0.25 uA each.
 VC: the cascode gate, from the diode MVC fed with about 1 uA by the PMOS mirror
 MP1/MP2 from the leg MLEG (4 units wide) on VB; it keeps the units' current
 sources at Vds = 0.47 to 0.65 V over the corners (sizing table).
-IF: MP3, 1.25 x MP1's width, sources about 1.25 uA into the fine ladder's bias diode} -400 -500 0 0 0.3 0.3 {}
+PF: the fine leg FL of cs_ref (5 cascoded units, 1.25 uA) into the diode MPF1;
+IF: MPF2 (w 2.085 um against MPF1's 2 um, l = 20 um) sources 1.042 x that current into the fine
+ladder's bias diode: the ladder passes 0.482 of its diode's current, not 0.5 (sizing table)} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=VB}
 C {opin.sym} -300 -130 0 0 {name=p2 lab=VC}
 C {iopin.sym} -300 -100 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 -70 0 0 {name=p4 lab=VSS}
 C {cs_ref.sym} 0 0 0 0 {name=XREF}
 C {lab_pin.sym} 80 10 2 0 {name=l1 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 80 30 2 0 {name=l1f sig_type=std_logic lab=PF}
 C {lab_pin.sym} -80 10 0 0 {name=l2 sig_type=std_logic lab=VB}
 C {lab_pin.sym} -80 30 0 0 {name=l3 sig_type=std_logic lab=VC}
 C {lab_pin.sym} -80 50 0 0 {name=l4 sig_type=std_logic lab=VSS}
@@ -94,9 +97,9 @@ C {lab_pin.sym} 480 -200 0 0 {name=l19 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 520 -230 1 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -200 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {opin.sym} -300 -40 0 0 {name=p11 lab=IF}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -200 0 0 {name=MP3
-W=1.05
-L=4
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -200 0 0 {name=MPF1
+W=2
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,7 +111,25 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -170 3 0 {name=l101 sig_type=std_logic lab=IF}
-C {lab_pin.sym} 680 -200 0 0 {name=l102 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 720 -170 3 0 {name=l101 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 680 -200 0 0 {name=l102 sig_type=std_logic lab=PF}
 C {lab_pin.sym} 720 -230 1 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -200 2 0 {name=l104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -200 0 0 {name=MPF2
+W=2.085
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -170 3 0 {name=l105 sig_type=std_logic lab=IF}
+C {lab_pin.sym} 880 -200 0 0 {name=l106 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 920 -230 1 0 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 -200 2 0 {name=l108 sig_type=std_logic lab=VDD}
