@@ -1,7 +1,7 @@
 """python -m neptrim build --kit KIT --cell NAME --out DIR
 python -m neptrim check arrays --kit KIT --config TABLE GDS...
-python -m neptrim measure dac --coarse FILE [--fine FILE]    (neptrim/measure.py: coarse DNL,
-    LSB and full scale; fine steps that do not rise, smallest step, LSB, FS in coarse LSBs)
+python -m neptrim measure dac --coarse FILE
+python -m neptrim measure dac --fine FILE --ends FILE
 
 build writes DIR/NAME.gds and DIR/NAME.spice. Any error (unknown kit, garbled rule table,
 unknown cell or parameter, a size off the grid or below the kit's minimum) is printed,
@@ -11,6 +11,14 @@ check arrays reads each GDS back and checks its current-source arrays
 (neptrim/check/arrays.py): a line per cell, a line per fault and a verdict line; exit 1
 when a cell fails, 2 when the check cannot run (unknown kit, a rule or array table that
 is missing, garbled or lacks what the check reads).
+
+measure dac (neptrim/measure.py) reads the files of the dac benches: --coarse, the
+dac_coarse bench's sweep (dac_coarse.txt), prints the coarse DNL, its code, LSB and full
+scale; --fine with --ends, the dac_fine bench's sweep (dac_fine.txt) and its coarse codes
+0 and 63 (dac_ends.txt), prints the fine steps that do not rise, the smallest step and its
+code, the fine LSB, the fine full scale in coarse LSBs and the 127 to 128 step. Either
+--coarse alone, or --fine and --ends together. A file missing or garbled prints no value,
+a message on stderr, and exits with status 2, as does a wrong set of options.
 """
 from __future__ import annotations
 
@@ -100,18 +108,26 @@ def main(argv: list[str] | None = None) -> int:
     a.add_argument("gds", nargs="*", type=Path)
     m = sub.add_parser("measure", help="measurements from a bench's ngspice output")
     benches = m.add_subparsers(dest="bench", required=True)
-    d = benches.add_parser("dac", help="the dac bench's sweeps: coarse DNL, LSB and full "
-                           "scale; fine monotonicity, LSB and full scale in coarse LSBs")
-    d.add_argument("--coarse", required=True, type=Path,
-                   help="the coarse sweep's wrdata file (dac_coarse.txt)")
-    d.add_argument("--fine", type=Path,
-                   help="the fine sweep's wrdata file (dac_fine.txt); needs --coarse")
+    d = benches.add_parser("dac", help="the dac benches' sweeps: --coarse FILE, coarse DNL, "
+                           "LSB and full scale; or --fine FILE --ends FILE, fine monotonicity, "
+                           "LSB and full scale in coarse LSBs")
+    d.add_argument("--coarse", type=Path, metavar="FILE",
+                   help="the dac_coarse bench's sweep (dac_coarse.txt); measured alone")
+    d.add_argument("--fine", type=Path, metavar="FILE",
+                   help="the dac_fine bench's fine sweep (dac_fine.txt); needs --ends")
+    d.add_argument("--ends", type=Path, metavar="FILE",
+                   help="the dac_fine bench's coarse codes 0 and 63 (dac_ends.txt); needs --fine")
     args = ap.parse_args(argv)
+    if args.cmd == "measure":
+        given = [o for o in ("coarse", "fine", "ends") if getattr(args, o) is not None]
+        if given not in (["coarse"], ["fine", "ends"]):
+            d.error("give either --coarse FILE, or --fine FILE --ends FILE (given: "
+                    + (", ".join(f"--{o}" for o in given) or "none") + ")")
     if args.cmd == "check":
         return check_arrays(args.kit, args.config, args.gds)
     if args.cmd == "measure":
         from . import measure
-        return measure.run_dac(args.coarse, args.fine)
+        return measure.run_dac(args.coarse, args.fine, args.ends)
     try:
         c = build_cell(args.kit, args.cell, args.sizing)
         gds, spice = write_cell(c, args.out)

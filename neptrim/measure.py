@@ -1,30 +1,32 @@
-"""The dac bench's measurements, read from the files that its ngspice run writes.
+"""The dac benches' measurements, read from the files that their ngspice runs write.
 
-The bench sweeps the code with one `dc` and writes each part of the DAC with
+Two benches, one DC sweep each. dac_coarse walks the coarse code 0..63 with F = 0 and
+writes dac_coarse.txt; dac_fine walks the fine code 0..255 with the coarse code at 0 (so
+that i(vop) is the fine ladder's current alone), then the coarse code 63 with F = 0, and
+writes dac_fine.txt and dac_ends.txt, the coarse codes 0 and 63 that give the coarse LSB
+the fine full scale is measured in. Each file is written from a plot of its own, its
+code the scale (`setplot new`, `setscale coarse_code` or `fine_code`), with
 
     set wr_singlescale
     set wr_vecnames
     wrdata dac_coarse.txt i(vop) i(von)
 
-which ngspice 45 writes as a header line of vector names (the sweep's, e.g. `v-sweep`,
-then `i(vop)` and `i(von)`) and one row per sweep point: the code and the two currents in
-A, each as `%.8e`. i(vop) is the current that the DAC sinks from OUTP. The fine sweep
-(coarse code at 0, so that i(vop) is the fine ladder's current alone) is copied by `let`
-into a plot of its own (`setplot new`, `setscale fine_code`) before the same wrdata, which
-ngspice 45 then writes headed `fine_code i(vop) i(von)` (dac_fine.txt).
+which ngspice 45 writes as a header line of vector names (the scale's, e.g. `coarse_code`,
+then `i(vop)` and `i(von)`) and one row per code: the code and the two currents in A, each
+as `%.8e`. i(vop) is the current that the DAC sinks from OUTP.
 
-For each part (the coarse code, 0..63; the fine code, 0..255) the file must hold that
-header, exactly one row of three finite numbers per code, and the codes 0, 1, ..., N-1 in
-order (within 1e-6). Of the coarse part's I(OUTP) it measures, with the LSB as the
-endpoint average:
+Each file must hold that header, exactly one row of three finite numbers per code, and
+its codes in order (within 1e-6): dac_coarse.txt 0, 1, ..., 63; dac_fine.txt 0, 1, ...,
+255; dac_ends.txt 0, then 63. Of the coarse sweep's I(OUTP), N = 64 codes, it measures,
+with the LSB as the endpoint average:
 
     LSB   = (I(N-1) - I(0)) / (N-1)          coarse_lsb_na
     FS    = I(N-1) - I(0)                    coarse_fs_ua
     DNL_k = (I(k) - I(k-1)) / LSB - 1        coarse_dnl_lsb = max |DNL_k|, k = 1..N-1
                                              coarse_dnl_code = that k (the lowest on a tie)
 
-The fine part is optional and needs the coarse one. Of its I(OUTP), with the steps
-S_k = I(k) - I(k-1), k = 1..255, it measures
+Of the fine sweep's I(OUTP), with the steps S_k = I(k) - I(k-1), k = 1..255, and the
+coarse LSB of the ends, (I_ends(63) - I_ends(0)) / 63, it measures
 
     count of S_k <= 0 (as read, no band)     fine_nonpositive_steps: the fine code is not
                                              monotonic where a step does not rise
@@ -36,8 +38,8 @@ S_k = I(k) - I(k-1), k = 1..255, it measures
     S_128 / fine LSB                         fine_msb_step_lsb: the 127 to 128 step, which
                                              the ladder's first split alone sets
 
-A full scale that is zero or negative fails, in either part: the DAC sank no current, or
-the sense is swapped. Every file is read and checked before any line is printed, so a run
+A full scale that is zero or negative fails, in any file: the DAC sank no current, or the
+sense is swapped. Every file is read and checked before any line is printed, so a run
 that fails prints no `name = number` line at all, a message on stderr, and exits with
 status 2.
 """
@@ -60,15 +62,22 @@ class MeasureError(Exception):
 
 @dataclass(frozen=True)
 class Part:
-    """One sweep of the DAC: what its wrdata file holds and the prefix of its names."""
-    name: str                  # coarse, fine
-    codes: int                 # points of the sweep: codes 0..codes-1
-    vectors: tuple[str, ...]   # vector names after the sweep's, as the header writes them
+    """One file of a dac bench: its codes, its vectors and the prefix of its names."""
+    name: str                  # coarse, fine, ends
+    codes: tuple[int, ...]     # the codes of its rows, in order
+    vectors: tuple[str, ...]   # vector names after the scale's, as the header writes them
     output: str                # the vector measured: the current sunk from OUTP
 
+    def runs(self) -> str:
+        """The codes in words, for messages."""
+        if self.codes == tuple(range(len(self.codes))):
+            return f"codes 0..{self.codes[-1]}"
+        return "codes " + ", ".join(str(c) for c in self.codes)
 
-COARSE = Part("coarse", 64, ("i(vop)", "i(von)"), "i(vop)")
-FINE = Part("fine", 256, ("i(vop)", "i(von)"), "i(vop)")
+
+COARSE = Part("coarse", tuple(range(64)), ("i(vop)", "i(von)"), "i(vop)")
+FINE = Part("fine", tuple(range(256)), ("i(vop)", "i(von)"), "i(vop)")
+ENDS = Part("ends", (0, 63), ("i(vop)", "i(von)"), "i(vop)")
 
 
 def _is_number(word: str) -> bool:
@@ -80,7 +89,7 @@ def _is_number(word: str) -> bool:
 
 
 def read_sweep(path: Path, part: Part) -> list[float]:
-    """The measured current of each code 0..codes-1, in A, from one wrdata file."""
+    """The measured current of each of the part's codes, in A, from one wrdata file."""
     try:
         text = Path(path).read_text(encoding="utf-8")
     except FileNotFoundError:
@@ -114,32 +123,38 @@ def read_sweep(path: Path, part: Part) -> list[float]:
                 raise MeasureError(f"{path}: line {n}: '{word}' is not a finite number")
             row.append(x)
         rows.append(row)
-    if len(rows) != part.codes:
-        raise MeasureError(f"{path}: {len(rows)} points, expected {part.codes} "
-                           f"(codes 0..{part.codes - 1})")
-    for k, row in enumerate(rows):
-        if abs(row[0] - k) > CODE_TOL:
-            raise MeasureError(f"{path}: line {k + 2}: code {row[0]:.8g} where {k} is expected "
-                               f"(codes must run 0, 1, ..., {part.codes - 1})")
+    if len(rows) != len(part.codes):
+        raise MeasureError(f"{path}: {len(rows)} points, expected {len(part.codes)} "
+                           f"({part.runs()})")
+    for n, (row, code) in enumerate(zip(rows, part.codes), start=2):
+        if abs(row[0] - code) > CODE_TOL:
+            raise MeasureError(f"{path}: line {n}: code {row[0]:.8g} where {code} is expected "
+                               f"({part.runs()}, in that order)")
     col = 1 + part.vectors.index(part.output)
     return [row[col] for row in rows]
 
 
 def full_scale(path: Path, part: Part, current: list[float]) -> float:
-    """I(N-1) - I(0) in A; zero or negative fails."""
+    """I(last code) - I(first code) in A; zero or negative fails."""
     fs = current[-1] - current[0]
     if not fs > 0:
-        raise MeasureError(f"{path}: full scale {part.output}(code {part.codes - 1}) - "
-                           f"{part.output}(code 0) = {fs:.6g} A is not positive: the DAC sinks "
-                           f"no current from OUTP, or the sense of {part.output} is swapped")
+        raise MeasureError(f"{path}: full scale {part.output}(code {part.codes[-1]}) - "
+                           f"{part.output}(code {part.codes[0]}) = {fs:.6g} A is not positive: "
+                           f"the DAC sinks no current from OUTP, or the sense of {part.output} "
+                           f"is swapped")
     return fs
 
 
+def lsb_of(path: Path, part: Part, current: list[float]) -> float:
+    """The endpoint LSB in A: the full scale over the codes it spans."""
+    return full_scale(path, part, current) / (part.codes[-1] - part.codes[0])
+
+
 def linearity(path: Path, part: Part, current: list[float]) -> list[tuple[str, str]]:
-    """The part's `name = number` lines: largest |DNL|, its code, LSB and full scale."""
-    fs = full_scale(path, part, current)
-    lsb = fs / (part.codes - 1)
-    dnl = {k: abs((current[k] - current[k - 1]) / lsb - 1) for k in range(1, part.codes)}
+    """The coarse lines: largest |DNL|, its code, LSB and full scale."""
+    lsb = lsb_of(path, part, current)
+    fs = current[-1] - current[0]
+    dnl = {k: abs((current[k] - current[k - 1]) / lsb - 1) for k in range(1, len(current))}
     dnl_max = max(dnl.values())
     dnl_code = min(k for k, d in dnl.items() if d >= dnl_max - TIE_LSB)
     p = part.name
@@ -149,16 +164,16 @@ def linearity(path: Path, part: Part, current: list[float]) -> list[tuple[str, s
 
 def monotonicity(path: Path, part: Part, current: list[float],
                  coarse_lsb: float) -> list[tuple[str, str]]:
-    """The fine part's lines: steps that do not rise, the smallest step and its code, the
-    LSB, and the full scale in LSBs of the coarse part (coarse_lsb, in A)."""
-    fs = full_scale(path, part, current)
-    lsb = fs / (part.codes - 1)
-    step = {k: current[k] - current[k - 1] for k in range(1, part.codes)}
+    """The fine lines: steps that do not rise, the smallest step and its code, the LSB,
+    the full scale in coarse LSBs (coarse_lsb, in A) and the 127 to 128 step."""
+    lsb = lsb_of(path, part, current)
+    fs = current[-1] - current[0]
+    step = {k: current[k] - current[k - 1] for k in range(1, len(current))}
     nonpositive = sum(1 for s in step.values() if s <= 0)
     step_min = min(step.values())
     step_code = min(k for k, s in step.items() if s <= step_min + TIE_STEP_LSB * lsb)
     p = part.name
-    mid = part.codes // 2       # the step that the first split alone sets (127 to 128)
+    mid = len(current) // 2     # the step that the first split alone sets (127 to 128)
     return [(f"{p}_nonpositive_steps", f"{nonpositive:d}"),
             (f"{p}_min_step_na", f"{step_min * 1e9:.6g}"),
             (f"{p}_min_step_code", f"{step_code:d}"), (f"{p}_lsb_na", f"{lsb * 1e9:.6g}"),
@@ -166,22 +181,29 @@ def monotonicity(path: Path, part: Part, current: list[float],
             (f"{p}_msb_step_lsb", f"{step[mid] / lsb:.6g}")]
 
 
-def measure_dac(coarse: Path, fine: Path | None = None) -> list[str]:
-    """The coarse part's lines, then the fine part's when a fine file is given; both files
-    are read first, and a MeasureError from either leaves nothing to print."""
-    i_coarse = read_sweep(coarse, COARSE)
-    i_fine = read_sweep(fine, FINE) if fine is not None else None
-    found = linearity(coarse, COARSE, i_coarse)
-    if i_fine is not None:
-        coarse_lsb = (i_coarse[-1] - i_coarse[0]) / (COARSE.codes - 1)
-        found += monotonicity(fine, FINE, i_fine, coarse_lsb)
+def measure_coarse(coarse: Path) -> list[str]:
+    """The dac_coarse bench's lines."""
+    found = linearity(coarse, COARSE, read_sweep(coarse, COARSE))
     return [f"{name} = {value}" for name, value in found]
 
 
-def run_dac(coarse: Path, fine: Path | None = None) -> int:
-    """python -m neptrim measure dac: print the lines, or an error and nothing else."""
+def measure_fine(fine: Path, ends: Path) -> list[str]:
+    """The dac_fine bench's lines; both files are read and both full scales checked first,
+    and a MeasureError from either leaves nothing to print."""
+    i_fine = read_sweep(fine, FINE)
+    i_ends = read_sweep(ends, ENDS)
+    full_scale(fine, FINE, i_fine)
+    coarse_lsb = lsb_of(ends, ENDS, i_ends)
+    found = monotonicity(fine, FINE, i_fine, coarse_lsb)
+    return [f"{name} = {value}" for name, value in found]
+
+
+def run_dac(coarse: Path | None = None, fine: Path | None = None,
+            ends: Path | None = None) -> int:
+    """python -m neptrim measure dac: --coarse FILE, or --fine FILE --ends FILE; print the
+    lines, or an error and nothing else."""
     try:
-        lines = measure_dac(coarse, fine)
+        lines = measure_coarse(coarse) if coarse is not None else measure_fine(fine, ends)
     except MeasureError as exc:
         print(f"neptrim: error: {exc}", file=sys.stderr)
         return 2

@@ -1,7 +1,13 @@
-"""The dac bench's code sources (xschem/KIT/dac_tb.sch): the bit sources' expressions, taken
-from the schematic as written, run in ngspice over the bench's own sweep. At every whole
-code 0..63 the coarse bits are the code and the fine bits 0; at 64..319 the coarse bits
-are 0 and the fine bits are code - 64; between codes every bit stays within the rails."""
+"""The dac benches' decks (xschem/KIT/dac_coarse_tb.sch, dac_fine_tb.sch), netlisted by
+scripts/netlist_xschem.sh as make does, run in ngspice without the kit:
+
+- their code sources alone over the bench's sweep, 16 points a code, read at the pins of
+  the DUT line: dac_coarse at every whole code 0..63 gives C = code, F = 0; dac_fine at
+  point k < 256 gives C = 0, F = k, and at point 256 C = 63, F = 0; between codes every pin
+  stays within the rails;
+- the whole deck, control block and all, with trim replaced by ideal current sinks (250 nA
+  a coarse code, 2.5 x 250 nA / 256 a fine code), measured as signoff's post commands do.
+"""
 import re
 import shutil
 import subprocess
@@ -10,51 +16,170 @@ import pytest
 
 from conftest import KITS, ROOT
 
+from neptrim import cli
 
-def bench(kit):
-    return (ROOT / "xschem" / kit / "dac_tb.sch").read_text()
+SCRIPT = ROOT / "scripts" / "netlist_xschem.sh"
+VDD = 3.3
+IU = 250e-9
+FU = 2.5 * IU / 256
+PINS = (["IREF", "VDD", "VSS"] + [f"C{i}" for i in range(6)] + [f"F{i}" for i in range(8)]
+        + ["OUTP", "OUTN"])
+LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def sources(text):
-    found = dict(re.findall(r'name=(B[CF]\d) VAR=V FUNC="([^"]*)"', text))
-    assert sorted(found) == sorted([f"BC{i}" for i in range(6)] + [f"BF{i}" for i in range(8)])
+@pytest.fixture(scope="module")
+def decks(tmp_path_factory):
+    """Each bench's deck per kit, netlisted once; netlisting must work, never skipped."""
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    found = {}
+    for kit in KITS:
+        out = tmp_path_factory.mktemp(kit)
+        for bench in ("dac_coarse_tb", "dac_fine_tb"):
+            r = subprocess.run(["bash", str(SCRIPT), bench, str(out), kit], capture_output=True,
+                               text=True)
+            assert r.returncode == 0, r.stdout + r.stderr
+            found[kit, bench] = (out / f"{bench}.spice").read_text()
     return found
 
 
-def sweep(text):
-    m = re.search(r"^dc VCODE 0 319 (\S+)$", text, re.M)
-    assert m, "the bench's dc line"
-    return float(m.group(1))
+def top(deck: str) -> list[str]:
+    """The deck's top level, continuation lines joined, up to the end of its control block."""
+    lines = deck.split("**.ends")[0].splitlines()
+    joined = []
+    for s in lines:
+        if s.startswith("+") and joined:
+            joined[-1] += " " + s[1:]
+        else:
+            joined.append(s)
+    return joined
+
+
+def dut_nets(deck: str) -> dict[str, str]:
+    """Each trim pin's net on the DUT line, in the order of the netlist's .subckt trim."""
+    pins = re.search(r"^\.subckt trim (.*)$", deck, re.M).group(1).split()
+    assert pins == PINS
+    dut = [s.split() for s in top(deck) if s.startswith("XDUT ")]
+    assert len(dut) == 1 and dut[0][-1] == "trim", dut
+    return dict(zip(pins, dut[0][1:-1]))
+
+
+def sweep(deck: str) -> tuple[int, float, int]:
+    """The bench's dc line (last point, step) and its points a code."""
+    m = re.findall(r"^dc VCODE 0 (\d+) (\S+)$", deck, re.M)
+    assert len(m) == 1, "the bench's one dc line"
+    last, step = int(m[0][0]), float(m[0][1])
+    per = round(1 / step)
+    assert per * step == 1
+    assert re.findall(r"^let per = (\d+)$", deck, re.M) == [str(per)]
+    return last, step, per
+
+
+def ngspice(text: str, folder):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (folder / "deck.cir").write_text(text)
+    return subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True,
+                          text=True)
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_the_bit_sources_decode_the_sweep(kit, tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    text = bench(kit)
-    step = sweep(text)
-    per = round(1 / step)
-    assert f"let per = {per}" in text
-    lines = [f"{name} {name[1:]} 0 V = {func.replace('V(VDD)', '3.3')}"
-             for name, func in sorted(sources(text).items())]
-    names = [f"v({n[1:].lower()})" for n in sorted(sources(text))]
-    deck = "\n".join(["* the dac bench's bit sources", "VCODE CODE 0 0", *lines,
-                      ".control", "set num_threads=1", f"dc VCODE 0 319 {step}",
+@pytest.mark.parametrize("bench, last", [("dac_coarse_tb", 63), ("dac_fine_tb", 256)])
+def test_the_bit_sources_decode_the_sweep(decks, kit, bench, last, tmp_path):
+    deck = decks[kit, bench]
+    assert sweep(deck)[0] == last
+    per = 16    # finer than the bench's, a step exact in binary: the ramps between codes
+    nets = dut_nets(deck)
+    sources = [s for s in top(deck) if re.match(r"^(V|B)\w* ", s) and not s.startswith("VCODE")]
+    assert any(s.startswith("B") for s in sources)
+    probed = sorted({nets[p] for p in PINS[3:17]})
+    assert "GND" not in probed and "0" not in probed
+    text = "\n".join(["* the bench's sources", f".param vdd={VDD}", "VCODE CODE 0 0", *sources,
+                      ".control", "set num_threads=1", f"dc VCODE 0 {last} {1 / per}",
                       "set wr_singlescale", "set wr_vecnames",
-                      "wrdata bits.txt " + " ".join(names), ".endc", ".end"])
-    (tmp_path / "bits.cir").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "bits.cir"], cwd=tmp_path, capture_output=True, text=True)
+                      "wrdata bits.txt " + " ".join(f"v({n})" for n in probed), ".endc", ".end"])
+    run = ngspice(text, tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
     rows = [line.split() for line in (tmp_path / "bits.txt").read_text().splitlines()]
     header, rows = rows[0], [[float(v) for v in r] for r in rows[1:]]
-    assert len(rows) == 319 * per + 1
-    col = {h: i for i, h in enumerate(header)}
+    assert len(rows) == last * per + 1
+    col = {h.lower(): i for i, h in enumerate(header)}
+
+    def pin(row, p):
+        return row[col[f"v({nets[p].lower()})"]]
+
     for k, row in enumerate(rows):
-        assert all(-1e-9 <= row[col[n]] <= 3.3 + 1e-9 for n in names)
+        assert all(-1e-9 <= pin(row, p) <= VDD + 1e-9 for p in PINS[3:17]), (k, row)
         if k % per:
             continue
         code = k // per
         assert row[0] == pytest.approx(code)
-        c = sum(round(row[col[f"v(c{i})"]] / 3.3) << i for i in range(6))
-        f = sum(round(row[col[f"v(f{i})"]] / 3.3) << i for i in range(8))
-        assert all(row[col[n]] in (0.0, 3.3) for n in names), code
-        assert (c, f) == ((code, 0) if code < 64 else (0, code - 64)), code
+        assert all(pin(row, p) in (0.0, VDD) for p in PINS[3:17]), code
+        c = sum(round(pin(row, f"C{i}") / VDD) << i for i in range(6))
+        f = sum(round(pin(row, f"F{i}") / VDD) << i for i in range(8))
+        if bench == "dac_coarse_tb":
+            assert (c, f) == (code, 0), code
+        else:
+            assert (c, f) == ((0, code) if code < 256 else (63, 0)), code
+
+
+IDEAL_TRIM = """* trim as ideal sinks: OUTP iu a coarse code plus fu a fine code, OUTN the complement
+.subckt trim {pins}
+riref IREF VSS 1k
+bp OUTP VSS i = ({iu} * ({c}) + {fu} * ({f})) / v(VDD)
+bn OUTN VSS i = {iu} * 63 + {fu} * 255 - ({iu} * ({c}) + {fu} * ({f})) / v(VDD)
+.ends
+"""
+
+
+def ideal(deck: str) -> str:
+    """The bench's top level, control block and all, on an ideal trim."""
+    c = " + ".join(f"{1 << i} * v(C{i})" for i in range(6))
+    f = " + ".join(f"{1 << i} * v(F{i})" for i in range(8))
+    trim = IDEAL_TRIM.format(pins=" ".join(PINS), iu=IU, fu=FU, c=c, f=f)
+    return "\n".join(top(deck) + [f".param vdd={VDD}", trim, ".end"])
+
+
+def values(argv, capsys) -> dict[str, float]:
+    assert cli.main(argv) == 0
+    out = capsys.readouterr()
+    assert out.err == ""
+    lines = out.out.splitlines()
+    assert all(LINE.match(s) for s in lines), out.out
+    return {LINE.match(s).group(1): float(LINE.match(s).group(2)) for s in lines}
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_coarse_deck_on_an_ideal_trim(decks, kit, tmp_path, capsys):
+    run = ngspice(ideal(decks[kit, "dac_coarse_tb"]), tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert sorted(p.name for p in tmp_path.glob("*.txt")) == ["dac_coarse.txt"]
+    lines = (tmp_path / "dac_coarse.txt").read_text().splitlines()
+    assert lines[0].split() == ["coarse_code", "i(vop)", "i(von)"]
+    assert [float(s.split()[0]) for s in lines[1:]] == list(range(64))
+    v = values(["measure", "dac", "--coarse", str(tmp_path / "dac_coarse.txt")], capsys)
+    assert list(v) == ["coarse_dnl_lsb", "coarse_lsb_na", "coarse_fs_ua", "coarse_dnl_code"]
+    assert v["coarse_dnl_lsb"] < 1e-4
+    assert v["coarse_lsb_na"] == pytest.approx(250, rel=1e-5)
+    assert v["coarse_fs_ua"] == pytest.approx(15.75, rel=1e-5)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_fine_deck_on_an_ideal_trim(decks, kit, tmp_path, capsys):
+    run = ngspice(ideal(decks[kit, "dac_fine_tb"]), tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert sorted(p.name for p in tmp_path.glob("*.txt")) == ["dac_ends.txt", "dac_fine.txt"]
+    fine = (tmp_path / "dac_fine.txt").read_text().splitlines()
+    assert fine[0].split() == ["fine_code", "i(vop)", "i(von)"]
+    assert [float(s.split()[0]) for s in fine[1:]] == list(range(256))
+    ends = [s.split() for s in (tmp_path / "dac_ends.txt").read_text().splitlines()]
+    assert ends[0] == ["coarse_code", "i(vop)", "i(von)"]
+    assert [float(e[0]) for e in ends[1:]] == [0, 63]
+    assert [float(e[1]) for e in ends[1:]] == pytest.approx([0, 63 * IU], abs=1e-14)
+    v = values(["measure", "dac", "--fine", str(tmp_path / "dac_fine.txt"),
+                "--ends", str(tmp_path / "dac_ends.txt")], capsys)
+    assert list(v) == ["fine_nonpositive_steps", "fine_min_step_na", "fine_min_step_code",
+                       "fine_lsb_na", "fine_fs_coarse_lsb", "fine_msb_step_lsb"]
+    assert v["fine_nonpositive_steps"] == 0
+    assert v["fine_lsb_na"] == pytest.approx(FU * 1e9, rel=1e-5)
+    assert v["fine_min_step_na"] == pytest.approx(FU * 1e9, rel=1e-4)
+    assert v["fine_fs_coarse_lsb"] == pytest.approx(255 * FU / IU, rel=1e-5)
+    assert v["fine_msb_step_lsb"] == pytest.approx(1, abs=1e-4)

@@ -1,11 +1,12 @@
-"""python -m neptrim measure dac: the coarse DNL, LSB and full scale of the dac bench's sweep,
-and the fine sweep's nonpositive steps, smallest step, LSB and full scale in coarse LSBs.
+"""python -m neptrim measure dac: --coarse FILE, the coarse DNL, LSB and full scale of the
+dac_coarse bench's sweep; --fine FILE --ends FILE, the dac_fine bench's nonpositive steps,
+smallest step, LSB and full scale in the coarse LSB of its two end points.
 
 Ideal current-source decks (tests/cases/dac) run in ngspice, one folder per test, and the
-measurement reads the dac_coarse.txt and dac_fine.txt they write. Hand-edited files of
-that format and the command line's errors are read in-process through neptrim.cli.main,
-which `python -m neptrim` calls, to keep the file quick (each subprocess pays for
-importing klayout).
+measurement reads the dac_coarse.txt, dac_fine.txt and dac_ends.txt they write.
+Hand-edited files of that format and the command line's errors are read in-process
+through neptrim.cli.main, which `python -m neptrim` calls, to keep the file quick (each
+subprocess pays for importing klayout).
 """
 import os
 import re
@@ -141,8 +142,11 @@ def test_neighbouring_steps_and_ties(tmp_path, name):
 
 # --- 3. a linear deck -------------------------------------------------------------------
 
-def test_linear_deck(tmp_path):
-    r = ngspice((DAC / "linear.cir").read_text(), tmp_path)
+@pytest.mark.parametrize("deck", ["linear.cir", "dac_coarse_ideal.cir"])
+def test_linear_deck(tmp_path, deck):
+    """linear.cir writes the sweep as it comes (scale v-sweep); dac_coarse_ideal.cir under
+    the dac_coarse bench's control, from a plot of its own (scale coarse_code)."""
+    r = ngspice((DAC / deck).read_text(), tmp_path)
     assert r.returncode == 0, r.stdout + r.stderr
     m = measure(tmp_path)
     assert m.returncode == 0, m.stderr
@@ -152,6 +156,8 @@ def test_linear_deck(tmp_path):
     assert v["coarse_lsb_na"] == pytest.approx(250, rel=1e-3)
     assert v["coarse_fs_ua"] == pytest.approx(63 * 0.25, rel=1e-3)
     assert 1 <= v["coarse_dnl_code"] <= 63
+    header = (tmp_path / "dac_coarse.txt").read_text().splitlines()[0].split()
+    assert header == ["v-sweep" if deck == "linear.cir" else "coarse_code", "i(vop)", "i(von)"]
 
 
 def test_code_within_tolerance_is_read(capsys):
@@ -209,14 +215,25 @@ def test_bad_file_prints_no_value(capsys, name, says):
 
 # --- 5. the command line ------------------------------------------------------------------
 
+COARSE_LINEAR = DAC / "coarse_linear.txt"
+FINE_LINEAR = DAC / "fine_linear.txt"
+ENDS_LINEAR = DAC / "ends_linear.txt"
+
+
 @pytest.mark.parametrize("args", [
     ["measure", "dac"],
-    ["measure", "dac", "--fine", str(DAC / "fine_linear.txt")],
+    ["measure", "dac", "--fine", str(FINE_LINEAR)],
+    ["measure", "dac", "--ends", str(ENDS_LINEAR)],
+    ["measure", "dac", "--coarse", str(COARSE_LINEAR), "--fine", str(FINE_LINEAR)],
+    ["measure", "dac", "--coarse", str(COARSE_LINEAR), "--ends", str(ENDS_LINEAR)],
+    ["measure", "dac", "--coarse", str(COARSE_LINEAR), "--fine", str(FINE_LINEAR),
+     "--ends", str(ENDS_LINEAR)],
     ["measure", "dac", "--bogus"],
     ["measure", "adc", "--coarse", str(DAC / "code_near.txt")],
     ["measure"],
 ])
 def test_usage_errors_exit_2(capsys, args):
+    """Either --coarse alone, or --fine with --ends: anything else prints no value."""
     with pytest.raises(SystemExit) as exc:
         cli.main(args)
     assert exc.value.code == 2
@@ -233,17 +250,16 @@ def test_usage_error_from_python_m(tmp_path):
 
 
 # --- 6. the fine part ---------------------------------------------------------------------
-# Fine decks run in ngspice, read in-process against coarse_linear.txt (coarse LSB 250 nA).
+# Fine decks run in ngspice, read in-process against ends_linear.txt (coarse LSB 250 nA).
 
 FU = 2.5 * IU / 256          # the nominal fine LSB, A: 2.44140625 nA
 FINE_CODES = 256
-FINE_NAMES = NAMES + ["fine_nonpositive_steps", "fine_min_step_na", "fine_min_step_code",
-                      "fine_lsb_na", "fine_fs_coarse_lsb", "fine_msb_step_lsb"]
-COARSE_LINEAR = DAC / "coarse_linear.txt"
+FINE_NAMES = ["fine_nonpositive_steps", "fine_min_step_na", "fine_min_step_code",
+              "fine_lsb_na", "fine_fs_coarse_lsb", "fine_msb_step_lsb"]
 
 
 def fine_values(stdout: str) -> dict[str, float]:
-    """The nine lines, each `name = number`, in order; anything else fails."""
+    """The six fine lines, each `name = number`, in order, and no coarse line."""
     lines = stdout.splitlines()
     assert [LINE.match(s).group(1) if LINE.match(s) else s for s in lines] == FINE_NAMES, stdout
     return {LINE.match(s).group(1): float(LINE.match(s).group(2)) for s in lines}
@@ -272,9 +288,9 @@ def read_back(folder) -> list[float]:
     return [r[1] for r in rows]
 
 
-def measure_fine(capsys, fine, coarse=COARSE_LINEAR):
-    """cli.main for --coarse COARSE --fine FINE: (exit status, stdout, stderr)."""
-    status = cli.main(["measure", "dac", "--coarse", str(coarse), "--fine", str(fine)])
+def measure_fine(capsys, fine, ends=ENDS_LINEAR):
+    """cli.main for --fine FINE --ends ENDS: (exit status, stdout, stderr)."""
+    status = cli.main(["measure", "dac", "--fine", str(fine), "--ends", str(ends)])
     out = capsys.readouterr()
     return status, out.out, out.err
 
@@ -332,7 +348,8 @@ def test_fine_smallest_step_and_its_code(tmp_path, capsys, name):
     assert v["fine_min_step_code"] == code
 
 
-# 3. the fine full scale in coarse LSBs (250 nA)
+# 3. the fine full scale in coarse LSBs: just past the specification's 2 and 4, from the
+# fine side (its LSB) and from the ends (the coarse LSB)
 
 @pytest.mark.parametrize("fs_coarse_lsb", [1.99, 4.01])
 def test_fine_full_scale_in_coarse_lsb(tmp_path, capsys, fs_coarse_lsb):
@@ -343,29 +360,62 @@ def test_fine_full_scale_in_coarse_lsb(tmp_path, capsys, fs_coarse_lsb):
     assert v["fine_lsb_na"] == pytest.approx(lsb * 1e9, rel=1e-4)
 
 
-def test_fine_full_scale_follows_the_coarse_lsb(tmp_path, capsys):
-    """A coarse deck of 200 nA per code: the same fine file reads 622.56 / 200 coarse LSB."""
-    deck = (DAC / "linear.cir").read_text().replace(".param iu = 250n", ".param iu = 200n")
-    r = ngspice(deck, tmp_path)
-    assert r.returncode == 0, r.stdout + r.stderr
-    status, out, err = measure_fine(capsys, DAC / "fine_linear.txt", tmp_path / "dac_coarse.txt")
+def ends_file(folder, i63: float, i0: float = 0.0):
+    """An ends file as the bench writes it: coarse codes 0 and 63, i(vop) i0 and i63 (A)."""
+    path = folder / "dac_ends.txt"
+    path.write_text(" coarse_code     i(vop)          i(von)         \n"
+                    f" {0:.8e}  {i0:.8e}  {i63 - i0:.8e} \n"
+                    f" {63:.8e}  {i63:.8e}  {0:.8e} \n")
+    return path
+
+
+@pytest.mark.parametrize("fs_coarse_lsb", [1.99, 4.01])
+def test_fine_full_scale_from_the_ends(tmp_path, capsys, fs_coarse_lsb):
+    """fine_linear.txt (full scale 622.559 nA) over ends whose coarse LSB makes it 1.99 and
+    4.01 coarse LSB."""
+    coarse_lsb = 255 * FU / fs_coarse_lsb
+    status, out, err = measure_fine(capsys, FINE_LINEAR, ends_file(tmp_path, 63 * coarse_lsb))
     assert status == 0, err
     v = fine_values(out)
-    assert v["coarse_lsb_na"] == pytest.approx(200, rel=1e-6)
-    assert v["fine_fs_coarse_lsb"] == pytest.approx(255 * FU / 200e-9, abs=1e-3)
+    assert v["fine_fs_coarse_lsb"] == pytest.approx(fs_coarse_lsb, abs=1e-5)
+    assert v["fine_lsb_na"] == pytest.approx(FU * 1e9, rel=1e-5)
 
 
-# 4. the linear decks, through python -m neptrim as the bench runs it
+def test_fine_full_scale_from_the_ends_not_from_code_0(tmp_path, capsys):
+    """The coarse LSB is the ends' difference over 63: an ends code 0 of 1 uA and code 63 of
+    1 uA + 63 x 200 nA read 622.56 / 200 coarse LSB, as ends from 0 would."""
+    status, out, err = measure_fine(capsys, FINE_LINEAR,
+                                    ends_file(tmp_path, 1e-6 + 63 * 200e-9, 1e-6))
+    assert status == 0, err
+    assert fine_values(out)["fine_fs_coarse_lsb"] == pytest.approx(255 * FU / 200e-9, abs=1e-5)
 
-def test_fine_linear_deck(tmp_path):
-    for deck in ("linear.cir", "fine_linear.cir"):
-        r = ngspice((DAC / deck).read_text(), tmp_path)
-        assert r.returncode == 0, r.stdout + r.stderr
+
+def test_fine_full_scale_follows_the_coarse_lsb(tmp_path, capsys):
+    """dac_fine_ideal.cir at 200 nA per coarse code: its own ends read 622.56 / 200."""
+    deck = (DAC / "dac_fine_ideal.cir").read_text()
+    assert ".param iu = 250n" in deck
+    r = ngspice(deck.replace(".param iu = 250n", ".param iu = 200n"), tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    status, out, err = measure_fine(capsys, tmp_path / "dac_fine.txt", tmp_path / "dac_ends.txt")
+    assert status == 0, err
+    assert fine_values(out)["fine_fs_coarse_lsb"] == pytest.approx(255 * FU / 200e-9, abs=1e-3)
+
+
+# 4. the ideal fine deck under the bench's control, through python -m neptrim as the bench
+# runs it; and fine_linear.cir, whose output is fine_linear.txt
+
+def test_fine_ideal_deck(tmp_path):
+    r = ngspice((DAC / "dac_fine_ideal.cir").read_text(), tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
     read = read_back(tmp_path)
     assert all(abs(y - k * FU) <= 6e-9 * k * FU for k, y in enumerate(read))
+    ends = [s.split() for s in (tmp_path / "dac_ends.txt").read_text().splitlines()]
+    assert ends[0] == ["coarse_code", "i(vop)", "i(von)"]
+    assert [float(e[0]) for e in ends[1:]] == [0, 63]
+    assert [float(e[1]) for e in ends[1:]] == pytest.approx([0, 63 * IU], abs=1e-15)
     env = dict(os.environ, PYTHONPATH=str(ROOT))
-    m = subprocess.run([sys.executable, "-m", "neptrim", "measure", "dac", "--coarse",
-                        "dac_coarse.txt", "--fine", "dac_fine.txt"], cwd=tmp_path,
+    m = subprocess.run([sys.executable, "-m", "neptrim", "measure", "dac", "--fine",
+                        "dac_fine.txt", "--ends", "dac_ends.txt"], cwd=tmp_path,
                        capture_output=True, text=True, env=env)
     assert m.returncode == 0, m.stderr
     assert m.stderr == ""
@@ -376,18 +426,18 @@ def test_fine_linear_deck(tmp_path):
     assert v["fine_min_step_code"] == 1
     assert v["fine_fs_coarse_lsb"] == pytest.approx(255 / 256 * 2.5, abs=1e-3)
     assert v["fine_msb_step_lsb"] == pytest.approx(1.0, abs=1e-6)
-    # the coarse lines are those that --coarse alone prints
-    alone = measure(tmp_path)
-    assert alone.returncode == 0, alone.stderr
-    assert m.stdout.splitlines()[:len(NAMES)] == alone.stdout.splitlines()
+
+
+def test_fine_linear_deck_writes_fine_linear_txt(tmp_path):
+    r = ngspice((DAC / "fine_linear.cir").read_text(), tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert (tmp_path / "dac_fine.txt").read_text() == FINE_LINEAR.read_text()
 
 
 def test_fine_linear_file(capsys):
-    status, out, err = measure_fine(capsys, DAC / "fine_linear.txt")
+    status, out, err = measure_fine(capsys, FINE_LINEAR)
     assert status == 0, err
     v = fine_values(out)
-    assert v["coarse_lsb_na"] == pytest.approx(250, rel=1e-6)
-    assert v["coarse_fs_ua"] == pytest.approx(15.75, rel=1e-6)
     assert v["fine_nonpositive_steps"] == 0
     assert v["fine_min_step_na"] == pytest.approx(2.44140625, rel=1e-4)
     assert v["fine_min_step_code"] == 1       # all steps equal: the lowest code
@@ -412,6 +462,7 @@ def test_fine_linear_file(capsys):
     ("fine_code_off.txt", "line 102: code 100.00001 where 100 is expected"),
     ("linear.cir", "line 1: header '* Ideal coarse DAC"),
     ("coarse_linear.txt", "64 points, expected 256"),
+    ("ends_linear.txt", "2 points, expected 256"),
 ])
 def test_bad_fine_file_prints_no_value(capsys, name, says):
     path = DAC / name
@@ -435,14 +486,6 @@ def test_bad_fine_deck_prints_no_value(tmp_path, capsys, deck, says):
     assert says in err
 
 
-@pytest.mark.parametrize("name", ["zero_fs.txt", "points_63.txt", "no_such_file.txt"])
-def test_bad_coarse_file_with_fine_prints_no_value(capsys, name):
-    status, out, err = measure_fine(capsys, DAC / "fine_linear.txt", DAC / name)
-    assert status == 2
-    assert out == ""
-    assert f"{DAC / name}: " in err
-
-
 # 6. a fine full scale that is zero or falls
 
 @pytest.mark.parametrize("name, says", [
@@ -457,17 +500,6 @@ def test_fine_full_scale_not_positive_fails(capsys, name, says):
     assert says in err
 
 
-# 7. --fine needs --coarse
-
-def test_fine_without_coarse_is_a_usage_error(capsys):
-    with pytest.raises(SystemExit) as exc:
-        cli.main(["measure", "dac", "--fine", str(DAC / "fine_linear.txt")])
-    assert exc.value.code == 2
-    out = capsys.readouterr()
-    assert out.out == ""
-    assert "--coarse" in out.err
-
-
 def test_fine_msb_step_is_the_127_to_128_step(tmp_path, capsys):
     """A step of 0 at code 128 reads 0 LSB there, and one of 2.2 fine LSB reads 2.2 (in the
     LSB of the full scale read back), whatever the least step elsewhere (code 5)."""
@@ -477,3 +509,71 @@ def test_fine_msb_step_is_the_127_to_128_step(tmp_path, capsys):
         assert v["fine_msb_step_lsb"] == pytest.approx((read[128] - read[127]) / lsb, abs=1e-5)
         assert v["fine_msb_step_lsb"] == pytest.approx(at128 / lsb, abs=1e-5)
         assert v["fine_min_step_code"] == 5
+
+
+# --- 7. the ends: coarse codes 0 and 63, in that order, and nothing else --------------------
+
+def test_ends_code_within_tolerance_is_read(capsys):
+    """Code 63 written as 63.0000005: within 1e-6 of 63, the file is measured."""
+    status, out, err = measure_fine(capsys, FINE_LINEAR, DAC / "ends_code_near.txt")
+    assert status == 0, err
+    assert fine_values(out)["fine_fs_coarse_lsb"] == pytest.approx(2.49023, abs=1e-5)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("ends_no_such_file.txt", "no such file"),
+    ("empty.txt", "empty file"),
+    ("ends_no_header.txt", "line 1: no header of vector names"),
+    ("ends_header_swapped.txt", "line 1: header 'coarse_code i(von) i(vop)', expected the "
+                                "sweep, then i(vop) i(von)"),
+    ("ends_short_row.txt", "line 3: 2 fields, expected 3"),
+    ("ends_nan.txt", "line 3: 'nan' is not a finite number"),
+    ("ends_word.txt", "line 3: 'error' is not a number"),
+    ("ends_62.txt", "line 3: code 62 where 63 is expected (codes 0, 63, in that order)"),
+    ("ends_64.txt", "line 3: code 64 where 63 is expected"),
+    ("ends_code_off.txt", "line 3: code 63.00001 where 63 is expected"),
+    ("ends_reversed_rows.txt", "line 2: code 63 where 0 is expected"),
+    ("ends_one_row.txt", "1 points, expected 2 (codes 0, 63)"),
+    ("ends_three_rows.txt", "3 points, expected 2 (codes 0, 63)"),
+    ("coarse_linear.txt", "64 points, expected 2"),
+    ("fine_linear.txt", "256 points, expected 2"),
+    ("ends_zero_fs.txt", "full scale i(vop)(code 63) - i(vop)(code 0) = 0 A is not positive"),
+    ("ends_falling.txt", "full scale i(vop)(code 63) - i(vop)(code 0) = -1.575e-05 A is not "
+                         "positive"),
+    (".", "cannot be read"),
+])
+def test_bad_ends_file_prints_no_value(capsys, name, says):
+    """With a good fine file, a bad ends file prints no fine line either."""
+    path = DAC / name
+    status, out, err = measure_fine(capsys, FINE_LINEAR, path)
+    assert status == 2
+    assert out == ""
+    assert f"{path}: " in err
+    assert says in err
+
+
+@pytest.mark.parametrize("fine, ends", [
+    ("fine_zero_fs.txt", "ends_linear.txt"),
+    ("fine_points_255.txt", "ends_linear.txt"),
+    ("fine_linear.txt", "ends_zero_fs.txt"),
+    ("fine_linear.txt", "ends_62.txt"),
+    ("fine_no_such_file.txt", "ends_no_such_file.txt"),
+])
+def test_either_file_bad_prints_nothing(capsys, fine, ends):
+    """Both files are read and checked before a line is printed, whichever is bad."""
+    status, out, err = measure_fine(capsys, DAC / fine, DAC / ends)
+    assert status == 2
+    assert out == ""
+    assert "neptrim: error: " in err
+
+
+def test_fine_deck_stopped_before_the_last_point(tmp_path, capsys):
+    """fine_ideal_aborted.cir: the sweep stops before point 256 (coarse code 63); ngspice
+    writes a full fine file and ends whose code 63 is the code reached, 62: refused."""
+    r = ngspice((DAC / "fine_ideal_aborted.cir").read_text(), tmp_path)
+    assert r.returncode != 0, r.stdout + r.stderr
+    read_back(tmp_path)
+    status, out, err = measure_fine(capsys, tmp_path / "dac_fine.txt", tmp_path / "dac_ends.txt")
+    assert status == 2
+    assert out == ""
+    assert "dac_ends.txt: line 3: code 62 where 63 is expected" in err

@@ -1,147 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2
-}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {dac bench: the static transfer of trim's coarse and fine DACs.
-OUTP and OUTN held at VCM = vdd/2 by 0 V sources (VOP, VON); IREF from an ideal 1 uA source.
-One DC sweep of VCODE, 0..319 in steps of 1, which the bit sources decode, so each point
-starts from the last: codes 0..63 walk the coarse code with F = 0, then 64..319 walk F = 0..255 with the
-coarse code at 0, where OUTP carries only the ladder's current. The measurement
-(python3 -m neptrim measure dac) reads dac_coarse.txt and dac_fine.txt and prints the
-coarse DNL, LSB and full scale, and the fine steps that are not positive, the least step,
-the fine LSB and the fine full scale in coarse LSB.} -400 -500 0 0 0.3 0.3 {}
-C {vsource.sym} -500 300 0 0 {name=VDD value='vdd'}
-C {lab_pin.sym} -500 270 3 0 {name=l12 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -500 330 1 0 {name=l13 sig_type=std_logic lab=GND}
-C {vsource.sym} -400 300 0 0 {name=VSS value=0}
-C {lab_pin.sym} -400 270 3 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -400 330 1 0 {name=l15 sig_type=std_logic lab=GND}
-C {isource.sym} -300 300 0 0 {name=IREF value=1u}
-C {lab_pin.sym} -300 270 3 0 {name=l16 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -300 330 1 0 {name=l17 sig_type=std_logic lab=IREF}
-C {vsource.sym} -200 300 0 0 {name=VCM value='vdd/2'}
-C {lab_pin.sym} -200 270 3 0 {name=l18 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} -200 330 1 0 {name=l19 sig_type=std_logic lab=GND}
-C {vsource.sym} -100 300 0 0 {name=VOP value=0}
-C {lab_pin.sym} -100 270 3 0 {name=l20 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} -100 330 1 0 {name=l21 sig_type=std_logic lab=OUTP}
-C {vsource.sym} 0 300 0 0 {name=VON value=0}
-C {lab_pin.sym} 0 270 3 0 {name=l22 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 0 330 1 0 {name=l23 sig_type=std_logic lab=OUTN}
-C {vsource.sym} 100 300 0 0 {name=VCODE value=0}
-C {lab_pin.sym} 100 270 3 0 {name=l24 sig_type=std_logic lab=CODE}
-C {lab_pin.sym} 100 330 1 0 {name=l25 sig_type=std_logic lab=GND}
-C {gnd.sym} -500 400 0 0 {name=l0 lab=GND}
-C {trim.sym} 0 0 0 0 {name=XDUT}
-C {lab_pin.sym} -80 10 0 0 {name=l501 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} -80 30 0 0 {name=l502 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -80 50 0 0 {name=l503 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 80 10 2 0 {name=l504 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 80 30 2 0 {name=l505 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} -80 70 0 0 {name=l506 sig_type=std_logic lab=C0}
-C {lab_pin.sym} -80 90 0 0 {name=l507 sig_type=std_logic lab=C1}
-C {lab_pin.sym} -80 110 0 0 {name=l508 sig_type=std_logic lab=C2}
-C {lab_pin.sym} -80 130 0 0 {name=l509 sig_type=std_logic lab=C3}
-C {lab_pin.sym} -80 150 0 0 {name=l510 sig_type=std_logic lab=C4}
-C {lab_pin.sym} -80 170 0 0 {name=l511 sig_type=std_logic lab=C5}
-C {lab_pin.sym} -80 190 0 0 {name=l512 sig_type=std_logic lab=F0}
-C {lab_pin.sym} -80 210 0 0 {name=l513 sig_type=std_logic lab=F1}
-C {lab_pin.sym} -80 230 0 0 {name=l514 sig_type=std_logic lab=F2}
-C {lab_pin.sym} -80 250 0 0 {name=l515 sig_type=std_logic lab=F3}
-C {lab_pin.sym} -80 270 0 0 {name=l516 sig_type=std_logic lab=F4}
-C {lab_pin.sym} -80 290 0 0 {name=l517 sig_type=std_logic lab=F5}
-C {lab_pin.sym} -80 310 0 0 {name=l518 sig_type=std_logic lab=F6}
-C {lab_pin.sym} -80 330 0 0 {name=l519 sig_type=std_logic lab=F7}
-C {bsource.sym} 200 300 0 0 {name=BC0 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? floor((floor(V(CODE)+1e-6))/1) - 2*floor((floor(V(CODE)+1e-6))/2) : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? floor((floor(V(CODE)+1e-6)+1)/1) - 2*floor((floor(V(CODE)+1e-6)+1)/2) : 0))"}
-C {lab_pin.sym} 200 270 3 0 {name=l520 sig_type=std_logic lab=C0}
-C {lab_pin.sym} 200 330 1 0 {name=l521 sig_type=std_logic lab=GND}
-C {bsource.sym} 300 300 0 0 {name=BC1 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? floor((floor(V(CODE)+1e-6))/2) - 2*floor((floor(V(CODE)+1e-6))/4) : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? floor((floor(V(CODE)+1e-6)+1)/2) - 2*floor((floor(V(CODE)+1e-6)+1)/4) : 0))"}
-C {lab_pin.sym} 300 270 3 0 {name=l522 sig_type=std_logic lab=C1}
-C {lab_pin.sym} 300 330 1 0 {name=l523 sig_type=std_logic lab=GND}
-C {bsource.sym} 400 300 0 0 {name=BC2 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? floor((floor(V(CODE)+1e-6))/4) - 2*floor((floor(V(CODE)+1e-6))/8) : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? floor((floor(V(CODE)+1e-6)+1)/4) - 2*floor((floor(V(CODE)+1e-6)+1)/8) : 0))"}
-C {lab_pin.sym} 400 270 3 0 {name=l524 sig_type=std_logic lab=C2}
-C {lab_pin.sym} 400 330 1 0 {name=l525 sig_type=std_logic lab=GND}
-C {bsource.sym} 500 300 0 0 {name=BC3 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? floor((floor(V(CODE)+1e-6))/8) - 2*floor((floor(V(CODE)+1e-6))/16) : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? floor((floor(V(CODE)+1e-6)+1)/8) - 2*floor((floor(V(CODE)+1e-6)+1)/16) : 0))"}
-C {lab_pin.sym} 500 270 3 0 {name=l526 sig_type=std_logic lab=C3}
-C {lab_pin.sym} 500 330 1 0 {name=l527 sig_type=std_logic lab=GND}
-C {bsource.sym} 600 300 0 0 {name=BC4 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? floor((floor(V(CODE)+1e-6))/16) - 2*floor((floor(V(CODE)+1e-6))/32) : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? floor((floor(V(CODE)+1e-6)+1)/16) - 2*floor((floor(V(CODE)+1e-6)+1)/32) : 0))"}
-C {lab_pin.sym} 600 270 3 0 {name=l528 sig_type=std_logic lab=C4}
-C {lab_pin.sym} 600 330 1 0 {name=l529 sig_type=std_logic lab=GND}
-C {bsource.sym} 700 300 0 0 {name=BC5 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? floor((floor(V(CODE)+1e-6))/32) - 2*floor((floor(V(CODE)+1e-6))/64) : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? floor((floor(V(CODE)+1e-6)+1)/32) - 2*floor((floor(V(CODE)+1e-6)+1)/64) : 0))"}
-C {lab_pin.sym} 700 270 3 0 {name=l530 sig_type=std_logic lab=C5}
-C {lab_pin.sym} 700 330 1 0 {name=l531 sig_type=std_logic lab=GND}
-C {bsource.sym} 200 500 0 0 {name=BF0 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? 0 : floor((floor(V(CODE)+1e-6)-64)/1) - 2*floor((floor(V(CODE)+1e-6)-64)/2)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? 0 : floor((floor(V(CODE)+1e-6)+1-64)/1) - 2*floor((floor(V(CODE)+1e-6)+1-64)/2)))"}
-C {lab_pin.sym} 200 470 3 0 {name=l532 sig_type=std_logic lab=F0}
-C {lab_pin.sym} 200 530 1 0 {name=l533 sig_type=std_logic lab=GND}
-C {bsource.sym} 300 500 0 0 {name=BF1 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? 0 : floor((floor(V(CODE)+1e-6)-64)/2) - 2*floor((floor(V(CODE)+1e-6)-64)/4)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? 0 : floor((floor(V(CODE)+1e-6)+1-64)/2) - 2*floor((floor(V(CODE)+1e-6)+1-64)/4)))"}
-C {lab_pin.sym} 300 470 3 0 {name=l534 sig_type=std_logic lab=F1}
-C {lab_pin.sym} 300 530 1 0 {name=l535 sig_type=std_logic lab=GND}
-C {bsource.sym} 400 500 0 0 {name=BF2 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? 0 : floor((floor(V(CODE)+1e-6)-64)/4) - 2*floor((floor(V(CODE)+1e-6)-64)/8)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? 0 : floor((floor(V(CODE)+1e-6)+1-64)/4) - 2*floor((floor(V(CODE)+1e-6)+1-64)/8)))"}
-C {lab_pin.sym} 400 470 3 0 {name=l536 sig_type=std_logic lab=F2}
-C {lab_pin.sym} 400 530 1 0 {name=l537 sig_type=std_logic lab=GND}
-C {bsource.sym} 500 500 0 0 {name=BF3 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? 0 : floor((floor(V(CODE)+1e-6)-64)/8) - 2*floor((floor(V(CODE)+1e-6)-64)/16)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? 0 : floor((floor(V(CODE)+1e-6)+1-64)/8) - 2*floor((floor(V(CODE)+1e-6)+1-64)/16)))"}
-C {lab_pin.sym} 500 470 3 0 {name=l538 sig_type=std_logic lab=F3}
-C {lab_pin.sym} 500 530 1 0 {name=l539 sig_type=std_logic lab=GND}
-C {bsource.sym} 600 500 0 0 {name=BF4 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? 0 : floor((floor(V(CODE)+1e-6)-64)/16) - 2*floor((floor(V(CODE)+1e-6)-64)/32)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? 0 : floor((floor(V(CODE)+1e-6)+1-64)/16) - 2*floor((floor(V(CODE)+1e-6)+1-64)/32)))"}
-C {lab_pin.sym} 600 470 3 0 {name=l540 sig_type=std_logic lab=F4}
-C {lab_pin.sym} 600 530 1 0 {name=l541 sig_type=std_logic lab=GND}
-C {bsource.sym} 700 500 0 0 {name=BF5 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? 0 : floor((floor(V(CODE)+1e-6)-64)/32) - 2*floor((floor(V(CODE)+1e-6)-64)/64)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? 0 : floor((floor(V(CODE)+1e-6)+1-64)/32) - 2*floor((floor(V(CODE)+1e-6)+1-64)/64)))"}
-C {lab_pin.sym} 700 470 3 0 {name=l542 sig_type=std_logic lab=F5}
-C {lab_pin.sym} 700 530 1 0 {name=l543 sig_type=std_logic lab=GND}
-C {bsource.sym} 800 500 0 0 {name=BF6 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? 0 : floor((floor(V(CODE)+1e-6)-64)/64) - 2*floor((floor(V(CODE)+1e-6)-64)/128)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? 0 : floor((floor(V(CODE)+1e-6)+1-64)/64) - 2*floor((floor(V(CODE)+1e-6)+1-64)/128)))"}
-C {lab_pin.sym} 800 470 3 0 {name=l544 sig_type=std_logic lab=F6}
-C {lab_pin.sym} 800 530 1 0 {name=l545 sig_type=std_logic lab=GND}
-C {bsource.sym} 900 500 0 0 {name=BF7 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*((floor(V(CODE)+1e-6)) < 64 ? 0 : floor((floor(V(CODE)+1e-6)-64)/128) - 2*floor((floor(V(CODE)+1e-6)-64)/256)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*((floor(V(CODE)+1e-6)+1) < 64 ? 0 : floor((floor(V(CODE)+1e-6)+1-64)/128) - 2*floor((floor(V(CODE)+1e-6)+1-64)/256)))"}
-C {lab_pin.sym} 900 470 3 0 {name=l546 sig_type=std_logic lab=F7}
-C {lab_pin.sym} 900 530 1 0 {name=l547 sig_type=std_logic lab=GND}
-C {code_shown.sym} 300 -300 0 0 {name=CONTROL only_toplevel=false value="* tolerances that resolve a fine step of about 2.4 nA on microamperes (DR-4)
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
-.control
-set num_threads=1
-* no file of an earlier run is left to be measured if this one stops
-shell rm -f dac_coarse.txt dac_fine.txt
-* one point a code (the bits ramp between codes, but no point lies between them);
-* SG13G2's deck takes two a code
-let per = 1
-dc VCODE 0 319 1
-* the coarse part (codes 0..63) and the fine part (64..319, F = code - 64), each
-* written from a plot of its own with its code as the scale
-let cp = vector(64)
-let cn = vector(64)
-let cc = vector(64)
-let j = 0
-repeat 64
-let cp[j] = i(vop)[per*j]
-let cn[j] = i(von)[per*j]
-let cc[j] = v(code)[per*j]
-let j = j + 1
-end
-let fp = vector(256)
-let fn = vector(256)
-let fc = vector(256)
-let j = 0
-repeat 256
-let fp[j] = i(vop)[per*(j+64)]
-let fn[j] = i(von)[per*(j+64)]
-let fc[j] = v(code)[per*(j+64)] - 64
-let j = j + 1
-end
-set wr_singlescale
-set wr_vecnames
-setplot new
-let coarse_code = dc1.cc
-let i(vop) = dc1.cp
-let i(von) = dc1.cn
-setscale coarse_code
-wrdata dac_coarse.txt i(vop) i(von)
-setplot new
-let fine_code = dc1.fc
-let i(vop) = dc1.fp
-let i(von) = dc1.fn
-setscale fine_code
-wrdata dac_fine.txt i(vop) i(von)
-.endc
-"}

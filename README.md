@@ -77,21 +77,25 @@ One run folder per cell: `build/lvs_klayout/CELL/` (`verdict.txt`, the deck's lo
 
 ## Benches
 
-`dac` (`xschem/KIT/dac_tb.sch`, netlisted by `make netlists` to
-`build/benches/KIT/dac_tb.spice`): OUTP and OUTN held at VCM = vdd/2 by 0 V sources, IREF
-from an ideal 1 uA source, one DC sweep of a code-decoding source: the coarse code 0..63
-with F = 0, then F = 0..255 with the coarse code at 0, `.options reltol=1e-6 vntol=1e-9
-abstol=1e-15` (SG13G2's deck takes two points a code, the bits ramping between them, so
-that each point starts near the last, and the KLU solver). The deck writes `dac_coarse.txt` and
-`dac_fine.txt`; the measurement, `python3 -m neptrim measure dac --coarse FILE --fine
-FILE` (`neptrim/measure.py`), prints `coarse_dnl_lsb` (largest DNL magnitude of the 63
-steps of I(OUTP), LSB the endpoint average), `coarse_lsb_na`, `coarse_fs_ua`,
-`coarse_dnl_code`, and of the fine part `fine_nonpositive_steps` (steps of I(OUTP) that are
-zero or negative, of 255), `fine_min_step_na`, `fine_min_step_code`, `fine_lsb_na` and
-`fine_fs_coarse_lsb` (the fine full scale in coarse LSB) and `fine_msb_step_lsb` (the 127 to
-128 step, which the ladder's first split sets); it prints nothing at all when an
-input is missing or garbled. signoff runs it on the extracted `trim` at the three corners
-and over 40 mismatch samples (docs/coarse_dac.md, docs/fine_dac.md).
+| bench | testbench, netlisted by `make netlists` to `build/benches/KIT/` | sweep | writes | measurement (`neptrim/measure.py`) |
+|---|---|---|---|---|
+| `dac_coarse` | `xschem/KIT/dac_coarse_tb.sch` | the coarse code 0..63, F = 0 | `dac_coarse.txt` | `python3 -m neptrim measure dac --coarse FILE` |
+| `dac_fine` | `xschem/KIT/dac_fine_tb.sch` | F = 0..255 with the coarse code at 0, then the coarse code 63 with F = 0 | `dac_fine.txt`, `dac_ends.txt` (coarse codes 0 and 63) | `python3 -m neptrim measure dac --fine FILE --ends FILE` |
+
+Both decks hold OUTP and OUTN at VCM = vdd/2 by 0 V sources, feed IREF from an ideal 1 uA
+source and set `.options reltol=1e-6 vntol=1e-9 abstol=1e-15`; each walks its codes in one
+DC sweep of a code-decoding source whose bits ramp between codes (SG13G2's decks take two
+points a code, so that each point starts near the last, and the KLU solver).
+
+The coarse measurement prints `coarse_dnl_lsb` (largest DNL magnitude of the 63 steps of
+I(OUTP), LSB the endpoint average), `coarse_lsb_na`, `coarse_fs_ua` and `coarse_dnl_code`.
+The fine measurement prints `fine_nonpositive_steps` (steps of I(OUTP) that are zero or
+negative, of 255), `fine_min_step_na`, `fine_min_step_code`, `fine_lsb_na`,
+`fine_fs_coarse_lsb` (the fine full scale in coarse LSB, the coarse LSB taken from the two
+end points: (I(63) - I(0)) / 63) and `fine_msb_step_lsb` (the 127 to 128 step, which the
+ladder's first split sets). Each prints nothing at all when an input is missing or
+garbled. The specification's rows read both on the extracted `trim` at its three corners
+and over 40 mismatch samples ("Coarse DAC: measured" and "Fine DAC: measured").
 
 ## Layout of the repository
 
