@@ -140,7 +140,7 @@ def test_fdac_trim_and_bias_ports(kitname):
     assert b.port_order == ["VB", "VC", "IF", "VDD", "VSS"]
     # the fine mirror: the fine leg's diode MPF1 on PF, MPF2 sourcing IF (wider on SKY130,
     # where the ladder passes 0.482 of its diode's current; sizing table)
-    w_out = {"sky130": "2.085", "sg13g2": "2"}[kitname]
-    assert re.search(r"MPF1 PF PF VDD VDD \S+ W=2u? L=20u? ", b.netlist)
+    w_out = {"sky130": "8.34", "sg13g2": "8"}[kitname]
+    assert re.search(r"MPF1 PF PF VDD VDD \S+ W=8u? L=20u? ", b.netlist)
     assert re.search(rf"MPF2 IF PF VDD VDD \S+ W={w_out}u? L=20u? ", b.netlist)
     assert "MP3" not in b.netlist

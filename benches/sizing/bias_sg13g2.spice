@@ -32,8 +32,8 @@ xf2 pf vb vc 0 unit
 xf3 pf vb vc 0 unit
 xf4 pf vb vc 0 unit
 xf5 pf vb vc 0 unit
-xpf1 pf pf vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1
-xpf2 if pf vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1
+xpf1 pf pf vdd vdd sg13_hv_pmos w=8u l=20u ng=1 m=1
+xpf2 if pf vdd vdd sg13_hv_pmos w=8u l=20u ng=1 m=1
 vif if vg 0
 xl t1 t2 t3 t4 t5 t6 t7 t8 tt vg 0 0 ladder
 vlad cm lt 0

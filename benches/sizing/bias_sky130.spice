@@ -32,8 +32,8 @@ xf2 pf vb vc 0 unit
 xf3 pf vb vc 0 unit
 xf4 pf vb vc 0 unit
 xf5 pf vb vc 0 unit
-xpf1 pf pf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
-xpf2 if pf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.085 l=20
+xpf1 pf pf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20
+xpf2 if pf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8.34 l=20
 vif if vg 0
 xl t1 t2 t3 t4 t5 t6 t7 t8 tt vg 0 0 ladder
 vlad cm lt 0

@@ -74,7 +74,7 @@ C {lab_pin.sym} 520 -200 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {opin.sym} -300 -40 0 0 {name=p11 lab=IF}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=MPF1
 l=20u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -86,7 +86,7 @@ C {lab_pin.sym} 720 -230 1 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -200 2 0 {name=l104 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MPF2
 l=20u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos

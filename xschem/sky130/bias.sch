@@ -11,7 +11,7 @@ VC: the cascode gate, from the diode MVC fed with about 1 uA by the PMOS mirror
 MP1/MP2 from the leg MLEG (4 units wide) on VB; it keeps the units' current
 sources at Vds = 0.47 to 0.65 V over the corners (sizing table).
 PF: the fine leg FL of cs_ref (5 cascoded units, 1.25 uA) into the diode MPF1;
-IF: MPF2 (w 2.085 um against MPF1's 2 um, l = 20 um) sources 1.042 x that current into the fine
+IF: MPF2 (w 8.34 um against MPF1's 8 um, l = 20 um) sources 1.042 x that current into the fine
 ladder's bias diode: the ladder passes 0.482 of its diode's current, not 0.5 (sizing table)} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=VB}
 C {opin.sym} -300 -130 0 0 {name=p2 lab=VC}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 520 -230 1 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -200 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {opin.sym} -300 -40 0 0 {name=p11 lab=IF}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -200 0 0 {name=MPF1
-W=2
+W=8
 L=20
 nf=1
 mult=1
@@ -116,7 +116,7 @@ C {lab_pin.sym} 680 -200 0 0 {name=l102 sig_type=std_logic lab=PF}
 C {lab_pin.sym} 720 -230 1 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -200 2 0 {name=l104 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -200 0 0 {name=MPF2
-W=2.085
+W=8.34
 L=20
 nf=1
 mult=1

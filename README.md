@@ -15,7 +15,7 @@ goes.
 |---|---|---|
 | `cs_unit`, `cs_array` | the cascoded unit sink (0.25 uA) and its 8 x 8 common-centroid array in a ring of dummies and a guard ring | `neptrim/prims/array.py` |
 | `inv`, `nand2`, `nor2` | 3.3 V CMOS gates, each with its own body taps | `neptrim/prims/logic.py` |
-| `bias` | IREF (1 uA) into a 2 x 2 reference array (`cs_ref`); the cascode gate VC from a diode fed through a PMOS mirror, whose third branch (IF) feeds the fine ladder's bias diode | `neptrim/prims/trim.py` |
+| `bias` | IREF (1 uA) into a 3 x 3 reference array (`cs_ref`: four diode units, and the fine leg of five); the cascode gate VC from a diode fed through a PMOS mirror; the fine leg into a PMOS mirror of l = 20 um whose output (IF) feeds the fine ladder's bias diode at 5 Iu (5.2 Iu on SKY130) | `neptrim/prims/trim.py` |
 | `cdac` | cs_array, one switch pair per segment, the code drivers and the 2-to-3 thermometer decoder | `neptrim/prims/trim.py` |
 | `ladder` | the fine DAC's 8-bit M-2M current divider: 25 identical units (4 series fingers of 3 x 20 um on SKY130, 6 on SG13G2) and a bias diode of two more, in common centroid, in a ring of dummy fingers and a guard ring with tap strips between rows | `neptrim/prims/ladder.py` |
 | `fdac` | the ladder, one switch pair per leg, the termination's switch (always on, to OUTN) and two inverters a bit | `neptrim/prims/trim.py` |
