@@ -21,8 +21,8 @@ only the plan's order or the documents were at fault.
 The second review's cases came from a reading of the plan and the specification (no
 simulation was part of that reading); each rule stands in the description of its open row
 in ``signoff/pending`` until the part and its test are built. For T-1 to T-7 the fix is
-written as the review states it; T-1, T-2 and T-5 are in work (issue: review repairs after
-the fine DAC), T-6 and T-7 come with the supply and sar benches.
+written as the review states it; T-1 to T-5 were built in the issue "review repairs after
+the fine DAC", T-6 and T-7 come with the supply and sar benches.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +62,12 @@ the fine DAC), T-6 and T-7 come with the supply and sar benches.
        step (``.ci/run``)
      - dac runs with the coarse DAC only (282 MOS): SKY130 2.6 to 2.9 s, SG13G2 7.7 to
        9.0 s wall; with the fine DAC (512 and 596 MOS): SKY130 13.5 to 16.4 s, SG13G2 42
-       to 59 s, against 12 s and 18 s: over. The sar and supply runs come with step 5
+       to 59 s, against 12 s and 18 s: over. With the dac bench in two decks (T-1), one run
+       on an idle machine: SKY130 dac_coarse 5.7 to 6.0 s (budget 8 s), dac_fine 29.7 to
+       31.4 s (15 s: over); SG13G2 15.8 to 18.1 s (15 s: over) and 96 to 115 s (45 s:
+       over); the machine ran the first dac deck in 31.95 s today against 13.5 to 16.4 s
+       then ("Budgets: CI time, run time and area", section "The sum of section 5"). CI
+       whole: 42.75 min wall, 287 CPU-minutes. The sar and supply runs come with step 5
    * - DR-3
      - The fine ladder is a current-source array the check must find. An unmarked ladder
        of about 25 equal NMOS on one gate net passes ``make check-arrays``; its undummied
@@ -109,17 +114,20 @@ the fine DAC), T-6 and T-7 come with the supply and sar benches.
      - medium
      - The dac deck sets reltol 1e-6, vntol 1e-9, abstol 1e-15; fine steps read on OUTP
        with the coarse code at 0; fine_min_step_na printed beside the count.
-     - the dac deck (xschem/KIT/dac_tb.sch) sets ``.options reltol=1e-6 vntol=1e-9
+     - the dac_fine deck (xschem/KIT/dac_fine_tb.sch; the single dac deck before the
+       third review's T-1) sets ``.options reltol=1e-6 vntol=1e-9
        abstol=1e-15`` and reads the fine steps on OUTP with the coarse code at 0,
        fine_min_step_na printed beside the count; the measurement's cases
        (tests/test_measure_dac.py: a step of 0, -0.01 nA and +0.01 nA at code 128 on a
        2.44 nA LSB); one fine LSB against the hand figure in ``signoff run
        signoff/trim_KIT.toml`` ("Fine DAC: measured", section "The fine LSB against the
        hand value (DR-4)")
-     - fine_lsb_na at tt: 2.583 nA (SKY130) and 2.769 nA (SG13G2) against the hand value
-       2.5 Iu / 256 = 2.441 nA, 6 % and 13 % above: the fine mirror sources 1.37 and
-       1.41 uA, not 1.25 (``make sizing``), and 1.37 uA x 0.482 (the ladder's share on
-       SKY130) / 256 = 2.58 nA, 1.41 uA x 0.503 / 256 = 2.77 nA; a factor of 2 would show.
+     - with the fine mirror held to its ratio (T-2): fine_lsb_na at tt 2.467 nA (SKY130)
+       and 2.457 nA (SG13G2), 1.1 % and 0.6 % above the hand value 2.5 Iu / 256 =
+       2.441 nA, and 0.6 % and 0.04 % from IF x the ladder's share / 256 (1.303 uA x 0.482,
+       1.25 uA x 0.503; ``make sizing``); ``bash .ci/run`` on a clean clone at 78e3756
+       ("Fine DAC: measured", section "After the review repairs"). Before it, with the
+       first mirror: 2.583 and 2.769 nA, 6 % and 13 % above. A factor of 2 would show.
        Steps of 0.01 nA on 600 nA are resolved in the measurement's decks
    * - DR-5
      - The fine DAC's area budget against 8-bit monotonicity. SKY130 nfet_g5v0d10v5 has
@@ -249,9 +257,10 @@ the fine DAC), T-6 and T-7 come with the supply and sar benches.
        extracted top"), against the revised budget of architecture section 5
      - over the budget with the fine DAC: one dac run took 13.5 to 16.4 s (SKY130, tt;
        budget 12 s) and 42 to 59 s (SG13G2, tt and ss_3v0_m40; budget 18 s), 512 and 596
-       MOS over 320 and 639 points. CI as a whole stays inside the specification's 60
-       minutes ("Budgets: CI time, run time and area", section "CI minutes per step, both
-       kits (2026-12-23)")
+       MOS over 320 and 639 points. After the review repairs: over on SKY130 dac_fine
+       and both SG13G2 decks (DR-2). CI as a whole: 42.75 min wall and 287 CPU-minutes,
+       within the 45 and 300 of section 5 ("Budgets: CI time, run time and area", section
+       "CI minutes per step, both kits, after the review repairs")
    * - M-2
      - The first cs_array was about 1:9: one L = 20 um finger per site and 8 x 8 sites
        plus the dummy ring gave 25.6 x 226.8 um; common centroid cancels a linear
@@ -292,7 +301,16 @@ the fine DAC), T-6 and T-7 come with the supply and sar benches.
        xschem/KIT/dac_coarse_tb.sch and dac_fine_tb.sch); thermo_unit_half simulating
        dac_coarse alone in signoff's faults check; both kits' signoff runs side by side in
        ``.ci/run``; CI's printed wall and CPU minutes per step
-     - in work (issue: review repairs after the fine DAC)
+     - done. ``bash .ci/run`` on a clean clone of main at 78e3756: 42.75 min wall and
+       287 CPU-minutes (SG13G2's signoff 40.35 min, its faults check 542 s; SKY130's 34.52
+       min at nice 10), against 39.8 min in the fine DAC's clean-clone run (47.4 min and
+       155 CPU-minutes in the review's), when the machine ran the same first dac deck
+       about twice as fast as today. thermo_unit_half simulated 40
+       dac_coarse runs on each kit and was caught (17 of 40 and 29 of 40 samples over
+       0.5 LSB). The split decks print the single deck's figures to all printed digits
+       (SKY130 and SG13G2 at tt, the first design; the currents bit-identical on SKY130,
+       within 1e-15 A on SG13G2). Budget document, sections "CI minutes per step, both
+       kits, after the review repairs" and "The sum of section 5"
    * - T-2
      - fine_msb_half misses overlap on SG13G2: with leg 1 halved the fine full scale stays
        at 2.05 to 2.12 coarse LSB, inside 2 to 4, because the design's full scale is 2.78
@@ -306,7 +324,14 @@ the fine DAC), T-6 and T-7 come with the supply and sar benches.
      - the fine mirror held to its ratio (``make sizing`` prints its current at three
        corners and two supplies); fine_msb_half naming spec:overlap in
        signoff/trim_KIT.toml, run by signoff's faults check
-     - in work (issue: review repairs after the fine DAC)
+     - done. The fine leg is five cascoded units of the bias reference array into a PMOS
+       mirror of l = 20 um; ``make sizing``: IF / (5 Iu) 1.0423 to 1.0515 (SKY130, design
+       1.0425) and 1.0006 to 1.0015 (SG13G2, design 1) over three corners at 3.0 and
+       3.6 V. Fine full scale on the extracted top 2.497 to 2.530 (corners) and 2.472 to
+       2.554 (40 samples) on SKY130, 2.505 to 2.509 and 2.478 to 2.523 on SG13G2. With
+       fine_msb_half, overlap reads 1.811 to 1.879 (SKY130) and 1.841 to 1.846 (SG13G2),
+       under 2 at every corner: caught by spec:overlap on both kits (``bash .ci/run`` at
+       78e3756; "Fine DAC: measured", section "After the review repairs")
    * - T-3
      - A time-out test that races: the LVS script's time-out test gives the kit's deck
        0.5 s and passes only while the deck is slower.
@@ -339,7 +364,11 @@ the fine DAC), T-6 and T-7 come with the supply and sar benches.
        and 20 s.
      - the budget document ("Budgets: CI time, run time and area"): the sum of runs per
        stage and kit
-     - in work (issue: review repairs after the fine DAC)
+     - done for what is built: the budget document's section "The sum of section 5"
+       gives the runs per stage and kit (129 a kit) and each run's seconds; 140
+       CPU-minutes of simulation idle, 287 CPU-minutes in CI. The sar and supply stages,
+       counted at their per-run budgets, do not fit the 300 CPU-minutes beside them at
+       CI's measured factor of about two: the budget stays open for step 5
    * - T-6
      - The supply bench misses the trip point: a hysteresis comparator switches at Voff +-
        h/2; two readings at V(OUTP) = V(OUTN) approached from each side stop inside the

@@ -1,6 +1,71 @@
 # Budgets: CI time, run time and area
 
-## CI minutes per step, both kits (2026-12-23)
+## CI minutes per step, both kits, after the review repairs (2026-12-23)
+
+`bash .ci/run` on a clean clone of main at commit 78e3756 (the dac bench in two decks, the
+fine mirror held to its ratio, both signoff runs side by side), with HOME unset, CI=true
+and a read-only copy of shared/ beside it, 8 cores. Exit 0; both signoff runs end in
+SIGNOFF OPEN with lock, drc, lvs, pex and faults (4 of 4) passing. CPU is the user plus
+system time of each step's processes, as `.ci/run` prints it. In that run the tests and
+the array and KLayout checks still ran before the signoff runs; `.ci/run` now runs them
+beside the signoff runs at nice 10, so that their 2.2 minutes no longer stand before
+them (the closing CI run of this issue is the first to run them so).
+
+| step | wall min | CPU min |
+|---|---|---|
+| install | 0.04 | 0.04 |
+| test (`make test`, 494 tests) | 1.16 | 1.16 |
+| build_sky130, build_sg13g2 | 0.11, 0.09 | 0.11, 0.09 |
+| check_arrays_sky130, _sg13g2 | 0.04, 0.04 | 0.04, 0.04 |
+| lvs_klayout_sg13g2 | 0.93 | 0.92 |
+| signoff_sg13g2 (spec 1878 s, faults 542 s) | 40.35 | 225.10 |
+| signoff_sky130, at nice 10 beside it (spec 1853 s, faults 217 s) | 34.52 | 59.82 |
+| total | 42.75 | 287.33 |
+
+Budget (architecture section 5): <= 45 min wall and <= 300 CPU-minutes: met, 42.75 and
+287.3. The first run of this issue's CI, with a fine mirror of w = 2 um, took longer than
+45 minutes: on SKY130 every code of the dac sweeps fell back to gmin stepping (sizing
+table, [bias]); it was stopped and the mirror redrawn.
+
+## The sum of section 5: runs per stage and kit
+
+Runs as signoff made them in the run above (one run per corner and per mismatch sample;
+a fault simulates only the row it names). Seconds per run: the deck that signoff wrote
+(`run.sp` of `build/signoff/trim_KIT.sim.BENCH/spec/BENCH/tt/`, from `signoff sim
+signoff/trim_KIT.toml BENCH --corner tt --samples 0` at 78e3756), copied to a temporary
+folder and run once with `/usr/bin/time` on an idle machine, nominal and with the deck's
+mismatch switched on as signoff's sample decks do (`MC_MM_SWITCH=1`, SG13G2's `_mismatch`
+libraries); SKY130 in ngspice's hsa mode as signoff runs it, SG13G2 with the kit's
+`.spiceinit`.
+
+| stage | SKY130 runs | s per run (tt / sample) | CPU min | SG13G2 runs | s per run (tt / sample) | CPU min |
+|---|---|---|---|---|---|---|
+| spec, dac_coarse (3 corners, 40 samples) | 43 | 5.7 / 6.0 | 4.3 | 43 | 18.1 / 15.8 | 11.5 |
+| spec, dac_fine (3 corners, 40 samples) | 43 | 29.7 / 31.4 | 22.4 | 43 | 96.1 / 114.6 | 81.2 |
+| faults, thermo_unit_half (dac_coarse, 40 samples) | 40 | 6.0 | 4.0 | 40 | 15.8 | 10.5 |
+| faults, fine_msb_half (dac_fine, 3 corners) | 3 | 29.7 | 1.5 | 3 | 96.1 | 4.8 |
+| simulation, sum | 129 | | 32.2 | 129 | | 108.0 |
+
+Idle-machine seconds, summed: 140 CPU-minutes of simulation over both kits. CI's own
+count, 287 CPU-minutes, is about twice that: with all 8 of the machine's processors busy
+each run takes about twice its idle time (SG13G2's dac_coarse took 33 to 36 s in CI
+against 16 to 18 s idle), and the builds, DRC (SKY130's Magic deck 196 s at nice 10), LVS,
+extraction and the faults' patched builds add the rest. Still to come, at the per-run
+budgets of section 5: sar 166 runs a kit (15 s and 25 s: 41.5 and 69.2 CPU-minutes),
+supply 43 (12 s and 18 s: 8.6 and 12.9), then prims and powerup; at CI's factor of about
+two they do not fit the 300 CPU-minutes beside what runs now.
+
+Against the per-run budgets of section 5: SKY130 dac_coarse 5.7 to 6.0 s (<= 8 s) is
+within; SKY130 dac_fine 29.7 to 31.4 s (<= 15 s), SG13G2 dac_coarse 15.8 to 18.1 s
+(<= 15 s) and dac_fine 96 to 115 s (<= 45 s) are over. The machine is slower now than at
+the fine DAC's measurement: the first single dac deck (320 codes, the design before the
+repairs), run the same way at tt, took 31.95 s on SKY130 today against 13.5 to 16.4 s
+then. SG13G2's dac_fine also needs gmin stepping at 11 codes (tt) to 41 (a sample) with
+the new fine mirror, against 1 with the first (75.7 s for the same deck on the first
+design, idle, today).
+
+## CI minutes per step, both kits (fine DAC, before the review repairs)
+
 
 `bash .ci/run` on a clean clone of main at commit 2f94757 (the fine DAC), with an empty
 HOME, CI=true and a read-only copy of shared/ beside it (8 cores). Exit 0; both signoff

@@ -1,5 +1,21 @@
 # Coarse DAC: measured
 
+## After the review repairs (dac_coarse, the bench of its own)
+
+The coarse rows now read the `dac_coarse` bench, which walks the 64 coarse codes alone
+with F = 0 (the third review, T-1), on the extracted trim with the fine mirror of the
+repairs. Runs: `bash .ci/run` on a clean clone of main at 78e3756 (2026-12-23), its
+`signoff run signoff/trim_KIT.toml`.
+
+| row | limit | SKY130 | SG13G2 |
+|---|---|---|---|
+| coarse_dnl, tt / ss_3v0_m40 / ff_3v6_85 | <= 0.5 LSB | 4.03e-05 / 3.47e-05 / 4.48e-05 | 1.16e-06 / 6.61e-07 / 3.56e-08 |
+| coarse_dnl_mc, 40 samples | <= 0.5 LSB | 0.022 to 0.156 | 0.019 to 0.190 |
+| coarse_lsb_na, tt (hand: IREF / 4 = 250 nA) | | 250.028 | 250.019 |
+| thermo_unit_half, 40-sample DNL with the fault (faults check, dac_coarse alone) | must fail coarse_dnl_mc | 0.380 to 0.621, 17 of 40 over 0.5: caught | 0.372 to 0.722, 29 of 40 over 0.5: caught |
+
+The sections below are the first measurement, on the single `dac` bench.
+
 The coarse rows of the specification on the extracted top cell `trim` (bias and cdac),
 both kits. Runs: `signoff run signoff/trim_sky130.toml` and `signoff run
 signoff/trim_sg13g2.toml` in the work tree, 2026-12-23, after the last layout change of

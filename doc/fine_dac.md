@@ -1,5 +1,59 @@
 # Fine DAC: measured
 
+## After the review repairs: the fine mirror held to its ratio
+
+The third review (T-2) found the fine full scale 6 to 13 % above its design value of 2.5
+coarse LSB: the first fine mirror (a third PMOS of the VC mirror, l = 4 um) sourced 1.37
+to 1.44 uA for 1.25 uA, because the uncascoded leg that fed it sank 1.05 to 1.18 uA for
+1 uA and its output sat at another drain voltage than its input. Now the fine leg is five
+cascoded units of the bias's reference array (cs_ref, 3 x 3 sites in common centroid),
+sinking 5 Iu at the units' own Vds from the diode of a PMOS mirror of l = 20 um, whose
+output feeds the ladder's bias diode (sizing table, [bias], with the hand figures). On
+SKY130 the output is 4.25 % wider than the input, because the ladder there passes 0.482
+of its diode's current, not 0.5.
+
+Runs: `bash .ci/run` on a clean clone of main at 78e3756 (2026-12-23; its signoff runs,
+`signoff run signoff/trim_KIT.toml`, both ended SIGNOFF OPEN with lock, drc, lvs, pex
+and faults passing); figures are the `dac_coarse` and `dac_fine` benches' prints in
+`build/signoff/trim_KIT/spec/BENCH/*/post.log`. `make sizing` gives the mirror alone.
+
+| figure | SKY130 | SG13G2 | limit or design value |
+|---|---|---|---|
+| fine mirror, IF / (5 Iu), `make sizing`, every corner at 3.0 V and 3.6 V | 1.0423 to 1.0515 | 1.0006 to 1.0015 | design 1.0425 (SKY130), 1 (SG13G2), within 3 % |
+| fine_steps (nonpositive steps), tt / ss_3v0_m40 / ff_3v6_85 | 0 / 0 / 0 | 0 / 0 / 0 | <= 0 |
+| fine_steps_mc, 40 samples | 0 in every sample | 0 in every sample | <= 0 |
+| overlap (fine_fs_coarse_lsb), tt / ss / ff | 2.516 / 2.497 / 2.530 | 2.506 / 2.509 / 2.505 | 2 to 4; design 2.5 within 5 % |
+| overlap_mc, 40 samples | 2.472 to 2.554 (sigma 0.021) | 2.478 to 2.523 (sigma 0.011) | 2 to 4 |
+| fine_lsb_na, tt / ss / ff | 2.467 / 2.448 / 2.481 nA | 2.457 / 2.460 / 2.456 nA | hand 2.441 nA, within 5 % at tt |
+| fine_lsb_na, 40 samples | 2.407 to 2.506 nA | 2.409 to 2.486 nA | |
+| fine_min_step_na, tt / ss / ff | 2.341 / 2.301 / 2.363 nA | 1.841 / 1.659 / 1.940 nA | |
+| fine_min_step_na, 40 samples | 2.213 to 2.388 nA | 0.951 to 2.247 nA | |
+| fine_msb_step_lsb (127 to 128), tt / ss / ff | 3.626 / 3.870 / 3.465 | 0.749 / 0.674 / 0.790 | |
+| fine_msb_step_lsb, 40 samples | 3.243 to 3.993, sigma 0.217 | 0.386 to 1.062, sigma 0.150 | hand sigma 0.20 (SKY130), 0.15 (SG13G2) |
+| coarse_dnl (dac_coarse), tt / ss / ff | 4.03e-05 / 3.47e-05 / 4.48e-05 | 1.16e-06 / 6.61e-07 / 3.56e-08 | <= 0.5 LSB |
+| coarse_dnl_mc, 40 samples | 0.022 to 0.156 | 0.019 to 0.190 | <= 0.5 LSB |
+
+fine_lsb_na against the hand value: the ladder's total is the diode's current times its
+share, so one fine LSB is IF x share / 256: SKY130 1.303 uA x 0.482 / 256 = 2.453 nA,
+SG13G2 1.25 uA x 0.503 / 256 = 2.456 nA (IF and the share from `make sizing`); the
+extracted top gives 2.467 and 2.457 nA at tt, 0.6 % and 0.04 % from these and 1.1 % and
+0.6 % from the plan's 2.5 Iu / 256 = 2.441 nA. A factor of 2 or a swapped sense would
+show. The 127 to 128 step's spread over the samples against the hand sigma: 0.217 LSB
+against 0.20 (SKY130), 0.150 against 0.15 (SG13G2).
+
+The fault fine_msb_half now names spec:overlap on both kits, as the specification's
+fault table does, and signoff's faults check caught it on both (the same runs):
+
+| kit | overlap with the fault, tt / ss_3v0_m40 / ff_3v6_85 | fine_steps with the fault |
+|---|---|---|
+| SKY130 | 1.849 / 1.811 / 1.879 (every corner under 2) | 1 at every corner |
+| SG13G2 | 1.844 / 1.841 / 1.846 (every corner under 2) | 1 at every corner |
+
+The sections below are the first measurement of the fine DAC, before these repairs
+(the single `dac` bench and the first fine mirror); their figures stand as measured then.
+
+## The first measurement
+
 The fine rows of the specification on the extracted top cell `trim` (bias, cdac and fdac),
 both kits. Runs: `signoff run signoff/trim_sg13g2.toml` and `signoff run
 signoff/trim_sky130.toml` in the work tree, 2026-12-23, after the last layout change of
