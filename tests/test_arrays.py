@@ -547,3 +547,27 @@ def test_three_equal_devices_joined_are_no_array():
     assert arrays.find_arrays(ms, set()) == []
     ms.append(_mos(3, "G", "n2", "out2"))
     assert [len(a.units) for a in arrays.find_arrays(ms, set())] == [4]
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_a_ladder_without_the_dummies_of_one_side_fails(kit, tmp_path, side):
+    """The dummy fingers of one side of the ring taken out (their diffusion; the rows'
+    gate poly stays): every active finger along that side misses its dummy."""
+    c = ladder(kit)
+    nr, nc = c.info["sites"]
+    px, py = c.info["pitch_x"], c.info["pitch_y"]
+    edge = {"left": lambda b: b.left == 0, "right": lambda b: b.left == (nc - 1) * px,
+            "bottom": lambda b: b.bottom == 0, "top": lambda b: b.bottom == (nr - 1) * py}[side]
+    diffs = db.Region(shapes(c, "diff")).merged()
+    gone = db.Region([p for p in diffs.each() if edge(p.bbox())])
+    assert gone.count() == (nr if side in ("left", "right") else nc)
+    shapes(c, "diff").clear()
+    shapes(c, "diff").insert(diffs - gone)
+    left = 50 - gone.count()
+    text, ok = check(kit, tmp_path, [c], {"ladder": 1})
+    assert not ok
+    assert f"{left} units (24 active, {left - 24} dummies)" in text, text
+    says = {"left": "left of", "right": "right of", "bottom": "below", "top": "above"}[side]
+    along = 3 if side in ("left", "right") else 8
+    assert f"FAIL ladder: missing dummy {says} {along} active units of the array" in text, text
+    assert sum(line.startswith("FAIL") for line in text.splitlines()) == 1, text

@@ -88,6 +88,12 @@ C {code_shown.sym} 300 -300 0 0 {name=CONTROL only_toplevel=false value="* toler
 * KLU: at -40 C the default solver spent 39 of 44 s of a 5-point sweep factoring
 * the matrix, KLU 0.1 s (Fine DAC: measured, section Simulating it)
 .options klu
+* rshunt: 1e14 ohm from every node to ground (10 fA per volt). Without it a ladder
+* node between two series fingers went singular at some codes and the sweep fell back to
+* gmin stepping (22 times at tt); with it once, and the run took 94 s for 128 s. The
+* 127 to 128 step moved 0.03 % (1.8410 to 1.8404 nA at tt; Arrays drawn near square,
+* section Simulation time)
+.options rshunt=1e14
 .control
 set num_threads=1
 * no file of an earlier run is left to be measured if this one stops

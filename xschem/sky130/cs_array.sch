@@ -5,10 +5,10 @@ K {}
 V {}
 S {}
 E {}
-T {cs_array: coarse DAC unit array, 8 x 8 active units in a ring of dummies
+T {cs_array: coarse DAC unit array, 2 x 32 active sites (63 units and a spare) in a ring of dummies
 binary groups 1, 2, 4, 8 and three thermometer groups of 16 units
-XDUM: 36 ring dummies and 1 spare site, drains tied to VS
-100 units, 200 MOS; bodies on the guard ring GR} -360 -330 0 0 0.3 0.3 {}
+XDUM: 72 ring dummies and 1 spare site, drains tied to VS
+136 units, 272 MOS; bodies on the guard ring GR} -360 -330 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=D1}
 C {iopin.sym} -300 -130 0 0 {name=p2 lab=D2}
 C {iopin.sym} -300 -100 0 0 {name=p3 lab=D4}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1140 -20 0 0 {name=l32 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1140 20 0 0 {name=l33 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1200 70 1 0 {name=l34 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 1260 0 2 0 {name=l35 sig_type=std_logic lab=GR}
-C {cs_unit.sym} 1400 0 0 0 {name=XDUM[36:0]}
+C {cs_unit.sym} 1400 0 0 0 {name=XDUM[72:0]}
 C {lab_pin.sym} 1400 -70 3 0 {name=l36 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 1340 -20 0 0 {name=l37 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1340 20 0 0 {name=l38 sig_type=std_logic lab=VB}
