@@ -102,9 +102,9 @@ def test_dummy_ring_complete_on_all_four_sides(anykit):
     c = _design_array(anykit)
     full = c.info["full"]
     nr, nc = len(full), len(full[0])
-    assert (nr, nc) == (10, 10)
+    assert (nr, nc) == (4, 34)  # 2 x 32 sites in their ring
     border = [(r, k) for r in range(nr) for k in range(nc) if r in (0, nr - 1) or k in (0, nc - 1)]
-    assert len(border) == 36
+    assert len(border) == 72
     assert all(full[r][k] is None for r, k in border)
     # every site, border included, holds a drawn unit diffusion at its place
     diffs = _diffusion(c)
@@ -117,20 +117,78 @@ def test_dummy_ring_complete_on_all_four_sides(anykit):
     for side, sites in (("bottom", [(0, k) for k in range(nc)]), ("top", [(nr - 1, k) for k in range(nc)]),
                         ("left", [(r, 0) for r in range(nr)]), ("right", [(r, nc - 1) for r in range(nr)])):
         assert all(drain[s] == "VS" for s in sites), side
-    assert sum(d == "VS" for d in drain.values()) == 37  # ring of 36 and the spare site
+    assert sum(d == "VS" for d in drain.values()) == 73  # ring of 72 and the spare site
 
 
 def test_guard_ring_is_closed_around_every_device(anykit):
+    """One tap shape: the ring and the strips between the 4 rows of sites, one hole a row."""
     c = _design_array(anykit)
     tap = _taps(c)
     assert tap.count() == 1
     ring = next(tap.each())
-    assert ring.holes() == 1
-    hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
-    assert (_diffusion(c) - hole).is_empty()
-    assert (_region(c, "poly") - hole).is_empty()
+    assert ring.holes() == 4
+    holes = db.Region([db.Polygon(list(ring.each_point_hole(h))) for h in range(ring.holes())])
+    assert (_diffusion(c) - holes).is_empty()
+    assert (_region(c, "poly") - holes).is_empty()
 
 
-def test_array_without_guard_ring_draws_none(anykit):
+def test_array_without_guard_ring_keeps_only_its_row_strips(anykit):
     c = _design_array(anykit, guard_ring=False)
-    assert _taps(c).is_empty()
+    taps = _taps(c)
+    assert taps.count() == 3 and all(p.holes() == 0 for p in taps.each())
+
+
+def test_a_narrow_array_draws_no_strips(anykit):
+    """cs_ref, 5 x 5 sites about 15 um wide: the ring alone is within the latch-up distance."""
+    table = tomllib.loads((ROOT / "designs" / "trim" / f"sizing_{anykit.name}.toml").read_text())
+    params = dict(table["cs_ref"])
+    params.pop("primitive")
+    c = cs_array(anykit, params)
+    assert not c.info["tap_strips"]
+    ring = next(_taps(c).each())
+    assert ring.holes() == 1
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_2x32_segments_in_both_orders(order):
+    """The coarse DAC's grid (sizing tables: 2 rows of 32 sites). A site's mirror is in
+    the other row, so each even segment has half its units in each row, and a gradient
+    along the columns cancels within each segment."""
+    segs = SEGMENTS if order == "given" else list(reversed(SEGMENTS))
+    grid = common_centroid(2, 32, segs)
+    _check(grid, 2, 32, segs)
+    for name, k in segs:
+        if k % 2 == 0:
+            assert sum(v == name for v in grid[0]) == k // 2, name
+    # the odd unit of D1 and the spare site sit at the centre, one in each row
+    assert {grid[0][15], grid[1][16]} == {"D1", None} or {grid[0][16], grid[1][15]} == {"D1", None}
+
+
+def test_the_sizing_tables_draw_cs_array_in_2x32_sites(anykit):
+    c = _design_array(anykit)
+    assert len(c.info["grid"]) == 2 and len(c.info["grid"][0]) == 32
+    _check(c.info["grid"], 2, 32, SEGMENTS)
+
+
+def _outline(kit, cell):
+    """The cell's bounding box as the build draws it; cs_ref is read inside bias."""
+    from neptrim.cli import build_cell
+    c = build_cell(kit.name, "bias" if cell == "cs_ref" else cell)
+    if cell == "cs_ref":
+        return next(ci for ci in c.layout.each_cell() if ci.name == "cs_ref").bbox()
+    return c.cell.bbox()
+
+
+@pytest.mark.parametrize("cell", [
+    "cs_array",
+    "ladder",
+    pytest.param("cs_ref", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the bias's reference, 3 x 3 units of the coarse unit in their ring "
+        "(5 x 5 sites of 1.6 or 1.8 um by about 22.5 um), is 14.6 x 114.8 um on SKY130 and "
+        "17.5 x 116.6 um on SG13G2, about 1:8 and 1:7; the arrays issue names cs_array and "
+        "the ladder only"))),
+])
+def test_current_source_arrays_are_drawn_near_square(anykit, cell):
+    """Architecture section 1, Array floorplan: no taller or wider than twice the other side."""
+    b = _outline(anykit, cell)
+    assert max(b.width(), b.height()) <= 2 * min(b.width(), b.height()), (b.width(), b.height())

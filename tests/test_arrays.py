@@ -109,8 +109,8 @@ def check(kit, tmp_path, cells, config=CONFIG):
 def test_intact_array_passes(kit, tmp_path):
     text, ok = check(kit, tmp_path, [design(kit), unit(kit)])
     assert ok, text
-    assert "cs_array: 1 array, 100 units, 37 dummies" in text
-    assert "63 active, 37 dummies) on 10 x 10 sites" in text and "guard ring closed" in text
+    assert "cs_array: 1 array, 136 units, 73 dummies" in text
+    assert "63 active, 73 dummies) on 34 x 4 sites" in text and "guard ring closed" in text
     assert "cs_unit: 0 arrays" in text
     assert text.splitlines()[-1] == f"check arrays ({kit.name}): PASS, 2 cells, 1 array"
 
@@ -126,9 +126,14 @@ def test_intact_array_with_its_marker_passes(kit, tmp_path):
 
 
 def test_ring_deleted_fails(kit, tmp_path):
-    text, ok = check(kit, tmp_path, [design(kit, guard_ring=False)])
+    """Without its ring the array keeps the tap strips between its rows (latch-up), which
+    hold no device in a hole: open."""
+    c = design(kit, guard_ring=False)
+    assert c.info["tap_strips"]
+    text, ok = check(kit, tmp_path, [c])
     assert not ok
-    assert "FAIL cs_array: missing guard ring: no body tap of nmos around the array of 100 units" in text
+    assert ("FAIL cs_array: open guard ring: the body tap of nmos around the array of 136 units "
+            "(gate VB, source VS) has no holes that hold all its devices") in text
 
 
 @pytest.mark.parametrize("gap_grid_steps", [1, 200])
@@ -138,27 +143,28 @@ def test_ring_opened_by_one_gap_fails(kit, tmp_path, gap_grid_steps):
     c = design(kit)
     b = ring_box(c)
     g = c.grid()
-    y = (b.bottom + b.top) // 2 // g * g
+    # in the middle of the bottom row of sites, clear of the tap strips between rows
+    y = (b.bottom + b.height() // (2 * len(c.info["full"]))) // g * g
     cut(c, ["tap", "licon", "li", "mcon", "met1"],
         db.Box(b.left - 10 * g, y, b.left + 100 * g, y + gap_grid_steps * g))
     text, ok = check(kit, tmp_path, [c])
     assert not ok
-    assert "FAIL cs_array: open guard ring: the body tap of nmos around the array of 100 units" in text
+    assert "FAIL cs_array: open guard ring: the body tap of nmos around the array of 136 units" in text
     assert "missing dummy" not in text
 
 
 @pytest.mark.parametrize("side, row, col, says", [
-    ("left", 5, 0, "missing dummy left of 1 active unit of the array (gate VB, source VS): row 5 col 1"),
-    ("right", 5, 9, "missing dummy right of 1 active unit of the array (gate VB, source VS): row 5 col 8"),
+    ("left", 2, 0, "missing dummy left of 1 active unit of the array (gate VB, source VS): row 2 col 1"),
+    ("right", 2, 33, "missing dummy right of 1 active unit of the array (gate VB, source VS): row 2 col 32"),
     ("bottom", 0, 5, "missing dummy below 1 active unit of the array (gate VB, source VS): row 1 col 5"),
-    ("top", 9, 5, "missing dummy above 1 active unit of the array (gate VB, source VS): row 8 col 5"),
+    ("top", 3, 5, "missing dummy above 1 active unit of the array (gate VB, source VS): row 2 col 5"),
 ])
 def test_one_dummy_removed_fails(kit, tmp_path, side, row, col, says):
     c = design(kit)
     remove_unit(c, row, col)
     text, ok = check(kit, tmp_path, [c])
     assert not ok
-    assert "99 units (63 active, 36 dummies)" in text
+    assert "135 units (63 active, 72 dummies)" in text
     assert f"FAIL cs_array: {says}" in text
     assert sum(line.startswith("FAIL") for line in text.splitlines()) == 1, text
 
@@ -264,7 +270,7 @@ def test_two_placed_arrays_with_the_same_labels_are_two_arrays(sky130, tmp_path)
     lines, ok = arrays.check_files(sky130, {"pair": 2}, "t", [path])
     text = "\n".join(lines)
     assert ok, text
-    assert "pair: 2 arrays, 200 units, 74 dummies, 400 MOS in the cell" in text
+    assert "pair: 2 arrays, 272 units, 146 dummies, 544 MOS in the cell" in text
     assert text.count("guard ring closed") == 2
 
 
@@ -280,7 +286,10 @@ def remove_reference_unit(c, row, col):
     """One site's unit of the bias's cs_ref, in that cell's own coordinates."""
     from neptrim.geom import Cell
     sub = next(ci for ci in c.layout.each_cell() if ci.name == "cs_ref")
-    pitches = {k: design(c.kit).info[k] for k in ("pitch_x", "pitch_y")}
+    table = tomllib.loads((ROOT / "designs" / "trim" / f"sizing_{c.kit.name}.toml").read_text())
+    params = dict(table["cs_ref"])
+    params.pop("primitive")
+    pitches = {k: cs_array(c.kit, params).info[k] for k in ("pitch_x", "pitch_y")}
     remove_unit(Cell(c.kit, c.layout, sub, info=pitches), row, col)
 
 
@@ -309,8 +318,8 @@ def test_two_arrays_on_the_same_nets_but_apart_are_two(sky130, tmp_path):
     c = build_cell("sky130", "trim")
     text, ok = check(sky130, tmp_path, [c], {"trim": 3})
     assert ok, text
-    assert "trim: 3 arrays, 305 units, 125 dummies" in text
-    assert "gate IREF, source VSS: 100 units" in text and "gate IREF, source VSS: 25 units" in text
+    assert "trim: 3 arrays, 341 units, 161 dummies" in text
+    assert "gate IREF, source VSS: 136 units" in text and "gate IREF, source VSS: 25 units" in text
     assert "source VSS: 180 units (108 active, 72 dummies)" in text
     assert text.count("guard ring closed") == 3
 

@@ -22,16 +22,16 @@ def test_cs_unit_netlists_to_its_subckt(tmp_path):
     assert text.count("sky130_fd_pr__nfet_g5v0d10v5") == 2
 
 
-def test_cs_array_has_100_units(tmp_path):
+def test_cs_array_has_136_units(tmp_path):
     r = run("cs_array", tmp_path, "sky130")
     assert r.returncode == 0, r.stderr
     lines = (tmp_path / "cs_array.spice").read_text().splitlines()
     units = [ln.split() for ln in lines if ln.startswith("X") and ln.split()[-1] == "cs_unit"]
-    assert len(units) == 100
+    assert len(units) == 136  # 2 x 32 sites in a ring of dummies
     drains = {}
     for u in units:
         drains[u[1]] = drains.get(u[1], 0) + 1
-    assert drains == {"D1": 1, "D2": 2, "D4": 4, "D8": 8, "D16A": 16, "D16B": 16, "D16C": 16, "VS": 37}
+    assert drains == {"D1": 1, "D2": 2, "D4": 4, "D8": 8, "D16A": 16, "D16B": 16, "D16C": 16, "VS": 73}
 
 
 @pytest.mark.parametrize("args", [("no_such_cell", "OUT", "sky130"), ("cs_unit", "OUT", "nokit")])
@@ -52,7 +52,7 @@ def test_sg13g2_cs_unit_netlists_to_its_subckt(tmp_path):
     assert "MM2 D VC x B sg13_hv_nmos w=0.84u l=1u ng=1 m=1" in lines
 
 
-def test_sg13g2_cs_array_has_100_units(tmp_path):
+def test_sg13g2_cs_array_has_136_units(tmp_path):
     r = run("cs_array", tmp_path, "sg13g2")
     assert r.returncode == 0, r.stderr
     lines = (tmp_path / "cs_array.spice").read_text().splitlines()
@@ -62,7 +62,7 @@ def test_sg13g2_cs_array_has_100_units(tmp_path):
     drains = {}
     for u in units:
         drains[u[1]] = drains.get(u[1], 0) + 1
-    assert drains == {"D1": 1, "D2": 2, "D4": 4, "D8": 8, "D16A": 16, "D16B": 16, "D16C": 16, "VS": 37}
+    assert drains == {"D1": 1, "D2": 2, "D4": 4, "D8": 8, "D16A": 16, "D16B": 16, "D16C": 16, "VS": 73}
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])

@@ -16,7 +16,7 @@ from ..kit import Kit
 from .base import (Rules, check_params, device_layers, grow_to_area, poly_contact, thick_oxide,
                    um, via1)
 from .mos import check_size, device_line, strip
-from .ring import draw_ring
+from .ring import _side, draw_ring, tap_width
 
 SPARE = None  # a site left to a dummy
 
@@ -164,6 +164,29 @@ def cs_array(kit: Kit, params: dict) -> Cell:
     x_left_pad = x_first - gate_cx - R.cut_width - R.met1_m1cut_enclosure
     lt = {n: x_left_pad - 4 * R.met2_space - land - i * trunk_pitch for i, n in enumerate(["VS", "VB", "VC"])}
 
+    # Body-tap strips between the rows (as the ladder's) where the ring alone would leave
+    # the middle of a row farther from a tap than the kit's latch-up distance (LU.2, LU.b):
+    # the ring lies outside the trunks on both sides and the guard ring's margin.
+    tw = tap_width(R)
+    space = R.ndiff_ptap_space
+    if dev.tip:
+        space = max(space, R.n_tip_enclosure + R.n_tip_ptap_space)
+    margin = space + 4 * R.met1_space                  # as guard_ring() keeps it
+    ring_x1 = lt["VC"] - e1 - margin
+    ring_x2 = trunk_x[seg_names[-1]] + R.via1_width + e1 + margin
+    mid = [max(0, min(x_first + col * pitch_x - ring_x1, ring_x2 - x_first - col * pitch_x - w))
+           for col in range(nc)]
+    strips = nr > 1 and max(mid) > R.latchup_tap_distance
+    if strips:
+        # a strip spaced from the n+ diffusion, its implants and the via landings (which
+        # stand land - cut_width past the diffusion's ends) on both sides
+        sp = max(space, R.implant_enclosure + R.implant_opposite_space,
+                 land - R.cut_width + R.met1_space)
+        pitch_y = snap_up(height + 2 * sp + tw, 10 * g)
+        if height // 2 + sp > R.latchup_tap_distance:
+            raise ParamError(f"cs_array: a unit of l = {l1 * kit.dbu_um:g} um is too long for "
+                             f"the tap strips between its rows")
+
     vx = lambda col: x_first + col * pitch_x + w + stub_dx  # via1 column of a site
     lines = []
     rails, vb_pads, vc_pads = [], [], []
@@ -235,13 +258,22 @@ def cs_array(kit: Kit, params: dict) -> Cell:
     dy1 = min(b[1] for b in diff_boxes)
     dx2 = max(b[2] for b in diff_boxes)
     dy2 = max(b[3] for b in diff_boxes)
-    device_layers(c, R, dev, (dx1, dy1, dx2, dy2))
+    rows_drawn = [diff_boxes[r * nc:(r + 1) * nc] for r in range(nr)]
+    row_boxes = [(dx1, min(b[1] for b in bs), dx2, max(b[3] for b in bs)) for bs in rows_drawn]
+    for box in (row_boxes if strips else [(dx1, dy1, dx2, dy2)]):  # implants clear of the strips
+        device_layers(c, R, dev, box)
     if "array_marker" in kit.layers:  # names the array for the array check
         c.rect("array_marker", dx1, dy1, dx2, dy2)
     guard = params.get("guard_ring", True)
     rg = guard_ring(c, R, dev, draw=guard)
     if guard:
         ports["GR"] = rg["sides"]["bottom"]
+    if strips:  # from the ring's left side to its right (they join it)
+        xi1, _, xi2, _ = rg.get("inner", rg["outer"])
+        for r in range(nr - 1):
+            ys = row_boxes[r][3] + sp
+            # cuts kept a cut space clear of the ring sides' own cut columns
+            _side(c, R, xi1, ys, xi2, ys + tw, True, dev.tap_implant, R.cut_space)
 
     order = seg_names + ["VB", "VC", "VS", "GR"]
     for n in order:
@@ -252,7 +284,7 @@ def cs_array(kit: Kit, params: dict) -> Cell:
     c.netlist = (cs_unit_netlist(kit, dev, unit, w, l1, l2)
                  + f".subckt {c.name} {' '.join(order)}\n{body}\n.ends\n")
     c.info.update(grid=grid, full=full, pitch_x=pitch_x, pitch_y=pitch_y, segments=segments,
-                  units=len(lines), guard_ring=guard, ring=rg)
+                  units=len(lines), guard_ring=guard, ring=rg, tap_strips=strips)
     return c
 
 
