@@ -101,11 +101,12 @@ the fine DAC", T-6 and T-7 come with the supply and sar benches.
        fine DAC the check also joins equal MOS on one gate net through shared source/drain
        nets (R2-2): ::test_the_ladder_is_found_whole (with and without its marker, both
        kits), ::test_a_ladder_without_its_guard_ring_fails,
+       ::test_a_ladder_without_the_dummies_of_one_side_fails,
        ::test_three_equal_devices_joined_are_no_array; ``make check-arrays`` finds the
        ladder in ladder, fdac and trim on both kits (SKY130: 180 fingers, 108 active, 72
-       dummies on 30 x 6 sites; SG13G2: 264, 162, 102 on 44 x 6), guard ring closed. The
-       planted fault ladder_ring_deleted is not run yet (``plan:prims_*:array_check``
-       open)
+       dummies on 30 x 6 sites; SG13G2: 264, 162, 102 on 44 x 6), guard ring closed, and
+       cs_array in 34 x 4 sites (136 units, 63 active). The planted fault
+       ladder_ring_deleted is caught on both kits in ``signoff run`` at 44bc3c2 (R2-2)
    * - DR-4
      - The dac bench cannot resolve one fine step at default tolerances. One fine step is
        about 2.4 nA per output; with the coarse code mid-scale OUTP carries about 8 uA, and
@@ -239,12 +240,15 @@ the fine DAC", T-6 and T-7 come with the supply and sar benches.
        must fail the check.
      - tests/test_arrays.py::test_the_ladder_is_found_whole (marked and unmarked),
        ::test_a_ladder_without_its_guard_ring_fails,
-       ::test_three_equal_devices_joined_are_no_array; the fault ladder_ring_deleted and a
-       ladder missing one side's dummies come with the arrays issue
-       (``plan:prims_*:array_check`` open)
+       ::test_a_ladder_without_the_dummies_of_one_side_fails (left, right, bottom, top),
+       ::test_three_equal_devices_joined_are_no_array, each on both kits; the fault
+       ladder_ring_deleted (tests/faults/ladder_ring_deleted.patch), a command fault of
+       ``make check-arrays`` in both kits' signoff configurations
      - the check joins equal MOS on one gate net through shared source/drain nets, and a
        device is a dummy only when both ends of its path reach the source net
-       (neptrim/check/arrays.py); ``make check-arrays`` finds the ladder whole on both kits
+       (neptrim/check/arrays.py); ``make check-arrays`` finds the ladder whole on both kits.
+       ladder_ring_deleted caught on both kits ("FAIL ladder: open guard ring") in
+       ``signoff run`` at 44bc3c2 ("Arrays drawn near square")
    * - M-1
      - The per-run time budget was below the model load: the budget allowed 6 s for a
        SKY130 sar run on the extracted top; a 272-MOS stand-in transient took 8 to 13 s and
@@ -267,10 +271,17 @@ the fine DAC", T-6 and T-7 come with the supply and sar benches.
        gradient, but a quadratic one grows with the square of the 227 um span.
      - medium
      - Arrays drawn no taller or wider than twice the other side, folding long units into
-       series fingers.
-     - the near-square redraw of cs_array and the ladder: the arrays issue
-     - the ladder is drawn near square: 131.97 x 132.73 um (SKY130), 198.75 x 137.71 um
-       (SG13G2, 1.44:1); cs_array is still 25.55 x 226.83 um (SKY130)
+       series fingers. cs_array took the other way the arrays issue allows, a site grid
+       of 2 x 32, which keeps its unit (and cs_ref's) in one l = 20 um finger; the ladder
+       was folded at the fine DAC.
+     - tests/test_array.py::test_current_source_arrays_are_drawn_near_square (cs_array and
+       ladder, both kits, the 2:1 bound on every build),
+       ::test_2x32_segments_in_both_orders, ::test_the_sizing_tables_draw_cs_array_in_2x32_sites
+     - cs_array 63.95 x 94.23 um (SKY130, 1:1.47) and 73.51 x 97.51 um (SG13G2, 1:1.33),
+       with tap strips between its rows (latch-up); ladder 131.97 x 132.73 um and
+       198.75 x 137.71 um (``make layouts`` at 44bc3c2, "Arrays drawn near square"). Every
+       dac row stays met in ``signoff run`` at 44bc3c2. The bias's reference cs_ref (about
+       1:8 and 1:7) is not redrawn: a listed miss (an expected failure of the same test)
    * - M-3
      - DR-5's matching target left the 40-sample row to chance: with the first split at
        0.2 % (1 sigma), a split error of -0.39 % (which makes the 127 to 128 step zero) is

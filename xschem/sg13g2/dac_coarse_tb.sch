@@ -76,6 +76,11 @@ C {code_shown.sym} 300 -300 0 0 {name=CONTROL only_toplevel=false value="* toler
 * KLU: at -40 C the default solver spent 39 of 44 s of a 5-point sweep factoring
 * the matrix, KLU 0.1 s (Fine DAC: measured, section Simulating it)
 .options klu
+* rshunt: 1 Tohm from every node to ground (1 pA per volt), as in the dac_fine deck:
+* mismatch sample 25 of the extracted trim fell back to gmin stepping 33 times without
+* it (110 s) and once with it (24 s); coarse_lsb_na moved 0.016 %, coarse_dnl_lsb
+* 2e-5 LSB (Arrays drawn near square, section Simulation time)
+.options rshunt=1e12
 .control
 set num_threads=1
 * no file of an earlier run is left to be measured if this one stops

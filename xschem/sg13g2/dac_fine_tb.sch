@@ -88,12 +88,15 @@ C {code_shown.sym} 300 -300 0 0 {name=CONTROL only_toplevel=false value="* toler
 * KLU: at -40 C the default solver spent 39 of 44 s of a 5-point sweep factoring
 * the matrix, KLU 0.1 s (Fine DAC: measured, section Simulating it)
 .options klu
-* rshunt: 1e14 ohm from every node to ground (10 fA per volt). Without it a ladder
-* node between two series fingers went singular at some codes and the sweep fell back to
-* gmin stepping (22 times at tt); with it once, and the run took 94 s for 128 s. The
-* 127 to 128 step moved 0.03 % (1.8410 to 1.8404 nA at tt; Arrays drawn near square,
-* section Simulation time)
-.options rshunt=1e14
+* rshunt: 1 Tohm from every node to ground (1 pA per volt). Without it the sweep fell
+* back to gmin stepping after a singular matrix at internal model nodes (a PSP noise node
+* NOI, a source node SI) or a ladder node between series fingers: on the extracted trim
+* with cs_array in 2 x 32 sites, 11 times at tt, 68 at ss_3v0_m40, 254 at ff_3v6_85 and
+* 161 at mismatch sample 38 (133, 244, 493 and 339 s); with it 1, 15, 42 and 10 times
+* (77, 150, 195 and 180 s). 1e13 and 1e14 ohm did not clear it (1e14 made ff worse).
+* It moved the 127 to 128 step by 3 % (1.841 to 1.785 nA at tt), fine_lsb_na and
+* fine_fs_coarse_lsb by under 0.03 % (Arrays drawn near square, section Simulation time)
+.options rshunt=1e12
 .control
 set num_threads=1
 * no file of an earlier run is left to be measured if this one stops

@@ -13,7 +13,7 @@ goes.
 
 | cell | what | drawn by |
 |---|---|---|
-| `cs_unit`, `cs_array` | the cascoded unit sink (0.25 uA) and its 8 x 8 common-centroid array in a ring of dummies and a guard ring | `neptrim/prims/array.py` |
+| `cs_unit`, `cs_array` | the cascoded unit sink (0.25 uA) and its 2 x 32 common-centroid array in a ring of dummies and a guard ring | `neptrim/prims/array.py` |
 | `inv`, `nand2`, `nor2` | 3.3 V CMOS gates, each with its own body taps | `neptrim/prims/logic.py` |
 | `bias` | IREF (1 uA) into a 3 x 3 reference array (`cs_ref`: four diode units, and the fine leg of five); the cascode gate VC from a diode fed through a PMOS mirror; the fine leg into a PMOS mirror of l = 20 um whose output (IF) feeds the fine ladder's bias diode at 5 Iu (5.2 Iu on SKY130) | `neptrim/prims/trim.py` |
 | `cdac` | cs_array, one switch pair per segment, the code drivers and the 2-to-3 thermometer decoder | `neptrim/prims/trim.py` |

@@ -91,15 +91,19 @@ took most of its 1436 s.
 
 ## Array areas
 
-Bounding boxes as drawn by the library from the sizing tables (`signoff run`'s area
-figure, the same runs as above).
+Bounding boxes as drawn by the library from the sizing tables. Before: the runs of the
+fine DAC report; after: the GDS that `make layouts` writes at 44bc3c2 (2 x 32 sites with
+tap strips between the rows), read with klayout.db ("Arrays drawn near square", section
+Outlines).
 
-| cell | kit | area | budget (architecture section 1) | state |
-|---|---|---|---|---|
-| cs_unit | SKY130 | 114.17 um2 | | |
-| cs_array | SKY130 | 5795.5 um2 (25.55 x 226.83 um) | <= 6,000 um2 | within; about 1:9, to be redrawn near square (M-2) |
-| cs_unit | SG13G2 | 140.39 um2 | | |
-| cs_array | SG13G2 | 6965.5 um2 (30.31 x 229.81 um) | <= 6,000 um2 | over by 966 um2: the same 10 x 10 sites on a wider pitch (Metal1 spacing 0.22 um of M1.e, Via1 0.19 um, ThickGateOx 0.34 um past the gates) and a wider ring margin; the near-square redraw of the arrays (M-2) is where the outline is set again |
+| cell | kit | before | after | budget (architecture section 1) | state |
+|---|---|---|---|---|---|
+| cs_unit | SKY130 | 114.17 um2 | unchanged | | |
+| cs_array | SKY130 | 5795.5 um2 (25.55 x 226.83 um, 1:8.9) | 6026 um2 (63.95 x 94.23 um, 1:1.47) | <= 6,000 um2 | over by 26 um2: the tap strips between the rows that the latch-up rule LU.2 needs once the array is 64 um wide |
+| cs_unit | SG13G2 | 140.39 um2 | unchanged | | |
+| cs_array | SG13G2 | 6965.5 um2 (30.31 x 229.81 um, 1:7.6) | 7168 um2 (73.51 x 97.51 um, 1:1.33) | <= 6,000 um2 | over by 1,168 um2: the wider pitch of this kit's rules (Metal1 spacing 0.22 um of M1.e, Via1 0.19 um, ThickGateOx 0.34 um past the gates), a wider ring margin, and the strips (LU.b) |
+| ladder | SKY130 | 17516 um2 (131.97 x 132.73 um) | unchanged | (fdac <= 15,000) | over; near square since the fine DAC |
+| ladder | SG13G2 | 27370 um2 (198.75 x 137.71 um) | unchanged | (fdac <= 15,000) | over; 1:1.44 |
 
 ## One dac run on the extracted top
 
@@ -138,13 +142,24 @@ the fine DAC report, "Fine DAC: measured").
 | fdac | 32076 um2 | 46579 um2 | fdac <= 15,000 um2 (architecture section 1) |
 | trim (bias, cdac and fdac) | 99030 um2 | 129010 um2 | stretch row: <= 50,000 um2; the plan: top <= 32,000 |
 
+After the arrays issue (the GDS of `make layouts` at 44bc3c2, read with klayout.db; bias
+as after the review repairs, with the fine mirror):
+
+| cell | SKY130 | SG13G2 | budget |
+|---|---|---|---|
+| bias | 7654 um2 (64.03 x 119.53 um) | 8533 um2 (70.02 x 121.87 um) | (in top <= 32,000 with the rest) |
+| cdac | 17187 um2 (153.55 x 111.93 um) | 20585 um2 (175.76 x 117.12 um) | |
+| fdac | 32076 um2 | 46579 um2 | fdac <= 15,000 um2 |
+| trim (bias, cdac and fdac) | 73139 um2 (444.26 x 164.63 um) | 95956 um2 (554.40 x 173.08 um) | stretch row: <= 50,000 um2; the plan: top <= 32,000 |
+
 The ladder alone is over fdac's 15,000 um2: its ring of dummy fingers (72 of 180 fingers
 on SKY130, 102 of 264 on SG13G2), the tap strips between rows (the kits' latch-up
 distance) and its trunks. The top is about twice the stretch row's bound: the channel
 places its parts side by side on one baseline, so the tall cs_array (227 um) and the
-ladder (133 to 138 um) leave the short parts' space above them empty. The near-square
-redraw of cs_array (the arrays issue, M-2) and the floorplan of step 6 are where this is
-won back; `plan:trim_*:stretch/area` stays open.
+ladder (133 to 138 um) leave the short parts' space above them empty. With cs_array near
+square the top is 73,139 um2 (SKY130) and 95,956 um2 (SG13G2), still over the stretch
+row's 50,000: the floorplan of step 6 is where the rest is won back;
+`plan:trim_*:stretch/area` stays open.
 
 # CI time budget: SKY130 ngspice stand-in (DR-2)
 
