@@ -1,6 +1,7 @@
 # Neptrim: build the trim block's cells from source and sign them off.
 #   make                 SKY130 cells built, netlisted and signed off (signoff run)
-#   make test            the tests (pytest)
+#   make test            the tests (pytest); -rxX prints each listed miss (an expected
+#                        failure) with its reason
 #   make all KIT=sky130  the same as make, for one kit
 #   make check-arrays    the array check on the built cells: guard rings and dummies
 #   make lvs-klayout     SG13G2 cells against their schematics, the kit's KLayout LVS deck
@@ -59,7 +60,7 @@ lvs-klayout:
 	$(PYTHON) scripts/lvs_klayout.py --mode flat $(LVS_FLAT)
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 # the operating points that the sizing table quotes: cs_unit, and the bias and the fine
 # ladder at each corner of the specification (process:temperature in C:vdd in V)

@@ -85,11 +85,12 @@ C {code_shown.sym} 300 -300 0 0 {name=CONTROL only_toplevel=false value="* toler
 set num_threads=1
 * no file of an earlier run is left to be measured if this one stops
 shell rm -f dac_coarse.txt
-* two points a code: the bits ramp from one code's to the next between them, so each
-* point starts near the last (all of a code's bits switched in one step cost these
-* models a gmin stepping at nearly every fine code)
-let per = 2
-dc VCODE 0 63 0.5
+* one point a code: with rshunt the sweep needs gmin stepping once, at its first point
+* (tt, ss_3v0_m40, ff_3v6_85 and five mismatch samples), and one point a code took 20 s
+* where two took 30 s, with the same figures (coarse_dnl_lsb within 2e-5 LSB; Arrays drawn
+* near square, section Simulation time). The fine deck keeps two points a code.
+let per = 1
+dc VCODE 0 63 1
 * the whole codes, written from a plot of their own with the code as the scale
 let cp = vector(64)
 let cn = vector(64)

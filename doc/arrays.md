@@ -113,6 +113,15 @@ at 256 of 513 points. Runs of its decks (44bc3c2), eight at a time:
 | dac_coarse, mismatch sample 25 (six at a time) | 109.9 s, 33 | 24.1 s, once |
 | dac_coarse, ff_3v6_85 (six at a time) | 32.7 s, once | 24.6 s, once |
 
+The SG13G2 dac_coarse deck also took two points a code, as the fine deck does, which these
+models needed without rshunt. With rshunt one point a code converges: gmin stepping once,
+at the first point, at tt, ss_3v0_m40, ff_3v6_85 and mismatch samples 1, 2, 3, 10, 25 and
+38 (runs of the 44bc3c2 decks, four to six at a time), and sample 1 took 20.1 s against
+30 s with two points a code in the same batch, with the same figures (coarse_dnl_lsb
+within 2e-5 LSB of the two-point deck's). The deck now takes one point a code. It matters
+for CI's wall time: signoff's faults check runs thermo_unit_half's 40 dac_coarse samples
+one after another, and on SG13G2 that was the last step of CI (below).
+
 Both SG13G2 dac decks now set `.options rshunt=1e12`: 1 pA per volt from every node to
 ground, which gives such a node a path. Its effect on the figures, the same deck with and
 without it: at tt on 6cd7aa6's trim the 127 to 128 step fell 3 % (1.841 to 1.785 nA, the
@@ -123,8 +132,67 @@ clear the node: at sample 38, 1e13 ohm left 157 gmin steppings and 1e14 ohm 215,
 ff_3v6_85 1e14 ohm needed it at 256 points (the first signoff run above). One step per
 code instead of two went back to gmin stepping 190 times (312 s, tt, 1e14 ohm). On SKY130
 (hsa mode) the dac_fine deck needed gmin stepping 0 to 4 times a run and 1e14 ohm changed
-its time by 1 %; KLU there did not converge in 600 s. SKY130's decks are unchanged.
+its time by 1 to 3 %; KLU there did not converge in 600 s. SKY130's decks are unchanged.
 
 ## Sign-off after the redraw
 
-PENDING
+`signoff run` on both kits at 44bc3c2 (SG13G2's dac_fine deck with rshunt = 1e14 ohm then,
+its dac_coarse deck without), side by side as CI runs them, SKY130 at nice 10, with the
+tests and the KLayout LVS running beside them part of the time. Both ended SIGNOFF OPEN:
+lock, drc, lvs and pex pass on all ten cells, faults 5 of 5, and the spec rows that are
+built are met; the five rows of the comparator, sar and supply benches stay open.
+
+| row | limit | SKY130 | SG13G2 |
+|---|---|---|---|
+| coarse_dnl (3 corners) | <= 0.5 LSB | 3.47e-05 to 4.48e-05 | 4.55e-07 to 1.91e-06 |
+| coarse_dnl_mc (40 samples) | <= 0.5 LSB | 0.034 to 0.170 | 0.017 to 0.166 |
+| fine_steps, fine_steps_mc | 0 steps | 0 everywhere | 0 everywhere |
+| overlap (3 corners) | 2 to 4 LSB | 2.497 to 2.530 | 2.505 to 2.509 |
+| overlap_mc (40 samples) | 2 to 4 LSB | 2.474 to 2.563 | 2.479 to 2.538 |
+
+Before the redraw (the fine DAC's review repairs, 78e3756) coarse_dnl_mc was 0.022 to
+0.156 (SKY130) and 0.019 to 0.190 (SG13G2): the 2 x 32 grid deals the segments to other
+sites, and the mismatch samples draw other values for the units.
+
+| fault | SKY130 | SG13G2 |
+|---|---|---|
+| guard_ring_deleted | caught: "FAIL cs_array: open guard ring" | caught, the same |
+| ladder_ring_deleted | caught: "FAIL ladder: open guard ring" | caught, the same |
+| cut_spacing | caught by drc (licon.2) | caught by drc (Cnt.b) |
+| thermo_unit_half | caught by coarse_dnl_mc: 14 of 40 samples over 0.5, up to 0.576 | caught: 29 of 40, up to 0.642 |
+| fine_msb_half | caught by overlap: 1.811 to 1.879 | caught: 1.841 to 1.846 |
+
+Time: SKY130 40.4 min (spec 1967 s, faults 455 s); SG13G2 52.0 min (spec 1969 s, faults
+1152 s), over CI's 45 minutes; hence rshunt = 1e12 ohm above.
+
+`bash .ci/run` on a clean clone of main at 920cb16 (rshunt = 1e12 ohm in both SG13G2 dac
+decks, two points a code in both), HOME unset, CI=true, a read-only copy of shared/ beside
+it: exit 0, 512 tests passed and 2 listed misses (the cs_ref outline, both kits), both
+signoff runs SIGNOFF OPEN with lock, drc, lvs, pex and faults 5 of 5 passing; 44.84 min
+wall and 274.2 CPU-minutes. SG13G2's signoff took 44.45 min (spec 1526 s, against 1937 s
+in the closing CI of the review repairs; faults 1140 s, against 613 s), SKY130's 37.76 min.
+The rows of that run:
+
+| row | limit | SKY130 | SG13G2 |
+|---|---|---|---|
+| coarse_dnl (3 corners) | <= 0.5 LSB | 3.47e-05 to 4.48e-05 | 1.93e-05 to 2.33e-05 |
+| coarse_dnl_mc (40 samples) | <= 0.5 LSB | 0.034 to 0.170 | 0.017 to 0.166 |
+| fine_steps, fine_steps_mc | 0 steps | 0 everywhere | 0 everywhere |
+| overlap (3 corners) | 2 to 4 LSB | 2.497 to 2.530 | 2.504 to 2.508 |
+| overlap_mc (40 samples) | 2 to 4 LSB | 2.474 to 2.563 | 2.479 to 2.538 |
+
+Every fault was caught as in the run above (SG13G2's thermo_unit_half: 29 of 40 samples
+over 0.5, up to 0.642; fine_msb_half: overlap 1.841 to 1.846). 44.84 minutes is within 45
+by 10 s: the faults check, whose thermo_unit_half runs its 40 SG13G2 dac_coarse samples one
+after another, was the last step, hence one point a code in that deck (above). The
+closing note of the arrays issue gives the CI run with that change.
+
+## Still open
+
+- cs_ref, the bias's reference, is about 1:8 (SKY130) and 1:7 (SG13G2): a 3 x 3 array of
+  the coarse unit in its ring. Within 2:1 it needs the unit folded (parting it from
+  cs_array's) or a wider grid with more dummies than units. Kept as a listed miss: the
+  strict expected failure in `test_current_source_arrays_are_drawn_near_square`.
+- cs_array is over its starting area of 6,000 um2 on both kits (6,026 and 7,168 um2).
+- The extracted top holds 603 MOS (SKY130) and 687 (SG13G2) before the comparator,
+  against the 650 with the comparator of architecture section 5.

@@ -1,5 +1,28 @@
 # Budgets: CI time, run time and area
 
+## CI minutes per step, both kits, after the arrays redraw (2026-12-24)
+
+`bash .ci/run` on a clean clone of main at 920cb16 (cs_array in 2 x 32 sites,
+ladder_ring_deleted, rshunt = 1e12 ohm in both SG13G2 dac decks), HOME unset, CI=true,
+a read-only copy of shared/ beside it, 8 cores. Exit 0; both signoff runs SIGNOFF OPEN
+with lock, drc, lvs, pex and faults (5 of 5) passing ("Arrays drawn near square").
+
+| step | wall min | CPU min |
+|---|---|---|
+| install | 0.05 | 0.05 |
+| build_sky130, build_sg13g2 | 0.18, 0.16 | 0.18, 0.16 |
+| signoff_sg13g2 (spec 1526 s, faults 1140 s) | 44.45 | 195.03 |
+| signoff_sky130, at nice 10 beside it (spec 1839 s, faults 425 s) | 37.76 | 75.04 |
+| test (`make test`, 512 tests and 2 listed misses), at nice 10 beside them | 12.60 | 2.06 |
+| check_arrays_sky130, _sg13g2 | 0.89, 0.97 | 0.09, 0.09 |
+| lvs_klayout_sg13g2 | 1.71 | 1.47 |
+| total | 44.84 | 274.16 |
+
+Budget (architecture section 5): <= 45 min wall, met by 10 s; <= 300 CPU-minutes, met.
+SG13G2's faults check took 1140 s, most of it thermo_unit_half's 40 dac_coarse samples
+run one after another; the deck now takes one point a code (about a third less a run),
+after this run.
+
 ## CI minutes per step, both kits, after the review repairs (2026-12-23)
 
 `bash .ci/run` on a clean clone of main at commit 78e3756 (the dac bench in two decks, the
