@@ -176,9 +176,7 @@ def test_fine_deck_on_an_ideal_trim(decks, kit, tmp_path, capsys):
     # a deck with .options rshunt (SG13G2's) leaks V(OUTP) / rshunt through VOP as well
     m = re.search(r"^\.options rshunt=(\S+)", decks[kit, "dac_fine_tb"], re.M)
     leak = VDD / 2 / float(m.group(1)) if m else 0.0
-    assert float(ends[1][1]) == pytest.approx(leak, abs=1e-14)
-    # wrdata's 9 significant digits hide the leak beside 63 units (1e-9 of them)
-    assert float(ends[2][1]) == pytest.approx(63 * IU + leak, rel=1e-8)
+    assert [float(e[1]) for e in ends[1:]] == pytest.approx([leak, 63 * IU + leak], abs=1e-14)
     v = values(["measure", "dac", "--fine", str(tmp_path / "dac_fine.txt"),
                 "--ends", str(tmp_path / "dac_ends.txt")], capsys)
     assert list(v) == ["fine_nonpositive_steps", "fine_min_step_na", "fine_min_step_code",

@@ -130,6 +130,9 @@ let ec[0] = v(code)[0]
 let ep[1] = i(vop)[per*256]
 let en[1] = i(von)[per*256]
 let ec[1] = v(code)[per*256] - 193
+* 13 significant digits: the ends file then resolves the rshunt leak (1.65 pA) beside
+* 63 coarse units (15.75 uA), which 9 digits do not
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 setplot new
