@@ -5,10 +5,11 @@
 #   make all KIT=sky130  the same as make, for one kit
 #   make check-arrays    the array check on the built cells: guard rings and dummies
 #   make lvs-klayout     SG13G2 cells against their schematics, the kit's KLayout LVS deck
+#   make crossings KIT=sky130 BENCH=comp   a bench at the crossings of the ranges, once
 KIT ?= sky130
 PYTHON ?= python3
-CELLS_sky130 := cs_unit cs_array inv nand2 nor2 bias cdac ladder fdac trim
-CELLS_sg13g2 := cs_unit cs_array inv nand2 nor2 bias cdac ladder fdac trim
+CELLS_sky130 := cs_unit cs_array inv nand2 nor2 bias cdac ladder fdac comp trim
+CELLS_sg13g2 := cs_unit cs_array inv nand2 nor2 bias cdac ladder fdac comp trim
 CELLS := $(CELLS_$(KIT))
 
 GDS_DIR := build/gds/$(KIT)
@@ -16,11 +17,11 @@ NET_DIR := build/netlists/$(KIT)
 GDS := $(foreach c,$(CELLS),$(GDS_DIR)/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS),$(NET_DIR)/$(c).spice)
 # the benches' decks, netlisted from their xschem testbenches (signoff runs them)
-BENCHES := dac_coarse_tb dac_fine_tb
+BENCHES := dac_coarse_tb dac_fine_tb comp_tb
 BENCH_DIR := build/benches/$(KIT)
 DECKS := $(foreach b,$(BENCHES),$(BENCH_DIR)/$(b).spice)
 
-.PHONY: default all layouts netlists signoff check-arrays test sizing standin-timing clean lvs-klayout
+.PHONY: default all layouts netlists signoff check-arrays test sizing standin-timing clean lvs-klayout crossings
 default: all
 all: layouts netlists signoff
 
@@ -61,6 +62,13 @@ lvs-klayout:
 
 test:
 	$(PYTHON) -m pytest -q -rxX tests
+
+# Outside CI: one bench at the crossings of the specification's ranges (ss at -40 C and
+# 3.6 V, ff at 85 C and 3.0 V, the kit's sf and fs at 27 C and 3.3 V) on the extracted
+# cells; run folders in build/crossings/KIT/BENCH/ (doc/comparator.md, Crossings)
+BENCH ?= comp
+crossings: layouts netlists
+	bash scripts/crossings.sh $(KIT) $(BENCH)
 
 # the operating points that the sizing table quotes: cs_unit, and the bias and the fine
 # ladder at each corner of the specification (process:temperature in C:vdd in V)

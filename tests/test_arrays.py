@@ -15,7 +15,7 @@ from neptrim.prims import cs_array, cs_unit, mos
 
 KITS = ["sky130", "sg13g2"]
 CONFIG = {"cs_array": 1, "cs_unit": 0, "inv": 0, "nand2": 0, "nor2": 0, "bias": 1, "cdac": 1,
-          "ladder": 1, "fdac": 1, "trim": 3}
+          "ladder": 1, "fdac": 1, "comp": 0, "trim": 3}
 
 
 @pytest.fixture(params=KITS)

@@ -23,7 +23,7 @@ VDD = 3.3
 IU = 250e-9
 FU = 2.5 * IU / 256
 PINS = (["IREF", "VDD", "VSS"] + [f"C{i}" for i in range(6)] + [f"F{i}" for i in range(8)]
-        + ["OUTP", "OUTN"])
+        + ["OUTP", "OUTN", "CMP"])
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -124,6 +124,7 @@ def test_the_bit_sources_decode_the_sweep(decks, kit, bench, last, tmp_path):
 IDEAL_TRIM = """* trim as ideal sinks: OUTP iu a coarse code plus fu a fine code, OUTN the complement
 .subckt trim {pins}
 riref IREF VSS 1k
+rcmp CMP VSS 1meg
 bp OUTP VSS i = ({iu} * ({c}) + {fu} * ({f})) / v(VDD)
 bn OUTN VSS i = {iu} * 63 + {fu} * 255 - ({iu} * ({c}) + {fu} * ({f})) / v(VDD)
 .ends

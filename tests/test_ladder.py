@@ -134,10 +134,11 @@ def test_fdac_trim_and_bias_ports(kitname):
     assert f.port_order == ["VG", "VDD", "VSS"] + [f"F{i}" for i in range(8)] + ["OUTP", "OUTN"]
     t = build_cell(kitname, "trim")
     assert t.port_order == (["IREF", "VDD", "VSS"] + [f"C{i}" for i in range(6)]
-                            + [f"F{i}" for i in range(8)] + ["OUTP", "OUTN"])
-    assert "Xfdac VG VDD VSS F0" in t.netlist and "Xbias IREF VC VG VDD VSS bias" in t.netlist
+                            + [f"F{i}" for i in range(8)] + ["OUTP", "OUTN", "CMP"])
+    assert "Xfdac VG VDD VSS F0" in t.netlist and "Xbias IREF VC VG IC VDD VSS bias" in t.netlist
+    assert "Xcomp VDD VSS IC OUTP OUTN CMP comp" in t.netlist
     b = build_cell(kitname, "bias")
-    assert b.port_order == ["VB", "VC", "IF", "VDD", "VSS"]
+    assert b.port_order == ["VB", "VC", "IF", "IC", "VDD", "VSS"]
     # the fine mirror: the fine leg's diode MPF1 on PF, MPF2 sourcing IF (wider on SKY130,
     # where the ladder passes 0.482 of its diode's current; sizing table)
     w_out = {"sky130": "8.34", "sg13g2": "8"}[kitname]

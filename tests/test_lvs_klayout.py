@@ -275,7 +275,7 @@ def test_non_zero_exit_fails_though_log_and_report_match(tmp_path):
 # --- the real deck on a cell of cells -------------------------------------------------------
 
 def test_a_cell_of_cells_counts_the_devices_it_places(tmp_path):
-    """bias places cs_ref and two device rows and holds no device itself: its 56 devices are
+    """bias places cs_ref and two device rows and holds no device itself: its 57 devices are
     counted through the places, and one device fewer in the schematic fails."""
     r = run_cli("build", "--kit", "sg13g2", "--cell", "bias", "--out", tmp_path / "lib")
     assert r.returncode == 0, r.stderr
@@ -285,7 +285,7 @@ def test_a_cell_of_cells_counts_the_devices_it_places(tmp_path):
     sch = tmp_path / "sch" / "bias.spice"
     r = lvs("bias", "--gds", tmp_path / "lib" / "bias.gds", "--netlist", sch, "--out", tmp_path / "a")
     assert r.returncode == 0, r.stdout + r.stderr
-    assert "56 devices in the layout, 56 in the schematic" in r.stdout
+    assert "57 devices in the layout, 57 in the schematic" in r.stdout
     short = tmp_path / "short.spice"
     short.write_text("\n".join(ln for ln in sch.read_text().splitlines()
                                if not ln.startswith("MMVC")) + "\n")

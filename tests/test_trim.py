@@ -79,14 +79,15 @@ def test_the_bias_reference_is_a_diode_at_the_cascodes_drain(built):
     assert ref[1:7] == ["VB", "PF", "VB", "VC", "VSS", "VSS"]
     p = subckt(cells["bias"].netlist, "bias_p")
     assert [d[1:5] for d in p] == [["PG", "PG", "VDD", "VDD"], ["VC", "PG", "VDD", "VDD"],
-                                   ["PF", "PF", "VDD", "VDD"], ["IF", "PF", "VDD", "VDD"]]
+                                   ["PF", "PF", "VDD", "VDD"], ["IF", "PF", "VDD", "VDD"],
+                                   ["IC", "PF", "VDD", "VDD"]]
 
 
-def test_trim_has_the_pins_of_the_block_built_so_far(built):
+def test_trim_has_the_pins_of_the_block(built):
     cells, _ = built
     t = cells["trim"]
     want = (["IREF", "VDD", "VSS"] + [f"C{i}" for i in range(6)] + [f"F{i}" for i in range(8)]
-            + ["OUTP", "OUTN"])
+            + ["OUTP", "OUTN", "CMP"])
     assert t.port_order == want
     assert sorted(t.ports) == sorted(want)
     assert all(p.layer == "met2" for p in t.ports.values())

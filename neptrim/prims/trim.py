@@ -1,4 +1,4 @@
-"""The offset-trim block's own cells: bias, cdac and the top cell trim.
+"""The offset-trim block's own cells: bias, cdac, fdac, comp and the top cell trim.
 
 Each is a channel (assemble.py) of parts drawn by the other primitives; sizes come from
 the kit's sizing table (designs/trim/sizing_KIT.toml), which the build hands over whole.
@@ -11,6 +11,7 @@ from .array import cs_array
 from .assemble import channel, gate_row, mos_row, pins_up_array
 from .base import Rules, check_params
 from .ladder import m2m_ladder
+from .pair import pair
 
 
 def _section(table: dict, name: str) -> dict:
@@ -27,7 +28,8 @@ def _array_part(kit: Kit, params: dict, name: str) -> Cell:
     return pins_up_array(cs_array(kit, p), Rules(kit))
 
 
-BIAS_PARAMS = {"sizing", "name", "reference", "leg", "vc_diode", "p_mirror", "fine_mirror"}
+BIAS_PARAMS = {"sizing", "name", "reference", "leg", "vc_diode", "p_mirror", "fine_mirror",
+               "comp_mirror"}
 
 
 def bias_parts(kit: Kit, params: dict) -> list:
@@ -36,13 +38,15 @@ def bias_parts(kit: Kit, params: dict) -> list:
     leg (segment FL of the same array, five cascoded units) sinks 5 Iu from the diode of a
     PMOS mirror (MPF1, MPF2; fine_mirror = {w, l, w_out}, MPF2 w_out wide, default w), which
     sources the fine ladder's bias current at IF: a unit copy at the units' own drain
-    voltage, so the ratio to the coarse unit holds."""
+    voltage, so the ratio to the coarse unit holds. MPC (comp_mirror = {w, l}), a third
+    device on PF, sources the comparator's bias current at IC."""
     check_params(params, BIAS_PARAMS, "bias")
     table = params["sizing"]
     ref = _section(table, params.get("reference", "cs_ref"))
     leg, vcd, pm = params.get("leg"), params.get("vc_diode"), params.get("p_mirror")
-    fm = params.get("fine_mirror")
-    for n, v in (("leg", leg), ("vc_diode", vcd), ("p_mirror", pm), ("fine_mirror", fm)):
+    fm, cm = params.get("fine_mirror"), params.get("comp_mirror")
+    for n, v in (("leg", leg), ("vc_diode", vcd), ("p_mirror", pm), ("fine_mirror", fm),
+                 ("comp_mirror", cm)):
         if not isinstance(v, dict) or "w" not in v or "l" not in v:
             raise ParamError(f"bias: parameter {n} must be {{w = um, l = um}}")
     ref_cell = _array_part(kit, ref, "cs_ref")
@@ -54,14 +58,16 @@ def bias_parts(kit: Kit, params: dict) -> list:
         {"name": "MP2", "w": pm["w"], "l": pm["l"], "gates": ["PG"], "regions": ["VDD", "VC"]},
         {"name": "MPF1", "w": fm["w"], "l": fm["l"], "gates": ["PF"], "regions": ["VDD", "PF"]},
         {"name": "MPF2", "w": fm.get("w_out", fm["w"]), "l": fm["l"], "gates": ["PF"],
-         "regions": ["VDD", "IF"]}]})
+         "regions": ["VDD", "IF"]},
+        {"name": "MPC", "w": cm["w"], "l": cm["l"], "gates": ["PF"], "regions": ["VDD", "IC"]}]})
     return [(ref_cell, {"REF": "VB", "FL": "PF", "VS": "VSS", "GR": "VSS"}), (nrow, {}), (prow, {})]
 
 
 def bias(kit: Kit, params: dict) -> Cell:
-    """Ports: VB (IREF flows in here), VC, IF (the fine ladder's bias current out), VDD, VSS."""
+    """Ports: VB (IREF flows in here), VC, IF (the fine ladder's bias current out), IC (the
+    comparator's bias current out), VDD, VSS."""
     return channel(kit, params.get("name", "bias"), bias_parts(kit, params),
-                   ["VB", "VC", "IF", "VDD", "VSS"])
+                   ["VB", "VC", "IF", "IC", "VDD", "VSS"])
 
 
 SEGMENTS = ["D1", "D2", "D4", "D8", "D16A", "D16B", "D16C"]
@@ -159,18 +165,83 @@ def fdac(kit: Kit, params: dict) -> Cell:
                    ["VG", "VDD", "VSS"] + [f"F{i}" for i in range(FINE_BITS)] + ["OUTP", "OUTN"])
 
 
-TRIM_PARAMS = {"sizing", "name", "bias", "cdac", "fdac"}
+COMP_PARAMS = {"sizing", "name", "pair", "bias_diode", "tail", "pbias_n", "pbias_p", "latch_tail",
+               "pre_load", "latch_pair", "load", "cross", "out_n", "out_p", "inv_n", "inv_p"}
+
+
+def _size(params: dict, key: str) -> dict:
+    v = params.get(key)
+    if not isinstance(v, dict) or "w" not in v or "l" not in v:
+        raise ParamError(f"comp: parameter {key} must be {{w = um, l = um}}")
+    return v
+
+
+def comp_parts(kit: Kit, params: dict) -> list:
+    """The hysteresis comparator's parts: an NMOS row for the bias (diode MB, the preamp's
+    tail MT1 and MT2, the PMOS bias's sink MBN), the preamp's input pair and the latch's
+    PMOS pair (each an ABBA quad with dummy ends in its guard ring), the PMOS row (the
+    bias diode MBP, the preamp's load diodes MLA and MLB, the latch's tail MPT, the output
+    mirror P10 and P11, the inverter's MIP) and an NMOS row for the latch (loads N3 and
+    N4, cross devices N6 and N7, the output devices N8 and N9, the inverter's MIN)."""
+    check_params(params, COMP_PARAMS, "comp")
+    sz = {k: _size(params, k) for k in sorted(COMP_PARAMS - {"sizing", "name"})}
+    name = params.get("name", "comp")
+    p, lp = sz["pair"], sz["latch_pair"]
+    pre = pair(kit, {"device": "nmos", "w": p["w"], "l": p["l"], "ring": "VSS",
+                     "name": f"{name}_pair",
+                     "nets": {"ga": "OUTP", "gb": "OUTN", "da": "PA", "db": "PB", "s": "TAIL"}})
+    latch = pair(kit, {"device": "pmos", "w": lp["w"], "l": lp["l"], "ring": "VDD",
+                       "name": f"{name}_latch",
+                       "nets": {"ga": "PA", "gb": "PB", "da": "XA", "db": "XB", "s": "LT"}})
+
+    def dev(n, key, gate, lower, upper):
+        return {"name": n, "w": sz[key]["w"], "l": sz[key]["l"], "gates": [gate],
+                "regions": [lower, upper]}
+    # left to right: the bias's NMOS, the preamp's pair, the PMOS row, the latch's pair and
+    # the latch's NMOS loads, so that each latch and preamp node (XA, XB, PA, PB) joins
+    # neighbours only and its wiring stays short
+    nbias = mos_row(kit, {"device": "nmos", "ring": "VSS", "name": f"{name}_nb", "devices": [
+        dev("MB", "bias_diode", "IB", "VSS", "IB"),
+        dev("MT1", "tail", "IB", "VSS", "TAIL"), dev("MT2", "tail", "IB", "VSS", "TAIL"),
+        dev("MBN", "pbias_n", "IB", "VSS", "PBIAS")]})
+    prow = mos_row(kit, {"device": "pmos", "ring": "VDD", "name": f"{name}_p", "devices": [
+        dev("MBP", "pbias_p", "PBIAS", "VDD", "PBIAS"),
+        dev("MLA", "pre_load", "PA", "VDD", "PA"), dev("MLB", "pre_load", "PB", "VDD", "PB"),
+        dev("MPT", "latch_tail", "PBIAS", "VDD", "LT"),
+        dev("P10", "out_p", "DP", "VDD", "DP"), dev("P11", "out_p", "DP", "VDD", "O1"),
+        dev("MIP", "inv_p", "O1", "VDD", "CMP")]})
+    nload = mos_row(kit, {"device": "nmos", "ring": "VSS", "name": f"{name}_n", "devices": [
+        dev("N3", "load", "XA", "VSS", "XA"), dev("N4", "load", "XB", "VSS", "XB"),
+        dev("N6", "cross", "XA", "VSS", "XB"), dev("N7", "cross", "XB", "VSS", "XA"),
+        dev("N8", "out_n", "XB", "VSS", "DP"), dev("N9", "out_n", "XA", "VSS", "O1"),
+        dev("MIN", "inv_n", "O1", "VSS", "CMP")]})
+    return [(nbias, {}), (pre, {}), (prow, {}), (latch, {}), (nload, {})]
+
+
+def comp(kit: Kit, params: dict) -> Cell:
+    """The continuous-time comparator: an NMOS preamplifier into a PMOS latch whose
+    hysteresis comes from its cross devices (N6, N7 wider than the diodes N3, N4).
+    CMP = 1 when V(OUTP) > V(OUTN). Ports: VDD VSS IB (its bias current flows in here)
+    OUTP OUTN CMP."""
+    return channel(kit, params.get("name", "comp"), comp_parts(kit, params),
+                   ["VDD", "VSS", "IB", "OUTP", "OUTN", "CMP"])
+
+
+TRIM_PARAMS = {"sizing", "name", "bias", "cdac", "fdac", "comp"}
 
 
 def trim(kit: Kit, params: dict) -> Cell:
-    """The top cell as built so far: bias, cdac and fdac. Ports: IREF VDD VSS C0..C5
-    F0..F7 OUTP OUTN; IREF is the bias's VB, the reference's diode node."""
+    """The top cell: bias, cdac, fdac and comp. Ports: IREF VDD VSS C0..C5 F0..F7 OUTP
+    OUTN CMP; IREF is the bias's VB, the reference's diode node; the bias's IC feeds the
+    comparator's IB."""
     check_params(params, TRIM_PARAMS, "trim")
     table = params["sizing"]
     b = bias(kit, dict(_section(table, params.get("bias", "bias")), sizing=table, name="bias"))
     d = cdac(kit, dict(_section(table, params.get("cdac", "cdac")), sizing=table, name="cdac"))
     f = fdac(kit, dict(_section(table, params.get("fdac", "fdac")), sizing=table, name="fdac"))
+    k = comp(kit, dict(_section(table, params.get("comp", "comp")), sizing=table, name="comp"))
     return channel(kit, params.get("name", "trim"),
-                   [(b, {"VB": "IREF", "IF": "VG"}), (d, {"VB": "IREF"}), (f, {})],
+                   [(b, {"VB": "IREF", "IF": "VG"}), (d, {"VB": "IREF"}), (f, {}),
+                    (k, {"IB": "IC"})],
                    ["IREF", "VDD", "VSS"] + [f"C{i}" for i in range(6)]
-                   + [f"F{i}" for i in range(FINE_BITS)] + ["OUTP", "OUTN"])
+                   + [f"F{i}" for i in range(FINE_BITS)] + ["OUTP", "OUTN", "CMP"])

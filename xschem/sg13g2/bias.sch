@@ -11,7 +11,9 @@ VC: the cascode gate, from the diode MVC fed with about 1 uA by the PMOS mirror
 MP1/MP2 from the leg MLEG (4 units wide) on VB; it keeps the units' current
 sources at Vds = 0.47 to 0.65 V over the corners (sizing table).
 PF: the fine leg FL of cs_ref (5 cascoded units, 1.25 uA) into the diode MPF1;
-IF: MPF2 (1:1, l = 20 um) sources that current into the fine ladder's bias diode} -400 -500 0 0 0.3 0.3 {}
+IF: MPF2 (1:1, l = 20 um) sources that current into the fine ladder's bias diode
+IC: MPC (1:1 with MPF1, w 8 um, l = 20 um) sources a copy of the fine leg's 5 Iu (1.25 uA)
+into the comparator's IB} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=VB}
 C {opin.sym} -300 -130 0 0 {name=p2 lab=VC}
 C {iopin.sym} -300 -100 0 0 {name=p3 lab=VDD}
@@ -72,6 +74,7 @@ C {lab_pin.sym} 480 -200 0 0 {name=l19 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 520 -230 1 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -200 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {opin.sym} -300 -40 0 0 {name=p11 lab=IF}
+C {opin.sym} -300 -10 0 0 {name=p12 lab=IC}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -200 0 0 {name=MPF1
 l=20u
 w=8u
@@ -96,3 +99,15 @@ C {lab_pin.sym} 920 -170 3 0 {name=l105 sig_type=std_logic lab=IF}
 C {lab_pin.sym} 880 -200 0 0 {name=l106 sig_type=std_logic lab=PF}
 C {lab_pin.sym} 920 -230 1 0 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -200 2 0 {name=l108 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -200 0 0 {name=MPC
+l=20u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -170 3 0 {name=l109 sig_type=std_logic lab=IC}
+C {lab_pin.sym} 1080 -200 0 0 {name=l110 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 1120 -230 1 0 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -200 2 0 {name=l112 sig_type=std_logic lab=VDD}

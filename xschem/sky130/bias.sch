@@ -12,7 +12,9 @@ MP1/MP2 from the leg MLEG (4 units wide) on VB; it keeps the units' current
 sources at Vds = 0.47 to 0.65 V over the corners (sizing table).
 PF: the fine leg FL of cs_ref (5 cascoded units, 1.25 uA) into the diode MPF1;
 IF: MPF2 (w 8.34 um against MPF1's 8 um, l = 20 um) sources 1.042 x that current into the fine
-ladder's bias diode: the ladder passes 0.482 of its diode's current, not 0.5 (sizing table)} -400 -500 0 0 0.3 0.3 {}
+ladder's bias diode: the ladder passes 0.482 of its diode's current, not 0.5 (sizing table)
+IC: MPC (1:1 with MPF1, w 8 um, l = 20 um) sources a copy of the fine leg's 5 Iu (1.25 uA)
+into the comparator's IB} -400 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -160 0 0 {name=p1 lab=VB}
 C {opin.sym} -300 -130 0 0 {name=p2 lab=VC}
 C {iopin.sym} -300 -100 0 0 {name=p3 lab=VDD}
@@ -97,6 +99,7 @@ C {lab_pin.sym} 480 -200 0 0 {name=l19 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 520 -230 1 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -200 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {opin.sym} -300 -40 0 0 {name=p11 lab=IF}
+C {opin.sym} -300 -10 0 0 {name=p12 lab=IC}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -200 0 0 {name=MPF1
 W=8
 L=20
@@ -133,3 +136,21 @@ C {lab_pin.sym} 920 -170 3 0 {name=l105 sig_type=std_logic lab=IF}
 C {lab_pin.sym} 880 -200 0 0 {name=l106 sig_type=std_logic lab=PF}
 C {lab_pin.sym} 920 -230 1 0 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -200 2 0 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -200 0 0 {name=MPC
+W=8
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -170 3 0 {name=l109 sig_type=std_logic lab=IC}
+C {lab_pin.sym} 1080 -200 0 0 {name=l110 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 1120 -230 1 0 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -200 2 0 {name=l112 sig_type=std_logic lab=VDD}

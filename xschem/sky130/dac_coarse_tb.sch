@@ -39,6 +39,7 @@ C {lab_pin.sym} -80 30 0 0 {name=l502 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -80 50 0 0 {name=l503 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 10 2 0 {name=l504 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 80 30 2 0 {name=l505 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 80 50 2 0 {name=l600 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} -80 70 0 0 {name=l506 sig_type=std_logic lab=C0}
 C {lab_pin.sym} -80 90 0 0 {name=l507 sig_type=std_logic lab=C1}
 C {lab_pin.sym} -80 110 0 0 {name=l508 sig_type=std_logic lab=C2}

@@ -69,5 +69,8 @@ T {OUTP} 55 4 0 1 0.2 0.2 {}
 L 4 60 30 80 30 {}
 B 5 77.5 27.5 82.5 32.5 {name=OUTN dir=inout}
 T {OUTN} 55 24 0 1 0.2 0.2 {}
+L 4 60 50 80 50 {}
+B 5 77.5 47.5 82.5 52.5 {name=CMP dir=out}
+T {CMP} 55 44 0 1 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.25 0.25 {}
 T {@name} 65 -30 0 0 0.25 0.25 {}
