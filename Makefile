@@ -65,7 +65,8 @@ test:
 
 # Outside CI: one bench at the crossings of the specification's ranges (ss at -40 C and
 # 3.6 V, ff at 85 C and 3.0 V, the kit's sf and fs at 27 C and 3.3 V) on the extracted
-# cells; run folders in build/crossings/KIT/BENCH/ (doc/comparator.md, Crossings)
+# cells; run folders in build/crossings/KIT/BENCH/ ("Comparator: drawn, extracted and
+# measured", section "Crossings of the specification's ranges")
 BENCH ?= comp
 crossings: layouts netlists
 	bash scripts/crossings.sh $(KIT) $(BENCH)

@@ -45,7 +45,11 @@ the fine DAC", T-6 and T-7 come with the supply and sar benches.
        (widened by R2-1 and T-6).
      - a supply run in both comparator states and a case at balance: step 5 (comparator,
        supply bench)
-     - not built yet (``trim_sky130:spec:supply_current`` open)
+     - the comparator is built (issue "comparator"; "Comparator: drawn, extracted and
+       measured"): its inverter has l = 2 um, and the comp bench reads the settled
+       current in four states (below, inside from each side, above its band): 7.66 uA
+       (SKY130) and 8.76 uA (SG13G2) at most at 3.6 V, ``signoff sim ... comp`` at
+       df29e73. The supply bench is not built yet (``trim_KIT:spec:supply_current`` open)
    * - DR-2
      - CI would not end within its time; runs must be short. About 300 runs a kit at the
        first budget (sar 15 s) is about 68 CPU-min a kit, about 136 for both, before DRC,
@@ -391,7 +395,13 @@ the fine DAC", T-6 and T-7 come with the supply and sar benches.
        less, each point from the last, largest current printed.
      - the supply bench's two sweeps (step 5)
      - not built yet: the supply bench comes with its own issue
-       (``trim_KIT:spec:supply_current`` open)
+       (``trim_KIT:spec:supply_current`` open). Found while building the comparator:
+       ngspice's DC sweep does not hold the comparator's state under the hsa mode that
+       signoff runs SKY130 in (DC sweeps read 0.28 mV of hysteresis where a transient
+       ramp read 3.62 mV, first extracted comparator, tt); the comp bench sweeps its
+       trip points as slow transients instead ("Comparator: drawn, extracted and
+       measured", section "Trip points"). The supply bench's sweeps meet the same
+       simulator
    * - T-7
      - F = 0 called a rail: the fine search only lowers V(OUTP) - V(OUTN); on SG13G2 as
        measured (fine LSB 2.77 nA, full scale 2.83 coarse LSB) a +9 mV search can keep

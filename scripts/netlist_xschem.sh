@@ -62,7 +62,9 @@ fi
 
 [ -s "$out" ] || { cat "$log" >&2; die "no netlist written to $out"; }
 case $cell in
-  *_tb) grep -qi "^\.control" "$out" || die "$out has no .control block" ;;
+  # xschem cuts a code block short at an unescaped double quote, and says nothing
+  *_tb) grep -qi "^\.control" "$out" || die "$out has no .control block"
+        grep -qi "^\.endc" "$out" || die "$out: its .control block has no .endc (cut short?)" ;;
   *) grep -qiE "^\.subckt[[:space:]]+$cell([[:space:]]|$)" "$out" \
        || die "$out has no '.subckt $cell' line" ;;
 esac

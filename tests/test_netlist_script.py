@@ -72,3 +72,22 @@ def test_the_callers_pdk_does_not_reach_the_kits_xschemrc(tmp_path, kit):
                        text=True, env=dict(os.environ, PDK="nokit"))
     assert r.returncode == 0, r.stderr
     assert (tmp_path / "cs_unit.spice").is_file()
+
+
+def test_a_control_block_cut_short_fails(tmp_path):
+    """xschem ends a code block's text at an unescaped double quote and writes the rest of
+    the deck: the control block then lacks its .endc, which must fail."""
+    import shutil
+    (tmp_path / "scripts").mkdir()
+    shutil.copy(SCRIPT, tmp_path / "scripts")
+    lib = tmp_path / "xschem" / "sky130"
+    shutil.copytree(ROOT / "xschem" / "sky130", lib)
+    tb = (lib / "comp_tb.sch").read_text()
+    assert tb.count("set num_threads=1") == 1
+    (lib / "comp_tb.sch").write_text(tb.replace("set num_threads=1", 'set num_threads=1 "cut'))
+    r = subprocess.run(["bash", str(tmp_path / "scripts" / "netlist_xschem.sh"), "comp_tb",
+                        str(tmp_path / "out"), "sky130"], capture_output=True, text=True,
+                       env=dict(os.environ))
+    assert r.returncode != 0
+    assert ".endc" in r.stderr
+    assert not list((tmp_path / "out").glob("*.spice"))

@@ -55,7 +55,8 @@ set num_threads=1
 * The trip points: V(OUTP) - V(OUTN) swept slowly from -12 to +12 mV and back, as a
 * transient at 0.5 mV a millisecond (10 uV a time step), so that each point starts from
 * the last; CMP's half-swing crossings. ngspice's DC sweep does not hold the comparator's
-* state under the hsa mode that SKY130 is run in (doc/comparator.md, Trip points).
+* state under the hsa mode that SKY130 is run in (the report Comparator: drawn,
+* extracted and measured, section Trip points).
 alter @VID[pwl] = [ 0 -0.012 48m 0.012 96m -0.012 ]
 tran 20u 96m 0 20u
 let vmid = v(vdd)[0] / 2

@@ -19,14 +19,15 @@ goes.
 | `cdac` | cs_array, one switch pair per segment, the code drivers and the 2-to-3 thermometer decoder | `neptrim/prims/trim.py` |
 | `ladder` | the fine DAC's 8-bit M-2M current divider: 25 identical units (4 series fingers of 3 x 20 um on SKY130, 6 on SG13G2) and a bias diode of two more, in common centroid, in a ring of dummy fingers and a guard ring with tap strips between rows | `neptrim/prims/ladder.py` |
 | `fdac` | the ladder, one switch pair per leg, the termination's switch (always on, to OUTN) and two inverters a bit | `neptrim/prims/trim.py` |
-| `trim` | bias, cdac and fdac; pins VDD VSS IREF OUTP OUTN C0..C5 F0..F7 | `neptrim/prims/trim.py` |
+| `comp` | the hysteresis comparator: an NMOS preamplifier (its input pair an ABBA quad with dummy ends, `pair`) into a PMOS latch whose NMOS cross devices give the hysteresis; CMP = 1 when V(OUTP) > V(OUTN); fed 1.25 uA from bias's MPC | `neptrim/prims/trim.py`, `neptrim/prims/pair.py` |
+| `trim` | bias, cdac, fdac and comp; pins IREF VDD VSS C0..C5 F0..F7 OUTP OUTN CMP | `neptrim/prims/trim.py` |
 
 Each has an xschem schematic in `xschem/KIT/`. A cell of cells is a channel
 (`neptrim/prims/assemble.py`): its parts stand side by side and bring every net up to
 their top edge on met2; one met1 track per net above them joins them. The array check
 holds every current-source array it finds to its guard ring and its ring of dummies.
-The comparator and the SAR are not built yet; what is not built is listed,
-row by row, in `signoff/pending`.
+The SAR and its sar bench and the supply bench are not built yet; what is not built is
+listed, row by row, in `signoff/pending`.
 
 ## Set up and run
 
@@ -66,8 +67,9 @@ ladder nodes); the net most of their terminals sit on is the array's source. Eac
 in the holes of one closed body tap (a guard ring, with or without tap strips across the
 array) and have a dummy beside every active unit on all four sides; a marker shape (layer
 `array_marker` of the table) only names an array. `designs/trim/arrays_KIT.toml` says how
-many arrays each cell holds. The planted fault ladder_ring_deleted is not run yet
-(`signoff/pending`).
+many arrays each cell holds. The planted faults guard_ring_deleted and
+ladder_ring_deleted (signoff's faults check) must make it fail; the comparator's two input
+quads (`pair`, two fingers a side) are no current-source arrays, and comp holds none.
 
 `make lvs-klayout` builds the SG13G2 cells and runs the kit's own KLayout LVS deck
 (`sg13g2.lvs`, through its `run_lvs.py`) on each, layout against its xschem netlist; the
@@ -82,6 +84,7 @@ One run folder per cell: `build/lvs_klayout/CELL/` (`verdict.txt`, the deck's lo
 |---|---|---|---|---|
 | `dac_coarse` | `xschem/KIT/dac_coarse_tb.sch` | the coarse code 0..63, F = 0 | `dac_coarse.txt` | `python3 -m neptrim measure dac --coarse FILE` |
 | `dac_fine` | `xschem/KIT/dac_fine_tb.sch` | F = 0..255 with the coarse code at 0, then the coarse code 63 with F = 0 | `dac_fine.txt`, `dac_ends.txt` (coarse codes 0 and 63) | `python3 -m neptrim measure dac --fine FILE --ends FILE` |
+| `comp` | `xschem/KIT/comp_tb.sch` (on the extracted `comp`) | V(OUTP) - V(OUTN) about VCM: a slow transient sweep -12 to +12 mV and back, a ramp 30 times as fast, then steps 1 mV past each trip point | nothing | its control block prints `offset_mv`, `hysteresis_mv`, `hysteresis_ramp_mv`, `delay_us` (and each edge's), `idd_ua` |
 
 Both decks hold OUTP and OUTN at VCM = vdd/2 by 0 V sources, feed IREF from an ideal 1 uA
 source and set `.options reltol=1e-6 vntol=1e-9 abstol=1e-15`; each walks its codes in one
@@ -98,6 +101,11 @@ ladder's first split sets). Each prints nothing at all when an input is missing 
 garbled. The specification's rows read both on the extracted `trim` at its three corners
 and over 40 mismatch samples ("Coarse DAC: measured" and "Fine DAC: measured").
 
+The comp bench's figures are design figures: the project's stretch rows `comp_*` print
+them at the three corners and over 40 samples and gate nothing ("Comparator: drawn,
+extracted and measured"). `make crossings KIT=... BENCH=comp` runs a bench once, outside
+CI, at the crossings of the specification's ranges (`scripts/crossings.sh`).
+
 ## Layout of the repository
 
 | path | what |
@@ -105,7 +113,7 @@ and over 40 mismatch samples ("Coarse DAC: measured" and "Fine DAC: measured").
 | `neptrim/` | the library: `kit.py`, `geom.py`, `prims/`, `check/arrays.py`, `cli.py`; rule tables in `neptrim/kits/` |
 | `designs/trim/` | the trim block's sizing tables and array tables, per kit |
 | `xschem/sky130/`, `xschem/sg13g2/` | schematics and symbols, netlisted by `scripts/netlist_xschem.sh` |
-| `scripts/` | xschem netlisting; `lvs_klayout.py`, the SG13G2 kit's KLayout LVS deck on our cells |
+| `scripts/` | xschem netlisting; `lvs_klayout.py`, the SG13G2 kit's KLayout LVS deck on our cells; `crossings.sh`, a bench at the crossings of the ranges |
 | `signoff/` | sign-off configurations, the locked limits (copies), `pending` |
 | `benches/` | simulation benches |
 | `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere, `tests/faults/` the deliberate-bug patches of signoff's faults check |
