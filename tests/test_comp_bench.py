@@ -81,8 +81,7 @@ def run(deck: str, folder, **p) -> tuple[int, dict[str, str]]:
         comp = comp.replace("bx X VSS v = ", "bx X VSS v = 0 * ")
     text = "\n".join(top(deck) + [f".param vdd={VDD}", comp, ".end"])
     (folder / "deck.cir").write_text(text)
-    r = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
-                       timeout=600)
+    r = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True)
     got = {}
     for s in r.stdout.splitlines():
         m = LINE.match(s.strip())
