@@ -17,7 +17,7 @@ WANT = {
     # the preamp's input pair (ABBA quad) and its dummy ends
     "MA1": ("PA", "OUTP", "TAIL", "VSS"), "MA2": ("PA", "OUTP", "TAIL", "VSS"),
     "MB1": ("PB", "OUTN", "TAIL", "VSS"), "MB2": ("PB", "OUTN", "TAIL", "VSS"),
-    "MDUM1": ("PA", "VSS", "VSS", "VSS"), "MDUM2": ("PA", "VSS", "VSS", "VSS"),
+    "MDUM1": ("PA", "VSS", "PA", "VSS"), "MDUM2": ("PA", "VSS", "PA", "VSS"),
     # the latch's PMOS pair (the pair primitive's names in the latch's cell)
     "latch.MA1": ("XA", "PA", "LT", "VDD"), "latch.MA2": ("XA", "PA", "LT", "VDD"),
     "latch.MB1": ("XB", "PB", "LT", "VDD"), "latch.MB2": ("XB", "PB", "LT", "VDD"),

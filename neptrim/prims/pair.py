@@ -3,13 +3,20 @@ dummy finger at each end, on one diffusion, inside a guard ring.
 
 Six fingers of w x l in series along the diffusion (mos.strip), from the bottom:
 
-    region   ring  DA    S     DB    S     DA    ring
+    region   out   DA    S     DB    S     DA    out
     gate        dum   A     B     B     A     dum
 
 so each side is two fingers in parallel, A's at the second and fifth gate and B's at the
 third and fourth: with every gate at one pitch both sides have their centroid at the
-middle of the strip. Each S region serves one A and one B finger. The dummies' gates and
-the two outer regions sit on the ring net, which is also every body.
+middle of the strip. Each S region serves one A and one B finger. The dummies' gates sit
+on the ring net, which is also every body. Their outer regions ("out") sit on the ring
+net too (dummies = "off", the default), or on DA (dummies = "shorted": a dummy then has
+no drain-source voltage and draws no current). The comparator's NMOS input quad takes
+"shorted": with its dummies off from DA (about 1.2 V) to the ring, in the SKY130 kit's hsa
+mode every point of the dac benches' DC sweeps on the extracted trim failed Newton and fell
+back to gmin stepping, 406 Newton iterations a point against 27 shorted. Its PMOS latch
+quad keeps "off": a shorted dummy's outer region adds its junction to DA, and the latch's
+drains are its slowest nodes.
 
 Wiring (as mos_row, "pins up"): the gates are contacted left of the diffusion and reach
 left on met1 to a met2 column of their net (GB outermost, GA next); the regions DA, S and
@@ -17,9 +24,12 @@ DB reach right on met1 to a met2 column of their net (S nearest, then DA, then D
 column takes one via1 at each of its net's fingers or regions, which joins them (DA to
 DA, S to S, gate to gate), and rises to the ring's top edge. Metal1 runs only
 horizontally between a contact and its column and met2 only vertically, so wires of two
-nets cross only between the two metals. Each dummy's gate contact and its outer region
-are one met1 block that runs on to the guard ring's side; the ring rises through a via on
-its top side, left of every column. One pin up per net: c.info["pins"].
+nets cross only between the two metals. "off": each dummy's gate contact and its outer
+region are one met1 block that runs on to the guard ring's side. "shorted": each dummy's
+gate contact reaches left on met1, as a real gate does to its column, on past every
+column to the guard ring's left side, and its outer region runs right to the DA column
+like the other DA regions. The ring rises through a via on its top side, left of every
+column. One pin up per net: c.info["pins"].
 """
 from __future__ import annotations
 
@@ -29,13 +39,15 @@ from .assemble import _guard_ring, column_pitch, land, stub_via
 from .base import Rules, check_params, device_layers, poly_contact, um
 from .mos import check_size, device_line, strip
 
-PAIR_PARAMS = {"device", "w", "l", "nets", "ring", "name"}
+PAIR_PARAMS = {"device", "w", "l", "nets", "ring", "name", "dummies"}
+DUMMIES = ("off", "shorted")
 NET_KEYS = ("ga", "gb", "da", "db", "s")
 DEFAULT_NETS = {"ga": "GA", "gb": "GB", "da": "DA", "db": "DB", "s": "S"}
 
-# the strip from the bottom: the net key of each source/drain region ("ring": the ring
-# net) and of each gate, and the device that each gate is
-REGIONS = ["ring", "da", "s", "db", "s", "da", "ring"]
+# the strip from the bottom: the net key of each source/drain region and of each gate
+# ("ring": the ring net; "out": the dummies' outer regions), and the device that each
+# gate is
+REGIONS = ["out", "da", "s", "db", "s", "da", "out"]
 GATES = ["ring", "ga", "gb", "gb", "ga", "ring"]
 FINGERS = ["MDUM1", "MA1", "MB1", "MB2", "MA2", "MDUM2"]
 GATE_COLUMNS = ["gb", "ga"]         # left of the diffusion, outermost first
@@ -80,7 +92,8 @@ def _nets(params: dict) -> tuple[dict[str, str], str]:
 
 def pair(kit: Kit, params: dict) -> Cell:
     """The pair. params: device (nmos or pmos), w and l of one finger (um), nets {ga, gb,
-    da, db, s} (default GA GB DA DB S), ring (the guard ring's net), name.
+    da, db, s} (default GA GB DA DB S), ring (the guard ring's net), name, dummies ("off",
+    the default: the dummies' outer regions on the ring net; "shorted": on DA).
     Ports: the five nets in that order, then the ring net; every one a pin up."""
     check_params(params, PAIR_PARAMS, "pair")
     dev = _device(kit, params.get("device", "nmos"))
@@ -94,6 +107,11 @@ def pair(kit: Kit, params: dict) -> Cell:
         raise ParamError(f"parameter w = {w * kit.dbu_um:g} um is too narrow for the source/drain "
                          f"contacts: at least {w_contact * kit.dbu_um:g} um on {kit.name}")
     nets, ring = _nets(params)
+    dummies = params.get("dummies", "off")
+    if dummies not in DUMMIES:
+        raise ParamError(f"parameter dummies = {dummies!r} must be one of {', '.join(DUMMIES)}")
+    out_key = "ring" if dummies == "off" else "da"
+    regions = [out_key if k == "out" else k for k in REGIONS]
     name = params.get("name", "pair")
     if not isinstance(name, str) or not name or any(ch.isspace() for ch in name):
         raise ParamError(f"parameter name = {name!r} must be a cell name (a word without spaces)")
@@ -110,7 +128,7 @@ def pair(kit: Kit, params: dict) -> Cell:
     gate_col = {k: i * cp for i, k in enumerate(GATE_COLUMNS)}
     x_contact_left = len(GATE_COLUMNS) * cp + R.met1_space
     x0 = snap_up(x_contact_left + contact_w + contact_x, g)
-    s = strip(c, R, x0, 0, w, [l] * len(GATES), [True] * len(REGIONS), contact_x,
+    s = strip(c, R, x0, 0, w, [l] * len(GATES), [True] * len(regions), contact_x,
               R.poly_past_diff)
     vias: dict[str, list[tuple[int, int]]] = {}    # net key -> via landings (x1, y1)
 
@@ -133,7 +151,7 @@ def pair(kit: Kit, params: dict) -> Cell:
     pads = s["pads"]
     xr = snap_up(x0 + w + R.met1_space, g)
     region_col = {k: xr + j * cp for j, k in enumerate(REGION_COLUMNS)}
-    for i, key in enumerate(REGIONS):
+    for i, key in enumerate(regions):
         if key == "ring":
             continue
         pad = pads[i]
@@ -148,17 +166,28 @@ def pair(kit: Kit, params: dict) -> Cell:
     rg = _guard_ring(c, R, dev)
     _latchup(kit, R, s["diff"], rg["inner"])
 
-    # each dummy: its gate contact and its outer region, one met1 block on to the ring's
-    # side (the gate contact's column past the region pad, the pad's width up to it)
     inner, t = rg["inner"], rg["width"]
-    for gi, ri, side_y in ((0, 0, inner[1] - t), (len(GATES) - 1, len(REGIONS) - 1, inner[3] + t)):
-        m1, pad = dummy_pads[gi], pads[ri]
-        if ri == 0:
-            c.rect("met1", m1[0], side_y, m1[2], m1[3])
-            c.rect("met1", m1[0], side_y, pad[2], pad[3])
-        else:
-            c.rect("met1", m1[0], m1[1], m1[2], side_y)
-            c.rect("met1", m1[0], pad[1], pad[2], side_y)
+    if dummies == "off":
+        # each dummy: its gate contact and its outer region, one met1 block on to the
+        # ring's side (the gate contact's column past the region pad, the pad's width up
+        # to it)
+        for gi, ri, side_y in ((0, 0, inner[1] - t),
+                               (len(GATES) - 1, len(regions) - 1, inner[3] + t)):
+            m1, pad = dummy_pads[gi], pads[ri]
+            if ri == 0:
+                c.rect("met1", m1[0], side_y, m1[2], m1[3])
+                c.rect("met1", m1[0], side_y, pad[2], pad[3])
+            else:
+                c.rect("met1", m1[0], m1[1], m1[2], side_y)
+                c.rect("met1", m1[0], pad[1], pad[2], side_y)
+    else:
+        # each dummy's gate: from its contact left on met1 at the gate's middle, past
+        # every column, into the guard ring's left side
+        for gi in (0, len(GATES) - 1):
+            m1 = dummy_pads[gi]
+            ya, yb = s["gates"][gi]
+            yc = snap_up((ya + yb - L) // 2, g)
+            c.rect("met1", inner[0] - t, yc, m1[2], yc + L)
 
     # the ring's pin: a via on its top side, left of every column
     y_top = rg["outer"][3]
@@ -184,17 +213,20 @@ def pair(kit: Kit, params: dict) -> Cell:
     # the device lines: finger i between regions i (source side) and i + 1, body on the ring
     lines = []
     for i, fname in enumerate(FINGERS):
-        ends = {REGIONS[i], REGIONS[i + 1]}
-        # a dummy's source on the ring, its drain the DA region it shares; a real
-        # finger's source on S, its drain the other region
-        sk = "ring" if GATES[i] == "ring" else "s"
-        (dk,) = ends - {sk}
+        ends = {regions[i], regions[i + 1]}
+        # a dummy's drain the DA region it shares, its source its outer region (the ring
+        # net, or DA when shorted); a real finger's source on S, its drain the other region
+        if GATES[i] == "ring":
+            dk, sk = "da", out_key
+        else:
+            sk = "s"
+            (dk,) = ends - {sk}
         d, gn, sn = net[dk], net[GATES[i]], net[sk]
         lines.append((fname, device_line(kit, fname, d, gn, sn, ring, dev, w, l)))
     lines.sort(key=lambda x: (x[0].startswith("MDUM"), x[0]))
     c.netlist = (f".subckt {c.name} {' '.join(c.port_order)}\n"
                  + "\n".join(ln for _, ln in lines) + "\n.ends\n")
-    c.info.update(w=w, l=l, device=dev.name, nets=dict(net), gates=s["gates"],
+    c.info.update(w=w, l=l, device=dev.name, nets=dict(net), gates=s["gates"], dummies=dummies,
                   fingers=list(FINGERS), ring=rg, diff=s["diff"])
     return c
 

@@ -187,8 +187,10 @@ def comp_parts(kit: Kit, params: dict) -> list:
     sz = {k: _size(params, k) for k in sorted(COMP_PARAMS - {"sizing", "name"})}
     name = params.get("name", "comp")
     p, lp = sz["pair"], sz["latch_pair"]
+    # the input quad's dummies shorted to PA (pair.py: with them off from PA, the dac
+    # benches' DC sweeps on the extracted trim fell back to gmin stepping on SKY130)
     pre = pair(kit, {"device": "nmos", "w": p["w"], "l": p["l"], "ring": "VSS",
-                     "name": f"{name}_pair",
+                     "name": f"{name}_pair", "dummies": "shorted",
                      "nets": {"ga": "OUTP", "gb": "OUTN", "da": "PA", "db": "PB", "s": "TAIL"}})
     latch = pair(kit, {"device": "pmos", "w": lp["w"], "l": lp["l"], "ring": "VDD",
                        "name": f"{name}_latch",

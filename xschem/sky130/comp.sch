@@ -12,11 +12,11 @@ the PMOS diode MBP, which MPT (four times MBP) copies into LT, the latch's tail:
 Preamplifier: the NMOS pair MA1/MA2 (gate OUTP, drain PA) and MB1/MB2 (gate OUTN,
 drain PB) into the PMOS load diodes MLA/MLB; gain gm(MA) / gm(MLA), about 8. It divides
 the latch's offset and hysteresis at the inputs and speeds the latch. MDUM1/MDUM2: the
-quad's dummy end fingers, off, on PA.
+quad's dummy end fingers, off, both regions on PA.
 Latch: the PMOS pair ML1A/ML1B (gate PA, drain XA) and ML2A/ML2B (gate PB, drain XB) from
 LT into the NMOS load diodes N3/N4; the cross devices N6 (gate XA, drain XB) and N7 (gate XB,
 drain XA), wider than N3/N4: positive feedback, and hysteresis from their width ratio.
-MLDUM1/MLDUM2: the latch quad's dummy end fingers, off, on XA.
+MLDUM1/MLDUM2: the latch quad's dummy end fingers, off, from XA to VDD.
 Output: N8 and N9 mirror N4 and N3; P10/P11 mirror N8's current into O1, against N9's;
 the inverter MIN/MIP drives CMP from O1.
 Sizes and their hand figures: designs/trim/sizing_sky130.toml, table [comp].} -400 -700 0 0 0.3 0.3 {}
@@ -222,7 +222,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 820 -30 3 0 {name=l41 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 780 0 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 30 1 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 30 1 0 {name=l43 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 820 0 2 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=MDUM2
 W=8
@@ -240,7 +240,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1020 -30 3 0 {name=l45 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 980 0 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 30 1 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 30 1 0 {name=l47 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 1020 0 2 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 200 0 0 {name=MLA
 W=1.4
