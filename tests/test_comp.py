@@ -18,10 +18,9 @@ WANT = {
     "MA1": ("PA", "OUTP", "TAIL", "VSS"), "MA2": ("PA", "OUTP", "TAIL", "VSS"),
     "MB1": ("PB", "OUTN", "TAIL", "VSS"), "MB2": ("PB", "OUTN", "TAIL", "VSS"),
     "MDUM1": ("PA", "VSS", "PA", "VSS"), "MDUM2": ("PA", "VSS", "PA", "VSS"),
-    # the latch's PMOS pair (the pair primitive's names in the latch's cell)
+    # the latch's PMOS pair, no dummies (the pair primitive's names in the latch's cell)
     "latch.MA1": ("XA", "PA", "LT", "VDD"), "latch.MA2": ("XA", "PA", "LT", "VDD"),
     "latch.MB1": ("XB", "PB", "LT", "VDD"), "latch.MB2": ("XB", "PB", "LT", "VDD"),
-    "latch.MDUM1": ("XA", "VDD", "VDD", "VDD"), "latch.MDUM2": ("XA", "VDD", "VDD", "VDD"),
     "MB": ("IB", "IB", "VSS", "VSS"), "MT1": ("TAIL", "IB", "VSS", "VSS"),
     "MT2": ("TAIL", "IB", "VSS", "VSS"), "MBN": ("PBIAS", "IB", "VSS", "VSS"),
     "N3": ("XA", "XA", "VSS", "VSS"), "N4": ("XB", "XB", "VSS", "VSS"),
@@ -78,7 +77,7 @@ def test_comp_holds_the_circuit_of_its_table(built):
     table = load_sizing(sizing_path(kitname))["comp"]
     size = {"MA1": "pair", "MB1": "pair", "MDUM1": "pair", "MB": "bias_diode", "MT1": "tail",
             "MBN": "pbias_n", "MBP": "pbias_p", "MPT": "latch_tail", "MLA": "pre_load",
-            "latch.MA1": "latch_pair", "latch.MDUM2": "latch_pair", "N3": "load",
+            "latch.MA1": "latch_pair", "latch.MB2": "latch_pair", "N3": "load",
             "N6": "cross", "N8": "out_n", "P10": "out_p", "MIN": "inv_n", "MIP": "inv_p"}
     for name, key in size.items():
         assert devs[name][5:7] == (table[key]["w"], table[key]["l"]), name

@@ -63,17 +63,18 @@ def test_pair_is_registered():
 
 
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
-@pytest.mark.parametrize("dummies", ["off", "shorted"])
-def test_the_netlist_holds_the_six_fingers(kit, device, dummies):
+@pytest.mark.parametrize("dummies", ["off", "shorted", "none"])
+def test_the_netlist_holds_the_fingers(kit, device, dummies):
     c = build(kit, device, dummies=dummies)
     ring = RING[device]
     out = ring if dummies == "off" else "DA"    # the dummies' outer regions
     d = devices(c)
     p = kit.instance_prefix
-    assert {k: v[:4] for k, v in d.items()} == {
-        f"{p}MA1": ("DA", "OUTP", "TAIL", ring), f"{p}MA2": ("DA", "OUTP", "TAIL", ring),
-        f"{p}MB1": ("DB", "OUTN", "TAIL", ring), f"{p}MB2": ("DB", "OUTN", "TAIL", ring),
-        f"{p}MDUM1": ("DA", ring, out, ring), f"{p}MDUM2": ("DA", ring, out, ring)}
+    want = {f"{p}MA1": ("DA", "OUTP", "TAIL", ring), f"{p}MA2": ("DA", "OUTP", "TAIL", ring),
+            f"{p}MB1": ("DB", "OUTN", "TAIL", ring), f"{p}MB2": ("DB", "OUTN", "TAIL", ring)}
+    if dummies != "none":
+        want |= {f"{p}MDUM1": ("DA", ring, out, ring), f"{p}MDUM2": ("DA", ring, out, ring)}
+    assert {k: v[:4] for k, v in d.items()} == want
     model = kit.device(device).model
     size = (f"W=6{kit.size_suffix}", f"L=4{kit.size_suffix}")
     assert all(v[4] == model and v[5:7] == size for v in d.values())
@@ -108,7 +109,7 @@ def test_default_nets(kit):
 
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
 @pytest.mark.parametrize("size", [0, 1], ids=["comparator", "smallest"])
-@pytest.mark.parametrize("dummies", ["off", "shorted"])
+@pytest.mark.parametrize("dummies", ["off", "shorted", "none"])
 def test_what_is_drawn_is_the_netlist_in_common_centroid(kit, device, size, dummies, tmp_path):
     """Read back from the GDS: six fingers on one diffusion whose nets (by the port labels)
     are the netlist's, dummies at both ends, A's centroid on B's within a grid step."""
@@ -116,7 +117,7 @@ def test_what_is_drawn_is_the_netlist_in_common_centroid(kit, device, size, dumm
     c = build(kit, device, w, l, dummies=dummies)
     drawn = read_back(c, tmp_path)
     ring = RING[device]
-    assert len(drawn.mos) == 6
+    assert len(drawn.mos) == (4 if dummies == "none" else 6)
     assert region(c, "diff").count() == 1 + (kit.layers["tap"] == kit.layers["diff"])
     got = sorted((drawn.names[m.gate], tuple(sorted(drawn.names[n] for n in m.sd)))
                  for m in drawn.mos)
@@ -124,7 +125,8 @@ def test_what_is_drawn_is_the_netlist_in_common_centroid(kit, device, size, dumm
     assert got == want
     assert all(m.device == device and m.w == kit.dbu(w) and m.l == kit.dbu(l) for m in drawn.mos)
     by_y = sorted(drawn.mos, key=lambda m: m.y)
-    assert [drawn.names[m.gate] for m in by_y] == [ring, "OUTP", "OUTN", "OUTN", "OUTP", ring]
+    ends = [] if dummies == "none" else [ring]
+    assert [drawn.names[m.gate] for m in by_y] == ends + ["OUTP", "OUTN", "OUTN", "OUTP"] + ends
 
     def centroid(net):
         ms = [m for m in drawn.mos if drawn.names[m.gate] == net]
@@ -164,7 +166,7 @@ def spaces(kit):
 
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
 @pytest.mark.parametrize("size", [0, 1], ids=["comparator", "smallest"])
-@pytest.mark.parametrize("dummies", ["off", "shorted"])
+@pytest.mark.parametrize("dummies", ["off", "shorted", "none"])
 def test_widths_spaces_and_via_enclosures_keep_the_rule_table(kit, device, size, dummies):
     """A cheap check by the rule table (not the kit's deck): no width or space under the
     table's value on any layer the pair draws, every via1 inside met1 and met2 by their
@@ -245,8 +247,8 @@ GOOD = {"device": "nmos", "w": 6, "l": 4, "nets": COMP, "ring": "VSS", "name": "
     ({"ring": None}, "parameter ring must name the guard ring's net"),
     ({"ring": ""}, "parameter ring = '' must name a net"),
     ({"name": "a b"}, "parameter name"),
-    ({"dummies": "tied"}, "parameter dummies = 'tied' must be one of off, shorted"),
-    ({"dummies": None}, "parameter dummies = None must be one of off, shorted"),
+    ({"dummies": "tied"}, "parameter dummies = 'tied' must be one of off, shorted, none"),
+    ({"dummies": None}, "parameter dummies = None must be one of off, shorted, none"),
     # a diffusion whose middle lies past the latch-up distance from its ring (LU.2)
     ({"w": 40, "l": 20}, "parameters w and l .* latch-up distance"),
 ])

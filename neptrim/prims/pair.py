@@ -11,12 +11,17 @@ third and fourth: with every gate at one pitch both sides have their centroid at
 middle of the strip. Each S region serves one A and one B finger. The dummies' gates sit
 on the ring net, which is also every body. Their outer regions ("out") sit on the ring
 net too (dummies = "off", the default), or on DA (dummies = "shorted": a dummy then has
-no drain-source voltage and draws no current). The comparator's NMOS input quad takes
-"shorted": with its dummies off from DA (about 1.2 V) to the ring, in the SKY130 kit's hsa
-mode every point of the dac benches' DC sweeps on the extracted trim failed Newton and fell
-back to gmin stepping, 406 Newton iterations a point against 27 shorted. Its PMOS latch
-quad keeps "off": a shorted dummy's outer region adds its junction to DA, and the latch's
-drains are its slowest nodes.
+no drain-source voltage and draws no current); dummies = "none" draws the four fingers
+alone, DA at both ends.
+
+The comparator's NMOS input quad takes "shorted": with its dummies off from DA (about
+1.2 V) to the ring, every point of the dac benches' DC sweeps on the extracted SKY130 trim
+failed Newton and fell back to gmin stepping in the kit's hsa mode, 406 Newton iterations
+a point against 27 shorted. Its PMOS latch quad takes "none": off (XA to VDD), its
+dummies did the same on SG13G2 (gmin stepping at 18 of the first 129 points of a dac_fine
+sample, 1 without them); shorted, their outer regions' junctions on XA slowed the latch
+past 1 us on SG13G2 (1.04 to 1.06 us at the corners, extracted). The latch's mismatch
+reaches the inputs divided by the preamplifier's gain of about 8.
 
 Wiring (as mos_row, "pins up"): the gates are contacted left of the diffusion and reach
 left on met1 to a met2 column of their net (GB outermost, GA next); the regions DA, S and
@@ -40,7 +45,7 @@ from .base import Rules, check_params, device_layers, poly_contact, um
 from .mos import check_size, device_line, strip
 
 PAIR_PARAMS = {"device", "w", "l", "nets", "ring", "name", "dummies"}
-DUMMIES = ("off", "shorted")
+DUMMIES = ("off", "shorted", "none")
 NET_KEYS = ("ga", "gb", "da", "db", "s")
 DEFAULT_NETS = {"ga": "GA", "gb": "GB", "da": "DA", "db": "DB", "s": "S"}
 
@@ -93,7 +98,8 @@ def _nets(params: dict) -> tuple[dict[str, str], str]:
 def pair(kit: Kit, params: dict) -> Cell:
     """The pair. params: device (nmos or pmos), w and l of one finger (um), nets {ga, gb,
     da, db, s} (default GA GB DA DB S), ring (the guard ring's net), name, dummies ("off",
-    the default: the dummies' outer regions on the ring net; "shorted": on DA).
+    the default: the dummies' outer regions on the ring net; "shorted": on DA; "none": no
+    dummies).
     Ports: the five nets in that order, then the ring net; every one a pin up."""
     check_params(params, PAIR_PARAMS, "pair")
     dev = _device(kit, params.get("device", "nmos"))
@@ -111,7 +117,11 @@ def pair(kit: Kit, params: dict) -> Cell:
     if dummies not in DUMMIES:
         raise ParamError(f"parameter dummies = {dummies!r} must be one of {', '.join(DUMMIES)}")
     out_key = "ring" if dummies == "off" else "da"
-    regions = [out_key if k == "out" else k for k in REGIONS]
+    if dummies == "none":
+        gates, fingers, regions = GATES[1:-1], FINGERS[1:-1], REGIONS[1:-1]
+    else:
+        gates, fingers = GATES, FINGERS
+        regions = [out_key if k == "out" else k for k in REGIONS]
     name = params.get("name", "pair")
     if not isinstance(name, str) or not name or any(ch.isspace() for ch in name):
         raise ParamError(f"parameter name = {name!r} must be a cell name (a word without spaces)")
@@ -128,7 +138,7 @@ def pair(kit: Kit, params: dict) -> Cell:
     gate_col = {k: i * cp for i, k in enumerate(GATE_COLUMNS)}
     x_contact_left = len(GATE_COLUMNS) * cp + R.met1_space
     x0 = snap_up(x_contact_left + contact_w + contact_x, g)
-    s = strip(c, R, x0, 0, w, [l] * len(GATES), [True] * len(regions), contact_x,
+    s = strip(c, R, x0, 0, w, [l] * len(gates), [True] * len(regions), contact_x,
               R.poly_past_diff)
     vias: dict[str, list[tuple[int, int]]] = {}    # net key -> via landings (x1, y1)
 
@@ -136,7 +146,7 @@ def pair(kit: Kit, params: dict) -> Cell:
     dummy_pads = {}
     for i, (ya, yb) in enumerate(s["gates"]):
         m1, _, _ = poly_contact(c, R, x0 - contact_x, ya, yb, max_span=4 * R.cut_width)
-        key = GATES[i]
+        key = gates[i]
         if key == "ring":
             dummy_pads[i] = m1
             continue
@@ -172,7 +182,7 @@ def pair(kit: Kit, params: dict) -> Cell:
         # ring's side (the gate contact's column past the region pad, the pad's width up
         # to it)
         for gi, ri, side_y in ((0, 0, inner[1] - t),
-                               (len(GATES) - 1, len(regions) - 1, inner[3] + t)):
+                               (len(gates) - 1, len(regions) - 1, inner[3] + t)):
             m1, pad = dummy_pads[gi], pads[ri]
             if ri == 0:
                 c.rect("met1", m1[0], side_y, m1[2], m1[3])
@@ -180,10 +190,10 @@ def pair(kit: Kit, params: dict) -> Cell:
             else:
                 c.rect("met1", m1[0], m1[1], m1[2], side_y)
                 c.rect("met1", m1[0], pad[1], pad[2], side_y)
-    else:
+    elif dummies == "shorted":
         # each dummy's gate: from its contact left on met1 at the gate's middle, past
         # every column, into the guard ring's left side
-        for gi in (0, len(GATES) - 1):
+        for gi in (0, len(gates) - 1):
             m1 = dummy_pads[gi]
             ya, yb = s["gates"][gi]
             yc = snap_up((ya + yb - L) // 2, g)
@@ -212,22 +222,22 @@ def pair(kit: Kit, params: dict) -> Cell:
 
     # the device lines: finger i between regions i (source side) and i + 1, body on the ring
     lines = []
-    for i, fname in enumerate(FINGERS):
+    for i, fname in enumerate(fingers):
         ends = {regions[i], regions[i + 1]}
         # a dummy's drain the DA region it shares, its source its outer region (the ring
         # net, or DA when shorted); a real finger's source on S, its drain the other region
-        if GATES[i] == "ring":
+        if gates[i] == "ring":
             dk, sk = "da", out_key
         else:
             sk = "s"
             (dk,) = ends - {sk}
-        d, gn, sn = net[dk], net[GATES[i]], net[sk]
+        d, gn, sn = net[dk], net[gates[i]], net[sk]
         lines.append((fname, device_line(kit, fname, d, gn, sn, ring, dev, w, l)))
     lines.sort(key=lambda x: (x[0].startswith("MDUM"), x[0]))
     c.netlist = (f".subckt {c.name} {' '.join(c.port_order)}\n"
                  + "\n".join(ln for _, ln in lines) + "\n.ends\n")
     c.info.update(w=w, l=l, device=dev.name, nets=dict(net), gates=s["gates"], dummies=dummies,
-                  fingers=list(FINGERS), ring=rg, diff=s["diff"])
+                  fingers=list(fingers), ring=rg, diff=s["diff"])
     return c
 
 

@@ -178,8 +178,8 @@ def _size(params: dict, key: str) -> dict:
 
 def comp_parts(kit: Kit, params: dict) -> list:
     """The hysteresis comparator's parts: an NMOS row for the bias (diode MB, the preamp's
-    tail MT1 and MT2, the PMOS bias's sink MBN), the preamp's input pair and the latch's
-    PMOS pair (each an ABBA quad with dummy ends in its guard ring), the PMOS row (the
+    tail MT1 and MT2, the PMOS bias's sink MBN), the preamp's input pair (an ABBA quad with
+    dummy ends) and the latch's PMOS pair (an ABBA quad), each in its guard ring, the PMOS row (the
     bias diode MBP, the preamp's load diodes MLA and MLB, the latch's tail MPT, the output
     mirror P10 and P11, the inverter's MIP) and an NMOS row for the latch (loads N3 and
     N4, cross devices N6 and N7, the output devices N8 and N9, the inverter's MIN)."""
@@ -187,13 +187,14 @@ def comp_parts(kit: Kit, params: dict) -> list:
     sz = {k: _size(params, k) for k in sorted(COMP_PARAMS - {"sizing", "name"})}
     name = params.get("name", "comp")
     p, lp = sz["pair"], sz["latch_pair"]
-    # the input quad's dummies shorted to PA (pair.py: with them off from PA, the dac
-    # benches' DC sweeps on the extracted trim fell back to gmin stepping on SKY130)
+    # the input quad's dummies shorted to PA, the latch's quad without dummies (pair.py:
+    # dummies off made the dac benches' DC sweeps on the extracted trim fall back to gmin
+    # stepping; shorted ones on XA slowed the latch)
     pre = pair(kit, {"device": "nmos", "w": p["w"], "l": p["l"], "ring": "VSS",
                      "name": f"{name}_pair", "dummies": "shorted",
                      "nets": {"ga": "OUTP", "gb": "OUTN", "da": "PA", "db": "PB", "s": "TAIL"}})
     latch = pair(kit, {"device": "pmos", "w": lp["w"], "l": lp["l"], "ring": "VDD",
-                       "name": f"{name}_latch",
+                       "name": f"{name}_latch", "dummies": "none",
                        "nets": {"ga": "PA", "gb": "PB", "da": "XA", "db": "XB", "s": "LT"}})
 
     def dev(n, key, gate, lower, upper):

@@ -8,7 +8,7 @@ E {}
 T {comp: continuous-time comparator, 3.3 V sg13_hv_nmos/pmos. CMP = 1 when V(OUTP) > V(OUTN).
 Bias: IB (1.25 uA in, from bias's PMOS branch MPC) into the diode MB; the tail MT1/MT2
 (each MB's size) sinks 2.5 uA from the preamplifier; MBN (half MB) draws 0.625 uA from
-the PMOS diode MBP, which MPT (five times MBP) copies into LT, the latch's tail: 3.1 uA.
+the PMOS diode MBP, which MPT (5.5 times MBP) copies into LT, the latch's tail: 3.4 uA.
 Preamplifier: the NMOS pair MA1/MA2 (gate OUTP, drain PA) and MB1/MB2 (gate OUTN,
 drain PB) into the PMOS load diodes MLA/MLB; gain gm(MA) / gm(MLA), about 8. It divides
 the latch's offset and hysteresis at the inputs and speeds the latch. MDUM1/MDUM2: the
@@ -16,7 +16,7 @@ quad's dummy end fingers, off, both regions on PA.
 Latch: the PMOS pair ML1A/ML1B (gate PA, drain XA) and ML2A/ML2B (gate PB, drain XB) from
 LT into the NMOS load diodes N3/N4; the cross devices N6 (gate XA, drain XB) and N7 (gate XB,
 drain XA), wider than N3/N4: positive feedback, and hysteresis from their width ratio.
-MLDUM1/MLDUM2: the latch quad's dummy end fingers, off, from XA to VDD.
+The latch quad has no dummy fingers (pair.py: dummies = none).
 Output: N8 and N9 mirror N4 and N3; P10/P11 mirror N8's current into O1, against N9's;
 the inverter MIN/MIP drives CMP from O1.
 Sizes and their hand figures: designs/trim/sizing_sg13g2.toml, table [comp].} -400 -700 0 0 0.3 0.3 {}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 820 -230 3 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -200 2 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MPT
 l=10u
-w=10u
+w=11u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -242,30 +242,6 @@ C {lab_pin.sym} 1020 230 1 0 {name=l69 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 980 200 0 0 {name=l70 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1020 170 3 0 {name=l71 sig_type=std_logic lab=LT}
 C {lab_pin.sym} 1020 200 2 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MLDUM1
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 430 1 0 {name=l73 sig_type=std_logic lab=XA}
-C {lab_pin.sym} -20 400 0 0 {name=l74 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 370 3 0 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 400 2 0 {name=l76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 400 0 0 {name=MLDUM2
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 430 1 0 {name=l77 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 180 400 0 0 {name=l78 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 370 3 0 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 400 2 0 {name=l80 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=N3
 l=4u
 w=0.5u

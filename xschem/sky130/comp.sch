@@ -16,7 +16,7 @@ quad's dummy end fingers, off, both regions on PA.
 Latch: the PMOS pair ML1A/ML1B (gate PA, drain XA) and ML2A/ML2B (gate PB, drain XB) from
 LT into the NMOS load diodes N3/N4; the cross devices N6 (gate XA, drain XB) and N7 (gate XB,
 drain XA), wider than N3/N4: positive feedback, and hysteresis from their width ratio.
-MLDUM1/MLDUM2: the latch quad's dummy end fingers, off, from XA to VDD.
+The latch quad has no dummy fingers (pair.py: dummies = none).
 Output: N8 and N9 mirror N4 and N3; P10/P11 mirror N8's current into O1, against N9's;
 the inverter MIN/MIP drives CMP from O1.
 Sizes and their hand figures: designs/trim/sizing_sky130.toml, table [comp].} -400 -700 0 0 0.3 0.3 {}
@@ -350,42 +350,6 @@ C {lab_pin.sym} 1020 230 1 0 {name=l69 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 980 200 0 0 {name=l70 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1020 170 3 0 {name=l71 sig_type=std_logic lab=LT}
 C {lab_pin.sym} 1020 200 2 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MLDUM1
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 20 430 1 0 {name=l73 sig_type=std_logic lab=XA}
-C {lab_pin.sym} -20 400 0 0 {name=l74 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 370 3 0 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 400 2 0 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 400 0 0 {name=MLDUM2
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 220 430 1 0 {name=l77 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 180 400 0 0 {name=l78 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 370 3 0 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 400 2 0 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 400 0 0 {name=N3
 W=0.5
 L=4
