@@ -14,14 +14,11 @@ net too (dummies = "off", the default), or on DA (dummies = "shorted": a dummy t
 no drain-source voltage and draws no current); dummies = "none" draws the four fingers
 alone, DA at both ends.
 
-The comparator's NMOS input quad takes "shorted": with its dummies off from DA (about
-1.2 V) to the ring, every point of the dac benches' DC sweeps on the extracted SKY130 trim
-failed Newton and fell back to gmin stepping in the kit's hsa mode, 406 Newton iterations
-a point against 27 shorted. Its PMOS latch quad takes "none": off (XA to VDD), its
-dummies did the same on SG13G2 (gmin stepping at 18 of the first 129 points of a dac_fine
-sample, 1 without them); shorted, their outer regions' junctions on XA slowed the latch
-past 1 us on SG13G2 (1.04 to 1.06 us at the corners, extracted). The latch's mismatch
-reaches the inputs divided by the preamplifier's gain of about 8.
+Dummies off from DA to the ring sit in their off state with the whole of DA's potential
+across them; on the extracted trim that made the dac benches' DC sweeps fail Newton and
+fall back to gmin stepping at most points. The comparator's input quad takes "shorted"
+and its latch quad "none" (shorted dummies' outer regions would load the latch's drains);
+the runs are in the sizing tables' [comp] notes.
 
 Wiring (as mos_row, "pins up"): the gates are contacted left of the diffusion and reach
 left on met1 to a met2 column of their net (GB outermost, GA next); the regions DA, S and
