@@ -48,8 +48,8 @@ the fine DAC", T-6 and T-7 come with the supply and sar benches.
      - the comparator is built (issue "comparator"; "Comparator: drawn, extracted and
        measured"): its inverter has l = 2 um, and the comp bench reads the settled
        current in four states (below, inside from each side, above its band): 7.66 uA
-       (SKY130) and 8.76 uA (SG13G2) at most at 3.6 V, ``signoff sim ... comp`` at
-       083bab4. The supply bench is not built yet (``trim_KIT:spec:supply_current`` open)
+       (SKY130) and 9.19 uA (SG13G2) at most at 3.6 V, ``signoff sim ... comp`` on
+       c1fcb8b's design. The supply bench is not built yet (``trim_KIT:spec:supply_current`` open)
    * - DR-2
      - CI would not end within its time; runs must be short. About 300 runs a kit at the
        first budget (sar 15 s) is about 68 CPU-min a kit, about 136 for both, before DRC,

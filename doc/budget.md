@@ -186,17 +186,17 @@ row's 50,000: the floorplan of step 6 is where the rest is won back;
 
 ## Areas after the comparator (2026-12-24)
 
-`signoff run`'s area figures (`comp.area_um2`, `trim.area_um2`) at 083bab4, both kits:
+`signoff run`'s area figures (`comp.area_um2`, `trim.area_um2`) for c1fcb8b's design, both kits:
 
 | cell | SKY130 | SG13G2 | budget (architecture section 1) |
 |---|---|---|---|
-| comp (30 MOS in five parts: the bias's NMOS row, the preamp's quad, the PMOS row, the latch's quad, the latch's NMOS row) | 5,064 um2 | 5,862 um2 | comp <= 3,000 um2: over |
+| comp (28 MOS in five parts: the bias's NMOS row, the preamp's quad, the PMOS row, the latch's quad, the latch's NMOS row) | 5,064 um2 | 5,908 um2 | comp <= 3,000 um2: over |
 | bias (with MPC, the comparator's branch) | 8,932 um2 | 9,873 um2 | (in top <= 32,000 with the rest) |
-| trim (bias, cdac, fdac and comp side by side) | 94,836 um2 | 120,992 um2 | stretch row: <= 50,000 um2; the plan: top <= 32,000 |
+| trim (bias, cdac, fdac and comp side by side) | 94,836 um2 | 121,170 um2 | stretch row: <= 50,000 um2; the plan: top <= 32,000 |
 
 The comparator adds its width to the channel: the top grew from 73,139 to 94,836 um2
-(SKY130) and from 95,956 to 120,992 um2 (SG13G2). The extracted top holds 634 MOS
-(SKY130) and 718 (SG13G2), against the 650 of section 5 with the comparator.
+(SKY130) and from 95,956 to 121,170 um2 (SG13G2). The extracted top holds 632 MOS
+(SKY130) and 716 (SG13G2), against the 650 of section 5 with the comparator.
 
 # CI time budget: SKY130 ngspice stand-in (DR-2)
 
