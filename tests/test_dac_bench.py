@@ -174,9 +174,11 @@ def test_fine_deck_on_an_ideal_trim(decks, kit, tmp_path, capsys):
     ends = [s.split() for s in (tmp_path / "dac_ends.txt").read_text().splitlines()]
     assert ends[0] == ["coarse_code", "i(vop)", "i(von)"]
     assert [float(e[0]) for e in ends[1:]] == [0, 63]
-    # a deck with .options rshunt (SG13G2's) leaks V(OUTP) / rshunt through VOP as well
+    # a deck with .options rshunt (SG13G2's) leaks V(OUTP) / rshunt through VOP as well;
+    # VOP holds OUTP at VCM less its value
     m = re.search(r"^\.options rshunt=(\S+)", decks[kit, "dac_fine_tb"], re.M)
-    leak = VDD / 2 / float(m.group(1)) if m else 0.0
+    vop = float(re.search(r"^VOP VCM OUTP (\S+)$", decks[kit, "dac_fine_tb"], re.M).group(1))
+    leak = (VDD / 2 - vop) / float(m.group(1)) if m else 0.0
     assert [float(e[1]) for e in ends[1:]] == pytest.approx([leak, 63 * IU + leak], abs=1e-14)
     v = values(["measure", "dac", "--fine", str(tmp_path / "dac_fine.txt"),
                 "--ends", str(tmp_path / "dac_ends.txt")], capsys)
@@ -187,3 +189,16 @@ def test_fine_deck_on_an_ideal_trim(decks, kit, tmp_path, capsys):
     assert v["fine_min_step_na"] == pytest.approx(FU * 1e9, rel=1e-4)
     assert v["fine_fs_coarse_lsb"] == pytest.approx(255 * FU / IU, rel=1e-5)
     assert v["fine_msb_step_lsb"] == pytest.approx(1, abs=1e-4)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("bench", ["dac_coarse_tb", "dac_fine_tb"])
+def test_the_outputs_hold_the_comparator_out_of_its_band(decks, kit, bench):
+    """OUTP and OUTN sit 10 mV either side of VCM: the comparator inside trim is held in
+    one state, far past its trip points (a few mV), with the common mode at VCM."""
+    deck = decks[kit, bench]
+    vop = float(re.search(r"^VOP VCM OUTP (\S+)$", deck, re.M).group(1))
+    von = float(re.search(r"^VON VCM OUTN (\S+)$", deck, re.M).group(1))
+    # V(OUTP) = VCM - vop, V(OUTN) = VCM - von
+    assert (-vop) - (-von) == pytest.approx(0.02)
+    assert vop + von == pytest.approx(0.0)

@@ -6,7 +6,9 @@ V {}
 S {}
 E {}
 T {dac_coarse bench: the static transfer of trim's coarse DAC.
-OUTP and OUTN held at VCM = vdd/2 by 0 V sources (VOP, VON); IREF from an ideal 1 uA source.
+OUTP and OUTN held 10 mV above and below VCM = vdd/2 (VOP, VON), which sets the comparator
+inside trim in one state: at OUTP = OUTN it sits at its balance, and the DC sweeps fell back
+to gmin stepping at most points (SG13G2, ff); IREF from an ideal 1 uA source.
 One DC sweep of VCODE, 0..63 in steps of 0.5, which the bit sources decode, ramping each bit
 between codes, so that each point starts near the last: the coarse code, with the fine bits
 tied to VSS (F = 0). The measurement (python3 -m neptrim measure dac --coarse) reads
@@ -23,10 +25,10 @@ C {lab_pin.sym} -300 330 1 0 {name=l17 sig_type=std_logic lab=IREF}
 C {vsource.sym} -200 300 0 0 {name=VCM value='vdd/2'}
 C {lab_pin.sym} -200 270 3 0 {name=l18 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} -200 330 1 0 {name=l19 sig_type=std_logic lab=GND}
-C {vsource.sym} -100 300 0 0 {name=VOP value=0}
+C {vsource.sym} -100 300 0 0 {name=VOP value=-0.01}
 C {lab_pin.sym} -100 270 3 0 {name=l20 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} -100 330 1 0 {name=l21 sig_type=std_logic lab=OUTP}
-C {vsource.sym} 0 300 0 0 {name=VON value=0}
+C {vsource.sym} 0 300 0 0 {name=VON value=0.01}
 C {lab_pin.sym} 0 270 3 0 {name=l22 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 0 330 1 0 {name=l23 sig_type=std_logic lab=OUTN}
 C {vsource.sym} 100 300 0 0 {name=VCODE value=0}

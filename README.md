@@ -86,7 +86,8 @@ One run folder per cell: `build/lvs_klayout/CELL/` (`verdict.txt`, the deck's lo
 | `dac_fine` | `xschem/KIT/dac_fine_tb.sch` | F = 0..255 with the coarse code at 0, then the coarse code 63 with F = 0 | `dac_fine.txt`, `dac_ends.txt` (coarse codes 0 and 63) | `python3 -m neptrim measure dac --fine FILE --ends FILE` |
 | `comp` | `xschem/KIT/comp_tb.sch` (on the extracted `comp`) | V(OUTP) - V(OUTN) about VCM: a slow transient sweep -12 to +12 mV and back, a ramp 30 times as fast, then steps 1 mV past each trip point | nothing | its control block prints `offset_mv`, `hysteresis_mv`, `hysteresis_ramp_mv`, `delay_us` (and each edge's), `idd_ua` |
 
-Both decks hold OUTP and OUTN at VCM = vdd/2 by 0 V sources, feed IREF from an ideal 1 uA
+Both decks hold OUTP and OUTN 10 mV above and below VCM = vdd/2 (VOP, VON), so that the
+comparator inside trim rests in one state and not at its balance, feed IREF from an ideal 1 uA
 source and set `.options reltol=1e-6 vntol=1e-9 abstol=1e-15`; each walks its codes in one
 DC sweep of a code-decoding source whose bits ramp between codes (SG13G2's decks take two
 points a code, so that each point starts near the last, and the KLU solver).

@@ -24,7 +24,7 @@ that order so that the latch's and the preamp's nodes join neighbours only.
 
 The first comparator drawn this issue was the pair straight into cross-coupled PMOS loads
 (M3, M4 diodes, M6, M7 cross devices, then the same output stage). Its hysteresis and
-offset met their targets, but on the extracted cell CMP settled 3.0 to 3.2 us (SKY130)
+offset were near their targets at tt, but on the extracted cell CMP settled 3.0 to 3.2 us (SKY130)
 and 3.7 us (SG13G2) after a step to 1 mV past a trip point (`signoff sim ... comp`, tt;
 that circuit was not committed), against 1 us: near a trip point the latch's nodes must
 swing about 0.8 V on the pair's current difference alone. With the preamplifier the
@@ -51,6 +51,19 @@ stepping at 18 of its first 129 points (a mismatch sample, 1 with them taken out
 extracted netlist), and shorted their outer regions' junctions on XA slowed CMP to 1.04
 to 1.06 us on SG13G2 (corners, extracted). The latch's mismatch reaches the inputs divided
 by the preamplifier's gain.
+
+### The dac benches hold the comparator out of its band
+
+The architecture's dac benches hold OUTP and OUTN at VCM. With the comparator inside
+trim that puts it at its balance, between its two states, and the DC sweeps of the codes
+fell back to gmin stepping: SG13G2's dac_fine at ff_3v6_85 at each of its first 65 points
+(6 with the comparator taken out of the extracted netlist, 9 with OUTP and OUTN 10 mV
+either side of VCM), 1,144 CPU-seconds for the run in the clean-clone CI at c1fcb8b, which
+was stopped for it. The decks now hold OUTP at VCM + 10 mV and OUTN at VCM - 10 mV, far
+past the comparator's trip points. The figures move by a few parts in ten thousand
+(`signoff sim` at tt: SG13G2's least fine step 1.7854 to 1.7861 nA and its full scale
+2.5053 coarse LSB both times; SKY130's full scale 2.516 both times, its least step
+2.3414 to 2.3413 nA). `tests/test_dac_bench.py` holds the decks to the 20 mV.
 
 ## Trip points: slow transient sweeps, not ngspice's DC sweep
 
@@ -145,3 +158,5 @@ Areas as signoff prints them (`comp.area_um2`, `trim.area_um2`), c1fcb8b's desig
   the 10 uA target.
 - The input quad's dummies are shorted and the latch quad has none (above): dummies off
   from a drain node to the rail stalled the dac benches' DC sweeps.
+- The dac benches hold OUTP and OUTN 10 mV either side of VCM, not at VCM as the
+  architecture's bench section writes (above).
