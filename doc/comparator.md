@@ -58,8 +58,8 @@ The architecture's dac benches hold OUTP and OUTN at VCM. With the comparator in
 trim that puts it at its balance, between its two states, and the DC sweeps of the codes
 fell back to gmin stepping: SG13G2's dac_fine at ff_3v6_85 at each of its first 65 points
 (6 with the comparator taken out of the extracted netlist, 9 with OUTP and OUTN 10 mV
-either side of VCM), 1,144 CPU-seconds for the run in the clean-clone CI at c1fcb8b, which
-was stopped for it. The decks now hold OUTP at VCM + 10 mV and OUTN at VCM - 10 mV, far
+either side of VCM); in the clean-clone CI at c1fcb8b that run had taken 1,144 CPU-seconds
+and was still running when the CI was stopped for it. The decks now hold OUTP at VCM + 10 mV and OUTN at VCM - 10 mV, far
 past the comparator's trip points. The figures move by a few parts in ten thousand
 (`signoff sim` at tt: SG13G2's least fine step 1.7854 to 1.7861 nA and its full scale
 2.5053 coarse LSB both times; SKY130's full scale 2.516 both times, its least step
