@@ -67,12 +67,12 @@ libraries); SKY130 in ngspice's hsa mode as signoff runs it, SG13G2 with the kit
 | spec, dac_fine (3 corners, 40 samples) | 43 | 29.7 / 31.4 | 22.4 | 43 | 96.1 / 114.6 | 81.2 |
 | faults, thermo_unit_half (dac_coarse, 40 samples) | 40 | 6.0 | 4.0 | 40 | 15.8 | 10.5 |
 | faults, fine_msb_half (dac_fine, 3 corners) | 3 | 29.7 | 1.5 | 3 | 96.1 | 4.8 |
-| spec, comp (3 corners, the 3 again at 3.6 V, 40 samples; the comparator's issue) | 46 | 3.8 / 3.8 | 2.9 | 46 | 8.2 / 6.5 | 5.6 |
-| simulation, sum | 175 | | 35.1 | 175 | | 113.6 |
+| spec, comp (3 corners, the 3 again at 3.6 V, 40 samples; the comparator's issue) | 46 | 3.8 / 3.8 | 2.9 | 46 | 8.2 / 6.5 | 5.2 |
+| simulation, sum | 175 | | 35.1 | 175 | | 113.2 |
 
 The comp rows' seconds: the decks of `signoff sim signoff/trim_KIT.toml comp` on
 c1fcb8b's design, tt and sample 1, run once each on an idle machine as above. Idle-machine
-seconds, summed: 149 CPU-minutes of simulation over both kits (140 before the
+seconds, summed: 148 CPU-minutes of simulation over both kits (140 before the
 comparator). CI's own
 count, 287 CPU-minutes, is about twice that: with all 8 of the machine's processors busy
 each run takes about twice its idle time (SG13G2's dac_coarse took 33 to 36 s in CI
