@@ -6,6 +6,7 @@
 #   make check-arrays    the array check on the built cells: guard rings and dummies
 #   make lvs-klayout     SG13G2 cells against their schematics, the kit's KLayout LVS deck
 #   make crossings KIT=sky130 BENCH=comp   a bench at the crossings of the ranges, once
+#   make cost KIT=sky130 the Newton iterations of every bench run of the last signoff run
 KIT ?= sky130
 PYTHON ?= python3
 CELLS_sky130 := cs_unit cs_array inv nand2 nor2 bias cdac ladder fdac comp trim
@@ -21,7 +22,7 @@ BENCHES := dac_coarse_tb dac_fine_tb comp_tb
 BENCH_DIR := build/benches/$(KIT)
 DECKS := $(foreach b,$(BENCHES),$(BENCH_DIR)/$(b).spice)
 
-.PHONY: default all layouts netlists signoff check-arrays test sizing standin-timing clean lvs-klayout crossings
+.PHONY: default all layouts netlists signoff check-arrays test sizing standin-timing clean lvs-klayout crossings cost
 default: all
 all: layouts netlists signoff
 
@@ -62,6 +63,12 @@ lvs-klayout:
 
 test:
 	$(PYTHON) -m pytest -q -rxX tests
+
+# the run cost of the last signoff run of $(KIT) (neptrim/cost.py): per stage and bench the
+# runs, Newton iterations, steppings, and the runs over the budgets of architecture section 5
+# (designs/trim/run_budget.toml)
+cost:
+	$(PYTHON) -m neptrim cost build/signoff/trim_$(KIT)
 
 # Outside CI: one bench at the crossings of the specification's ranges (ss at -40 C and
 # 3.6 V, ff at 85 C and 3.0 V, the kit's sf and fs at 27 C and 3.3 V) on the extracted

@@ -2,6 +2,7 @@
 python -m neptrim check arrays --kit KIT --config TABLE GDS...
 python -m neptrim measure dac --coarse FILE
 python -m neptrim measure dac --fine FILE --ends FILE
+python -m neptrim cost RUN_FOLDER [--kit KIT]
 
 build writes DIR/NAME.gds and DIR/NAME.spice. Any error (unknown kit, garbled rule table,
 unknown cell or parameter, a size off the grid or below the kit's minimum) is printed,
@@ -19,6 +20,12 @@ scale; --fine with --ends, the dac_fine bench's sweep (dac_fine.txt) and its coa
 code, the fine LSB, the fine full scale in coarse LSBs and the 127 to 128 step. Either
 --coarse alone, or --fine and --ends together. A file missing or garbled prints no value,
 a message on stderr, and exits with status 2, as does a wrong set of options.
+
+cost (neptrim/cost.py) reads every bench run log of a signoff run folder
+(build/signoff/trim_KIT), spec and faults, and prints per stage and bench the runs, the
+Newton iterations (sum, largest run and its point), the gmin and source steppings and the
+budget of architecture section 5, then each flagged run; exit 1 when a run is flagged, 2
+when a log, the budget table or the folder cannot be read.
 """
 from __future__ import annotations
 
@@ -117,7 +124,13 @@ def main(argv: list[str] | None = None) -> int:
                    help="the dac_fine bench's fine sweep (dac_fine.txt); needs --ends")
     d.add_argument("--ends", type=Path, metavar="FILE",
                    help="the dac_fine bench's coarse codes 0 and 63 (dac_ends.txt); needs --fine")
+    co = sub.add_parser("cost", help="Newton iterations of every bench run of a signoff run")
+    co.add_argument("folder", type=Path, help="the signoff run's folder (build/signoff/trim_KIT)")
+    co.add_argument("--kit", help="the kit whose budgets apply (default: from the folder's name)")
     args = ap.parse_args(argv)
+    if args.cmd == "cost":
+        from . import cost
+        return cost.run_cost(args.folder, args.kit)
     if args.cmd == "measure":
         given = [o for o in ("coarse", "fine", "ends") if getattr(args, o) is not None]
         if given not in (["coarse"], ["fine", "ends"]):

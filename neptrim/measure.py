@@ -15,10 +15,13 @@ which ngspice 45 writes as a header line of vector names (the scale's, e.g. `coa
 then `i(vop)` and `i(von)`) and one row per code: the code and the two currents in A, each
 as `%.8e`. i(vop) is the current that the DAC sinks from OUTP.
 
-Each file must hold that header, exactly one row of three finite numbers per code, and
-its codes in order (within 1e-6): dac_coarse.txt 0, 1, ..., 63; dac_fine.txt 0, 1, ...,
-255; dac_ends.txt 0, then 63. Of the coarse sweep's I(OUTP), N = 64 codes, it measures,
-with the LSB as the endpoint average:
+The decks walk their codes in Gray order, one bit a point (architecture section 5), and
+write each point's code as read back from the code pins, so the rows come in the order
+walked. Each file must hold that header and exactly one row of three finite numbers per
+code, each code a whole number (within 1e-6) of the sweep's, none missing and none
+repeated: dac_coarse.txt 0..63; dac_fine.txt 0..255; dac_ends.txt 0 and 63. The rows are
+sorted by code before anything is measured. Of the coarse sweep's I(OUTP), N = 64 codes,
+it measures, with the LSB as the endpoint average:
 
     LSB   = (I(N-1) - I(0)) / (N-1)          coarse_lsb_na
     FS    = I(N-1) - I(0)                    coarse_fs_ua
@@ -126,12 +129,20 @@ def read_sweep(path: Path, part: Part) -> list[float]:
     if len(rows) != len(part.codes):
         raise MeasureError(f"{path}: {len(rows)} points, expected {len(part.codes)} "
                            f"({part.runs()})")
-    for n, (row, code) in enumerate(zip(rows, part.codes), start=2):
-        if abs(row[0] - code) > CODE_TOL:
-            raise MeasureError(f"{path}: line {n}: code {row[0]:.8g} where {code} is expected "
-                               f"({part.runs()}, in that order)")
+    line_of = {}    # code: the line it was read on
+    for n, row in enumerate(rows, start=2):
+        code = round(row[0])
+        if abs(row[0] - code) > CODE_TOL or code not in part.codes:
+            raise MeasureError(f"{path}: line {n}: code {row[0]:.8g} is not one of the sweep's "
+                               f"({part.runs()})")
+        if code in line_of:
+            raise MeasureError(f"{path}: line {n}: code {code} repeated (first on line "
+                               f"{line_of[code]})")
+        line_of[code] = n
+    # as many rows as codes, each a code of the sweep and none twice: none is missing
     col = 1 + part.vectors.index(part.output)
-    return [row[col] for row in rows]
+    by_code = {round(row[0]): row[col] for row in rows}
+    return [by_code[code] for code in part.codes]
 
 
 def full_scale(path: Path, part: Part, current: list[float]) -> float:

@@ -2,11 +2,14 @@
 scripts/netlist_xschem.sh as make does, run in ngspice without the kit:
 
 - their code sources alone over the bench's sweep, 16 points a code, read at the pins of
-  the DUT line: dac_coarse at every whole code 0..63 gives C = code, F = 0; dac_fine at
-  point k < 256 gives C = 0, F = k, and at point 256 C = 63, F = 0; between codes every pin
-  stays within the rails;
+  the DUT line: the codes walk in Gray order, one bit a point (architecture section 5):
+  dac_coarse at point k gives C = gray(k) = k ^ (k >> 1), F = 0; dac_fine at point k < 256
+  gives C = 0, F = gray(k), and at point 256 C = 63, F = 0; the read-back sources (CCODE,
+  FCODE) give the code at the pins; between codes every pin stays within the rails;
 - the whole deck, control block and all, with trim replaced by ideal current sinks (250 nA
-  a coarse code, 2.5 x 250 nA / 256 a fine code), measured as signoff's post commands do.
+  a coarse code, 2.5 x 250 nA / 256 a fine code), measured as signoff's post commands do;
+  and with sinks whose bits weigh unequally, against the same currents written in binary
+  order by the test: the Gray deck gives the figures of the binary order.
 """
 import re
 import shutil
@@ -95,7 +98,8 @@ def test_the_bit_sources_decode_the_sweep(decks, kit, bench, last, tmp_path):
     text = "\n".join(["* the bench's sources", f".param vdd={VDD}", "VCODE CODE 0 0", *sources,
                       ".control", "set num_threads=1", f"dc VCODE 0 {last} {1 / per}",
                       "set wr_singlescale", "set wr_vecnames",
-                      "wrdata bits.txt " + " ".join(f"v({n})" for n in probed), ".endc", ".end"])
+                      "wrdata bits.txt " + " ".join(f"v({n})" for n in probed) + " v(ccode)"
+                      + " v(fcode)" * (bench == "dac_fine_tb"), ".endc", ".end"])
     run = ngspice(text, tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
     rows = [line.split() for line in (tmp_path / "bits.txt").read_text().splitlines()]
@@ -110,15 +114,25 @@ def test_the_bit_sources_decode_the_sweep(decks, kit, bench, last, tmp_path):
         assert all(-1e-9 <= pin(row, p) <= VDD + 1e-9 for p in PINS[3:17]), (k, row)
         if k % per:
             continue
-        code = k // per
-        assert row[0] == pytest.approx(code)
-        assert all(pin(row, p) in (0.0, VDD) for p in PINS[3:17]), code
+        point = k // per
+        assert row[0] == pytest.approx(point)
+        assert all(pin(row, p) in (0.0, VDD) for p in PINS[3:17]), point
         c = sum(round(pin(row, f"C{i}") / VDD) << i for i in range(6))
         f = sum(round(pin(row, f"F{i}") / VDD) << i for i in range(8))
+        gray = point ^ (point >> 1)
         if bench == "dac_coarse_tb":
-            assert (c, f) == (code, 0), code
+            assert (c, f) == (gray, 0), point
+            assert row[col["v(ccode)"]] == pytest.approx(c, abs=1e-9)
         else:
-            assert (c, f) == ((0, code) if code < 256 else (63, 0)), code
+            assert (c, f) == ((0, gray) if point < 256 else (63, 0)), point
+            assert row[col["v(fcode)"]] == pytest.approx(f, abs=1e-9)
+            assert row[col["v(ccode)"]] == pytest.approx(c, abs=1e-9)
+        if point:
+            # one bit a point between the fine codes and between the coarse codes; the last
+            # point of dac_fine turns F7 off and the coarse pins on
+            flips = bin((c ^ last_c) | (f ^ last_f) << 6).count("1")
+            assert flips == (7 if point == 256 else 1), point
+        last_c, last_f = c, f
 
 
 IDEAL_TRIM = """* trim as ideal sinks: OUTP iu a coarse code plus fu a fine code, OUTN the complement
@@ -131,10 +145,11 @@ bn OUTN VSS i = {iu} * 63 + {fu} * 255 - ({iu} * ({c}) + {fu} * ({f})) / v(VDD)
 """
 
 
-def ideal(deck: str) -> str:
-    """The bench's top level, control block and all, on an ideal trim."""
-    c = " + ".join(f"{1 << i} * v(C{i})" for i in range(6))
-    f = " + ".join(f"{1 << i} * v(F{i})" for i in range(8))
+def ideal(deck: str, wc=tuple(1 << i for i in range(6)), wf=tuple(1 << i for i in range(8))) -> str:
+    """The bench's top level, control block and all, on an ideal trim whose coarse bit i
+    sinks wc[i] iu and fine bit i wf[i] fu (binary weights unless given)."""
+    c = " + ".join(f"{w!r} * v(C{i})" for i, w in enumerate(wc))
+    f = " + ".join(f"{w!r} * v(F{i})" for i, w in enumerate(wf))
     trim = IDEAL_TRIM.format(pins=" ".join(PINS), iu=IU, fu=FU, c=c, f=f)
     return "\n".join(top(deck) + [f".param vdd={VDD}", trim, ".end"])
 
@@ -155,7 +170,7 @@ def test_coarse_deck_on_an_ideal_trim(decks, kit, tmp_path, capsys):
     assert sorted(p.name for p in tmp_path.glob("*.txt")) == ["dac_coarse.txt"]
     lines = (tmp_path / "dac_coarse.txt").read_text().splitlines()
     assert lines[0].split() == ["coarse_code", "i(vop)", "i(von)"]
-    assert [float(s.split()[0]) for s in lines[1:]] == list(range(64))
+    assert [float(s.split()[0]) for s in lines[1:]] == [k ^ (k >> 1) for k in range(64)]
     v = values(["measure", "dac", "--coarse", str(tmp_path / "dac_coarse.txt")], capsys)
     assert list(v) == ["coarse_dnl_lsb", "coarse_lsb_na", "coarse_fs_ua", "coarse_dnl_code"]
     assert v["coarse_dnl_lsb"] < 1e-4
@@ -170,7 +185,7 @@ def test_fine_deck_on_an_ideal_trim(decks, kit, tmp_path, capsys):
     assert sorted(p.name for p in tmp_path.glob("*.txt")) == ["dac_ends.txt", "dac_fine.txt"]
     fine = (tmp_path / "dac_fine.txt").read_text().splitlines()
     assert fine[0].split() == ["fine_code", "i(vop)", "i(von)"]
-    assert [float(s.split()[0]) for s in fine[1:]] == list(range(256))
+    assert [float(s.split()[0]) for s in fine[1:]] == [k ^ (k >> 1) for k in range(256)]
     ends = [s.split() for s in (tmp_path / "dac_ends.txt").read_text().splitlines()]
     assert ends[0] == ["coarse_code", "i(vop)", "i(von)"]
     assert [float(e[0]) for e in ends[1:]] == [0, 63]
@@ -202,3 +217,54 @@ def test_the_outputs_hold_the_comparator_out_of_its_band(decks, kit, bench):
     # V(OUTP) = VCM - vop, V(OUTN) = VCM - von
     assert (-vop) - (-von) == pytest.approx(0.02)
     assert vop + von == pytest.approx(0.0)
+
+
+# bit weights off binary by up to 5 % (coarse) and 1 % (fine): steps that differ, so that a
+# point measured under another code would change the figures
+WC = tuple((1 << i) * (1 + 0.02 * (i - 2.5)) for i in range(6))
+WF = tuple((1 << i) * (1 + 0.003 * (i - 3.5)) for i in range(8))
+
+
+def binary_file(path, scale, codes, current, leak=0.0):
+    """A file as the decks write it, its codes in binary order: scale, i(vop), i(von)."""
+    rows = [f" {scale:<16}i(vop)          i(von)          "]
+    rows += [f" {k:.8e}  {current(k) + leak:.8e}  {0.0:.8e}" for k in codes]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_the_gray_coarse_deck_gives_the_binary_figures(decks, kit, tmp_path, capsys):
+    run = ngspice(ideal(decks[kit, "dac_coarse_tb"], wc=WC), tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = (tmp_path / "dac_coarse.txt").read_text().splitlines()
+    assert [float(s.split()[0]) for s in lines[1:]] == [k ^ (k >> 1) for k in range(64)]
+    gray = values(["measure", "dac", "--coarse", str(tmp_path / "dac_coarse.txt")], capsys)
+    m = re.search(r"^\.options rshunt=(\S+)", decks[kit, "dac_coarse_tb"], re.M)
+    leak = (VDD / 2 + 0.01) / float(m.group(1)) if m else 0.0
+    binary_file(tmp_path / "binary.txt", "coarse_code", range(64),
+                lambda k: IU * sum(w for i, w in enumerate(WC) if k >> i & 1), leak)
+    binary = values(["measure", "dac", "--coarse", str(tmp_path / "binary.txt")], capsys)
+    assert binary["coarse_dnl_lsb"] > 0.05       # the weights show in the figures
+    assert gray["coarse_dnl_code"] == binary["coarse_dnl_code"]
+    for name in ("coarse_dnl_lsb", "coarse_lsb_na", "coarse_fs_ua"):
+        assert gray[name] == pytest.approx(binary[name], rel=1e-5), name
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_the_gray_fine_deck_gives_the_binary_figures(decks, kit, tmp_path, capsys):
+    run = ngspice(ideal(decks[kit, "dac_fine_tb"], wc=WC, wf=WF), tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    fine = (tmp_path / "dac_fine.txt").read_text().splitlines()
+    assert [float(s.split()[0]) for s in fine[1:]] == [k ^ (k >> 1) for k in range(256)]
+    ends = str(tmp_path / "dac_ends.txt")
+    gray = values(["measure", "dac", "--fine", str(tmp_path / "dac_fine.txt"), "--ends", ends],
+                  capsys)
+    binary_file(tmp_path / "binary.txt", "fine_code", range(256),
+                lambda k: FU * sum(w for i, w in enumerate(WF) if k >> i & 1))
+    binary = values(["measure", "dac", "--fine", str(tmp_path / "binary.txt"), "--ends", ends],
+                    capsys)
+    assert binary["fine_msb_step_lsb"] != pytest.approx(1, abs=0.01)   # the weights show
+    assert gray["fine_min_step_code"] == binary["fine_min_step_code"]
+    assert gray["fine_nonpositive_steps"] == binary["fine_nonpositive_steps"]
+    for name in ("fine_min_step_na", "fine_lsb_na", "fine_fs_coarse_lsb", "fine_msb_step_lsb"):
+        assert gray[name] == pytest.approx(binary[name], rel=1e-5), name

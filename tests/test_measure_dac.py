@@ -167,6 +167,21 @@ def test_code_within_tolerance_is_read(capsys):
     assert values(out.out)["coarse_lsb_na"] == pytest.approx(250, rel=1e-3)
 
 
+def test_rows_out_of_order_are_sorted_by_code(capsys, tmp_path):
+    """The decks write their points in the order walked (Gray order): codes 20 and 21
+    swapped (out_of_order.txt), and the whole file in Gray order, measure as the file in
+    order does, to the digit."""
+    assert cli.main(["measure", "dac", "--coarse", str(DAC / "coarse_linear.txt")]) == 0
+    in_order = capsys.readouterr().out
+    assert cli.main(["measure", "dac", "--coarse", str(DAC / "out_of_order.txt")]) == 0
+    assert capsys.readouterr().out == in_order
+    lines = (DAC / "coarse_linear.txt").read_text().splitlines()
+    gray = [lines[0]] + [lines[1 + (k ^ (k >> 1))] for k in range(64)]
+    (tmp_path / "gray.txt").write_text("\n".join(gray) + "\n")
+    assert cli.main(["measure", "dac", "--coarse", str(tmp_path / "gray.txt")]) == 0
+    assert capsys.readouterr().out == in_order
+
+
 # --- 4. missing or garbled: an error, and no value ----------------------------------------
 
 @pytest.mark.parametrize("deck, ngspice_fails, says", [
@@ -193,10 +208,9 @@ def test_bad_deck_prints_no_value(tmp_path, deck, ngspice_fails, says):
     ("short_row.txt", "line 22: 2 fields, expected 3"),
     ("nan.txt", "line 22: 'nan' is not a finite number"),
     ("word.txt", "line 22: 'error' is not a number"),
-    ("missing_code.txt", "line 22: code 21 where 20 is expected"),
-    ("repeated_code.txt", "line 23: code 20 where 21 is expected"),
-    ("out_of_order.txt", "line 22: code 21 where 20 is expected"),
-    ("code_off.txt", "line 22: code 20.00001 where 20 is expected"),
+    ("missing_code.txt", "line 65: code 64 is not one of the sweep's (codes 0..63)"),
+    ("repeated_code.txt", "line 23: code 20 repeated (first on line 22)"),
+    ("code_off.txt", "line 22: code 20.00001 is not one of the sweep's"),
     ("points_63.txt", "63 points, expected 64"),
     ("points_65.txt", "65 points, expected 64"),
     ("reversed.txt", "= -1.575e-05 A is not positive"),
@@ -456,10 +470,10 @@ def test_fine_linear_file(capsys):
     ("fine_short_row.txt", "line 102: 2 fields, expected 3"),
     ("fine_nan.txt", "line 102: 'nan' is not a finite number"),
     ("fine_word.txt", "line 102: 'error' is not a number"),
-    ("fine_missing_code.txt", "line 102: code 101 where 100 is expected"),
+    ("fine_missing_code.txt", "line 257: code 256 is not one of the sweep's (codes 0..255)"),
     ("fine_points_255.txt", "255 points, expected 256"),
     ("fine_points_257.txt", "257 points, expected 256"),
-    ("fine_code_off.txt", "line 102: code 100.00001 where 100 is expected"),
+    ("fine_code_off.txt", "line 102: code 100.00001 is not one of the sweep's"),
     ("linear.cir", "line 1: header '* Ideal coarse DAC"),
     ("coarse_linear.txt", "64 points, expected 256"),
     ("ends_linear.txt", "2 points, expected 256"),
@@ -520,6 +534,33 @@ def test_ends_code_within_tolerance_is_read(capsys):
     assert fine_values(out)["fine_fs_coarse_lsb"] == pytest.approx(2.49023, abs=1e-5)
 
 
+def test_fine_and_ends_rows_out_of_order_are_sorted(capsys, tmp_path):
+    """A fine file in Gray order and ends with code 63's row first measure as in order."""
+    status, in_order, err = measure_fine(capsys, FINE_LINEAR)
+    assert status == 0, err
+    lines = FINE_LINEAR.read_text().splitlines()
+    gray = [lines[0]] + [lines[1 + (k ^ (k >> 1))] for k in range(256)]
+    (tmp_path / "gray.txt").write_text("\n".join(gray) + "\n")
+    assert measure_fine(capsys, tmp_path / "gray.txt") == (0, in_order, "")
+    assert measure_fine(capsys, FINE_LINEAR, DAC / "ends_reversed_rows.txt") == (0, in_order, "")
+
+
+@pytest.mark.parametrize("edit, says", [
+    ("drop 100 add 0", "line 257: code 0 repeated (first on line 2)"),
+    ("drop 255 add 7", "code 7 repeated"),
+])
+def test_a_fine_code_missing_and_another_repeated_fails(capsys, tmp_path, edit, says):
+    """256 rows, but one code twice and one missing: refused, whichever code it is."""
+    _, drop, _, add = edit.split()
+    lines = FINE_LINEAR.read_text().splitlines()
+    rows = [s for s in lines[1:] if round(float(s.split()[0])) != int(drop)]
+    rows.append(next(s for s in lines[1:] if round(float(s.split()[0])) == int(add)))
+    (tmp_path / "bad.txt").write_text("\n".join([lines[0]] + rows) + "\n")
+    status, out, err = measure_fine(capsys, tmp_path / "bad.txt")
+    assert (status, out) == (2, "")
+    assert says in err, err
+
+
 @pytest.mark.parametrize("name, says", [
     ("ends_no_such_file.txt", "no such file"),
     ("empty.txt", "empty file"),
@@ -529,10 +570,9 @@ def test_ends_code_within_tolerance_is_read(capsys):
     ("ends_short_row.txt", "line 3: 2 fields, expected 3"),
     ("ends_nan.txt", "line 3: 'nan' is not a finite number"),
     ("ends_word.txt", "line 3: 'error' is not a number"),
-    ("ends_62.txt", "line 3: code 62 where 63 is expected (codes 0, 63, in that order)"),
-    ("ends_64.txt", "line 3: code 64 where 63 is expected"),
-    ("ends_code_off.txt", "line 3: code 63.00001 where 63 is expected"),
-    ("ends_reversed_rows.txt", "line 2: code 63 where 0 is expected"),
+    ("ends_62.txt", "line 3: code 62 is not one of the sweep's (codes 0, 63)"),
+    ("ends_64.txt", "line 3: code 64 is not one of the sweep's"),
+    ("ends_code_off.txt", "line 3: code 63.00001 is not one of the sweep's"),
     ("ends_one_row.txt", "1 points, expected 2 (codes 0, 63)"),
     ("ends_three_rows.txt", "3 points, expected 2 (codes 0, 63)"),
     ("coarse_linear.txt", "64 points, expected 2"),
@@ -576,4 +616,4 @@ def test_fine_deck_stopped_before_the_last_point(tmp_path, capsys):
     status, out, err = measure_fine(capsys, tmp_path / "dac_fine.txt", tmp_path / "dac_ends.txt")
     assert status == 2
     assert out == ""
-    assert "dac_ends.txt: line 3: code 62 where 63 is expected" in err
+    assert "dac_ends.txt: line 3: code 62 is not one of the sweep's" in err

@@ -106,5 +106,8 @@ echo \\"delay_us = $&delay_us\\"
 echo \\"delay_up_us = $&delay_up_us\\"
 echo \\"delay_dn_us = $&delay_dn_us\\"
 echo \\"idd_ua = $&idd_ua\\"
+* the run's cost: Newton iterations (the whole deck), time points and analysis time,
+* read by python3 -m neptrim cost (architecture section 5)
+rusage totiter traniter tranpoints time
 .endc
 "}

@@ -9,10 +9,11 @@ T {dac_coarse bench: the static transfer of trim's coarse DAC.
 OUTP and OUTN held 10 mV above and below VCM = vdd/2 (VOP, VON), which sets the comparator
 inside trim in one state: at OUTP = OUTN it sits at its balance, and the DC sweeps fell back
 to gmin stepping at most points (SG13G2, ff); IREF from an ideal 1 uA source.
-One DC sweep of VCODE, 0..63 in steps of 0.5, which the bit sources decode, ramping each bit
-between codes, so that each point starts near the last: the coarse code, with the fine bits
-tied to VSS (F = 0). The measurement (python3 -m neptrim measure dac --coarse) reads
-dac_coarse.txt and prints the coarse DNL, LSB and full scale.} -400 -500 0 0 0.3 0.3 {}
+One DC sweep of VCODE, 0..63 in steps of 1, which the bit sources decode in Gray order
+(one bit a point), so that each point starts from the last: the coarse codes, with the
+fine bits tied to VSS (F = 0). BCCODE reads the coarse code back from the pins (CCODE).
+The measurement (python3 -m neptrim measure dac --coarse) reads dac_coarse.txt, sorts
+its points by code and prints the coarse DNL, LSB and full scale.} -400 -500 0 0 0.3 0.3 {}
 C {vsource.sym} -500 300 0 0 {name=VDD value='vdd'}
 C {lab_pin.sym} -500 270 3 0 {name=l12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -500 330 1 0 {name=l13 sig_type=std_logic lab=GND}
@@ -56,24 +57,27 @@ C {lab_pin.sym} -80 270 0 0 {name=l516 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 290 0 0 {name=l517 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 310 0 0 {name=l518 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 330 0 0 {name=l519 sig_type=std_logic lab=VSS}
-C {bsource.sym} 200 300 0 0 {name=BC0 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/1) - 2*floor((floor(V(CODE)+1e-6))/2)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/1) - 2*floor((floor(V(CODE)+1e-6)+1)/2)))"}
+C {bsource.sym} 200 300 0 0 {name=BC0 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+1)/2) - 2*floor((floor(V(CODE)+1e-6)+1)/4)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+1)/2) - 2*floor((floor(V(CODE)+1e-6)+1+1)/4)))"}
 C {lab_pin.sym} 200 270 3 0 {name=l520 sig_type=std_logic lab=C0}
 C {lab_pin.sym} 200 330 1 0 {name=l521 sig_type=std_logic lab=GND}
-C {bsource.sym} 300 300 0 0 {name=BC1 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/2) - 2*floor((floor(V(CODE)+1e-6))/4)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/2) - 2*floor((floor(V(CODE)+1e-6)+1)/4)))"}
+C {bsource.sym} 300 300 0 0 {name=BC1 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+2)/4) - 2*floor((floor(V(CODE)+1e-6)+2)/8)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+2)/4) - 2*floor((floor(V(CODE)+1e-6)+1+2)/8)))"}
 C {lab_pin.sym} 300 270 3 0 {name=l522 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 300 330 1 0 {name=l523 sig_type=std_logic lab=GND}
-C {bsource.sym} 400 300 0 0 {name=BC2 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/4) - 2*floor((floor(V(CODE)+1e-6))/8)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/4) - 2*floor((floor(V(CODE)+1e-6)+1)/8)))"}
+C {bsource.sym} 400 300 0 0 {name=BC2 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+4)/8) - 2*floor((floor(V(CODE)+1e-6)+4)/16)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+4)/8) - 2*floor((floor(V(CODE)+1e-6)+1+4)/16)))"}
 C {lab_pin.sym} 400 270 3 0 {name=l524 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 400 330 1 0 {name=l525 sig_type=std_logic lab=GND}
-C {bsource.sym} 500 300 0 0 {name=BC3 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/8) - 2*floor((floor(V(CODE)+1e-6))/16)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/8) - 2*floor((floor(V(CODE)+1e-6)+1)/16)))"}
+C {bsource.sym} 500 300 0 0 {name=BC3 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+8)/16) - 2*floor((floor(V(CODE)+1e-6)+8)/32)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+8)/16) - 2*floor((floor(V(CODE)+1e-6)+1+8)/32)))"}
 C {lab_pin.sym} 500 270 3 0 {name=l526 sig_type=std_logic lab=C3}
 C {lab_pin.sym} 500 330 1 0 {name=l527 sig_type=std_logic lab=GND}
-C {bsource.sym} 600 300 0 0 {name=BC4 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/16) - 2*floor((floor(V(CODE)+1e-6))/32)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/16) - 2*floor((floor(V(CODE)+1e-6)+1)/32)))"}
+C {bsource.sym} 600 300 0 0 {name=BC4 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+16)/32) - 2*floor((floor(V(CODE)+1e-6)+16)/64)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+16)/32) - 2*floor((floor(V(CODE)+1e-6)+1+16)/64)))"}
 C {lab_pin.sym} 600 270 3 0 {name=l528 sig_type=std_logic lab=C4}
 C {lab_pin.sym} 600 330 1 0 {name=l529 sig_type=std_logic lab=GND}
-C {bsource.sym} 700 300 0 0 {name=BC5 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/32) - 2*floor((floor(V(CODE)+1e-6))/64)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/32) - 2*floor((floor(V(CODE)+1e-6)+1)/64)))"}
+C {bsource.sym} 700 300 0 0 {name=BC5 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+32)/64) - 2*floor((floor(V(CODE)+1e-6)+32)/128)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+32)/64) - 2*floor((floor(V(CODE)+1e-6)+1+32)/128)))"}
 C {lab_pin.sym} 700 270 3 0 {name=l530 sig_type=std_logic lab=C5}
 C {lab_pin.sym} 700 330 1 0 {name=l531 sig_type=std_logic lab=GND}
+C {bsource.sym} 900 300 0 0 {name=BCCODE VAR=V FUNC="(1*V(C0) + 2*V(C1) + 4*V(C2) + 8*V(C3) + 16*V(C4) + 32*V(C5))/V(VDD)"}
+C {lab_pin.sym} 900 270 3 0 {name=l560 sig_type=std_logic lab=CCODE}
+C {lab_pin.sym} 900 330 1 0 {name=l561 sig_type=std_logic lab=GND}
 C {code_shown.sym} 300 -300 0 0 {name=CONTROL only_toplevel=false value="* tolerances that resolve a fine step of about 2.4 nA on microamperes (DR-4)
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 * KLU: at -40 C the default solver spent 39 of 44 s of a 5-point sweep factoring
@@ -91,10 +95,12 @@ shell rm -f dac_coarse.txt
 * one point a code: with rshunt the sweep needs gmin stepping once, at its first point
 * (tt, ss_3v0_m40, ff_3v6_85 and five mismatch samples), and one point a code took 20 s
 * where two took 30 s, with the same figures (coarse_dnl_lsb within 2e-5 LSB; Arrays drawn
-* near square, section Simulation time). The fine deck keeps two points a code.
+* near square, section Simulation time). In Gray order two points a code took 2,277
+* iterations at tt against 2,258 with one. The fine deck keeps two points a code.
 let per = 1
 dc VCODE 0 63 1
-* the whole codes, written from a plot of their own with the code as the scale
+* the codes as walked, in Gray order, each as read back from the pins (CCODE), written
+* from a plot of their own with the code as the scale; the measurement sorts them
 let cp = vector(64)
 let cn = vector(64)
 let cc = vector(64)
@@ -102,7 +108,7 @@ let j = 0
 repeat 64
 let cp[j] = i(vop)[per*j]
 let cn[j] = i(von)[per*j]
-let cc[j] = v(code)[per*j]
+let cc[j] = v(ccode)[per*j]
 let j = j + 1
 end
 set wr_singlescale
@@ -113,5 +119,8 @@ let i(vop) = dc1.cp
 let i(von) = dc1.cn
 setscale coarse_code
 wrdata dac_coarse.txt i(vop) i(von)
+* the run's cost: Newton iterations (the whole deck), time points and analysis time,
+* read by python3 -m neptrim cost (architecture section 5)
+rusage totiter traniter tranpoints time
 .endc
 "}

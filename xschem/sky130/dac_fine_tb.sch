@@ -9,13 +9,16 @@ T {dac_fine bench: the static transfer of trim's fine DAC.
 OUTP and OUTN held 10 mV above and below VCM = vdd/2 (VOP, VON), which sets the comparator
 inside trim in one state: at OUTP = OUTN it sits at its balance, and the DC sweeps fell back
 to gmin stepping at most points (SG13G2, ff); IREF from an ideal 1 uA source.
-One DC sweep of VCODE, 0..256 in steps of 1, which the bit sources decode, so that each
-point starts from the last. Points 0..255 walk F with the coarse code at 0, where OUTP
-carries only the ladder's current; point 256 is the coarse code 63 with F = 0 (the six
-coarse pins share one source, BC), which with point 0 gives the coarse LSB. The measurement
-(python3 -m neptrim measure dac --fine --ends) reads dac_fine.txt and dac_ends.txt and
-prints the fine steps that are not positive, the least step, the fine LSB, the fine full
-scale in coarse LSB and the 127 to 128 step.} -400 -500 0 0 0.3 0.3 {}
+One DC sweep of VCODE, 0..256 in steps of 1, which the bit sources decode in Gray order
+(one bit a point), so that each point starts from the last (in the HSPICE mode
+that signoff sets for SKY130 each point is solved afresh: architecture section 2).
+Points 0..255 walk F in Gray order with the coarse code at 0, where OUTP carries only the
+ladder's current; point 256 is the coarse code 63 with F = 0 (the six coarse pins share one
+source, BC), which with point 0 gives the coarse LSB. BFCODE and BCCODE read the fine and
+coarse codes back from the pins (FCODE, CCODE). The measurement (python3 -m neptrim
+measure dac --fine --ends) reads dac_fine.txt and dac_ends.txt, sorts their points by code
+and prints the fine steps that are not positive, the least step, the fine LSB, the fine
+full scale in coarse LSB and the 127 to 128 step.} -400 -500 0 0 0.3 0.3 {}
 C {vsource.sym} -500 300 0 0 {name=VDD value='vdd'}
 C {lab_pin.sym} -500 270 3 0 {name=l12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -500 330 1 0 {name=l13 sig_type=std_logic lab=GND}
@@ -62,30 +65,36 @@ C {lab_pin.sym} -80 330 0 0 {name=l519 sig_type=std_logic lab=F7}
 C {bsource.sym} 200 300 0 0 {name=BC VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor(V(CODE)+1e-6) > 255 ? 1 : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor(V(CODE)+1e-6)+1 > 255 ? 1 : 0))"}
 C {lab_pin.sym} 200 270 3 0 {name=l520 sig_type=std_logic lab=C}
 C {lab_pin.sym} 200 330 1 0 {name=l521 sig_type=std_logic lab=GND}
-C {bsource.sym} 200 500 0 0 {name=BF0 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/1) - 2*floor((floor(V(CODE)+1e-6))/2)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/1) - 2*floor((floor(V(CODE)+1e-6)+1)/2)))"}
+C {bsource.sym} 200 500 0 0 {name=BF0 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+1)/2) - 2*floor((floor(V(CODE)+1e-6)+1)/4))*(floor(V(CODE)+1e-6) < 256 ? 1 : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+1)/2) - 2*floor((floor(V(CODE)+1e-6)+1+1)/4))*(floor(V(CODE)+1e-6)+1 < 256 ? 1 : 0))"}
 C {lab_pin.sym} 200 470 3 0 {name=l532 sig_type=std_logic lab=F0}
 C {lab_pin.sym} 200 530 1 0 {name=l533 sig_type=std_logic lab=GND}
-C {bsource.sym} 300 500 0 0 {name=BF1 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/2) - 2*floor((floor(V(CODE)+1e-6))/4)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/2) - 2*floor((floor(V(CODE)+1e-6)+1)/4)))"}
+C {bsource.sym} 300 500 0 0 {name=BF1 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+2)/4) - 2*floor((floor(V(CODE)+1e-6)+2)/8))*(floor(V(CODE)+1e-6) < 256 ? 1 : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+2)/4) - 2*floor((floor(V(CODE)+1e-6)+1+2)/8))*(floor(V(CODE)+1e-6)+1 < 256 ? 1 : 0))"}
 C {lab_pin.sym} 300 470 3 0 {name=l534 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 300 530 1 0 {name=l535 sig_type=std_logic lab=GND}
-C {bsource.sym} 400 500 0 0 {name=BF2 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/4) - 2*floor((floor(V(CODE)+1e-6))/8)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/4) - 2*floor((floor(V(CODE)+1e-6)+1)/8)))"}
+C {bsource.sym} 400 500 0 0 {name=BF2 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+4)/8) - 2*floor((floor(V(CODE)+1e-6)+4)/16))*(floor(V(CODE)+1e-6) < 256 ? 1 : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+4)/8) - 2*floor((floor(V(CODE)+1e-6)+1+4)/16))*(floor(V(CODE)+1e-6)+1 < 256 ? 1 : 0))"}
 C {lab_pin.sym} 400 470 3 0 {name=l536 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 400 530 1 0 {name=l537 sig_type=std_logic lab=GND}
-C {bsource.sym} 500 500 0 0 {name=BF3 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/8) - 2*floor((floor(V(CODE)+1e-6))/16)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/8) - 2*floor((floor(V(CODE)+1e-6)+1)/16)))"}
+C {bsource.sym} 500 500 0 0 {name=BF3 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+8)/16) - 2*floor((floor(V(CODE)+1e-6)+8)/32))*(floor(V(CODE)+1e-6) < 256 ? 1 : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+8)/16) - 2*floor((floor(V(CODE)+1e-6)+1+8)/32))*(floor(V(CODE)+1e-6)+1 < 256 ? 1 : 0))"}
 C {lab_pin.sym} 500 470 3 0 {name=l538 sig_type=std_logic lab=F3}
 C {lab_pin.sym} 500 530 1 0 {name=l539 sig_type=std_logic lab=GND}
-C {bsource.sym} 600 500 0 0 {name=BF4 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/16) - 2*floor((floor(V(CODE)+1e-6))/32)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/16) - 2*floor((floor(V(CODE)+1e-6)+1)/32)))"}
+C {bsource.sym} 600 500 0 0 {name=BF4 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+16)/32) - 2*floor((floor(V(CODE)+1e-6)+16)/64))*(floor(V(CODE)+1e-6) < 256 ? 1 : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+16)/32) - 2*floor((floor(V(CODE)+1e-6)+1+16)/64))*(floor(V(CODE)+1e-6)+1 < 256 ? 1 : 0))"}
 C {lab_pin.sym} 600 470 3 0 {name=l540 sig_type=std_logic lab=F4}
 C {lab_pin.sym} 600 530 1 0 {name=l541 sig_type=std_logic lab=GND}
-C {bsource.sym} 700 500 0 0 {name=BF5 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/32) - 2*floor((floor(V(CODE)+1e-6))/64)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/32) - 2*floor((floor(V(CODE)+1e-6)+1)/64)))"}
+C {bsource.sym} 700 500 0 0 {name=BF5 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+32)/64) - 2*floor((floor(V(CODE)+1e-6)+32)/128))*(floor(V(CODE)+1e-6) < 256 ? 1 : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+32)/64) - 2*floor((floor(V(CODE)+1e-6)+1+32)/128))*(floor(V(CODE)+1e-6)+1 < 256 ? 1 : 0))"}
 C {lab_pin.sym} 700 470 3 0 {name=l542 sig_type=std_logic lab=F5}
 C {lab_pin.sym} 700 530 1 0 {name=l543 sig_type=std_logic lab=GND}
-C {bsource.sym} 800 500 0 0 {name=BF6 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/64) - 2*floor((floor(V(CODE)+1e-6))/128)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/64) - 2*floor((floor(V(CODE)+1e-6)+1)/128)))"}
+C {bsource.sym} 800 500 0 0 {name=BF6 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+64)/128) - 2*floor((floor(V(CODE)+1e-6)+64)/256))*(floor(V(CODE)+1e-6) < 256 ? 1 : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+64)/128) - 2*floor((floor(V(CODE)+1e-6)+1+64)/256))*(floor(V(CODE)+1e-6)+1 < 256 ? 1 : 0))"}
 C {lab_pin.sym} 800 470 3 0 {name=l544 sig_type=std_logic lab=F6}
 C {lab_pin.sym} 800 530 1 0 {name=l545 sig_type=std_logic lab=GND}
-C {bsource.sym} 900 500 0 0 {name=BF7 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6))/128) - 2*floor((floor(V(CODE)+1e-6))/256)) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1)/128) - 2*floor((floor(V(CODE)+1e-6)+1)/256)))"}
+C {bsource.sym} 900 500 0 0 {name=BF7 VAR=V FUNC="V(VDD)*((1-min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1))*(floor((floor(V(CODE)+1e-6)+128)/256) - 2*floor((floor(V(CODE)+1e-6)+128)/512))*(floor(V(CODE)+1e-6) < 256 ? 1 : 0) + min(max((V(CODE)-floor(V(CODE)+1e-6)-0.1)/0.8,0),1)*(floor((floor(V(CODE)+1e-6)+1+128)/256) - 2*floor((floor(V(CODE)+1e-6)+1+128)/512))*(floor(V(CODE)+1e-6)+1 < 256 ? 1 : 0))"}
 C {lab_pin.sym} 900 470 3 0 {name=l546 sig_type=std_logic lab=F7}
 C {lab_pin.sym} 900 530 1 0 {name=l547 sig_type=std_logic lab=GND}
+C {bsource.sym} 1000 500 0 0 {name=BFCODE VAR=V FUNC="(1*V(F0) + 2*V(F1) + 4*V(F2) + 8*V(F3) + 16*V(F4) + 32*V(F5) + 64*V(F6) + 128*V(F7))/V(VDD)"}
+C {lab_pin.sym} 1000 470 3 0 {name=l560 sig_type=std_logic lab=FCODE}
+C {lab_pin.sym} 1000 530 1 0 {name=l561 sig_type=std_logic lab=GND}
+C {bsource.sym} 1100 500 0 0 {name=BCCODE VAR=V FUNC="63*V(C)/V(VDD)"}
+C {lab_pin.sym} 1100 470 3 0 {name=l562 sig_type=std_logic lab=CCODE}
+C {lab_pin.sym} 1100 530 1 0 {name=l563 sig_type=std_logic lab=GND}
 C {code_shown.sym} 300 -300 0 0 {name=CONTROL only_toplevel=false value="* tolerances that resolve a fine step of about 2.4 nA on microamperes (DR-4)
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 .control
@@ -93,10 +102,11 @@ set num_threads=1
 * no file of an earlier run is left to be measured if this one stops
 shell rm -f dac_fine.txt dac_ends.txt
 * one point a code (the bits ramp between codes, but no point lies between them);
-* SG13G2's deck takes two a code
+* SG13G2's fine deck takes two a code
 let per = 1
 dc VCODE 0 256 1
-* the fine codes 0..255, then the coarse codes 0 and 63 (points 0 and 256), whose
+* the fine codes 0..255 as walked (Gray order, each read back from the pins, FCODE;
+* the measurement sorts them), then the coarse codes 0 and 63 (points 0 and 256), whose
 * difference is the coarse LSB that the fine full scale is measured in; each
 * written from a plot of its own with its code as the scale
 let fp = vector(256)
@@ -106,20 +116,20 @@ let j = 0
 repeat 256
 let fp[j] = i(vop)[per*j]
 let fn[j] = i(von)[per*j]
-let fc[j] = v(code)[per*j]
+let fc[j] = v(fcode)[per*j]
 let j = j + 1
 end
-* the codes are read from the sweep (point 256 is coarse code 256 - 193 = 63): one
+* the codes are read back from the pins (point 256 is the coarse code 63): a sweep
 * that stopped short writes the code it reached, which the measurement refuses
 let ep = vector(2)
 let en = vector(2)
 let ec = vector(2)
 let ep[0] = i(vop)[0]
 let en[0] = i(von)[0]
-let ec[0] = v(code)[0]
+let ec[0] = v(ccode)[0]
 let ep[1] = i(vop)[per*256]
 let en[1] = i(von)[per*256]
-let ec[1] = v(code)[per*256] - 193
+let ec[1] = v(ccode)[per*256]
 set wr_singlescale
 set wr_vecnames
 setplot new
@@ -134,5 +144,8 @@ let i(vop) = dc1.ep
 let i(von) = dc1.en
 setscale coarse_code
 wrdata dac_ends.txt i(vop) i(von)
+* the run's cost: Newton iterations (the whole deck), time points and analysis time,
+* read by python3 -m neptrim cost (architecture section 5)
+rusage totiter traniter tranpoints time
 .endc
 "}
