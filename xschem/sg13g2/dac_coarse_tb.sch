@@ -96,7 +96,7 @@ shell rm -f dac_coarse.txt
 * (tt, ss_3v0_m40, ff_3v6_85 and five mismatch samples), and one point a code took 20 s
 * where two took 30 s, with the same figures (coarse_dnl_lsb within 2e-5 LSB; Arrays drawn
 * near square, section Simulation time). In Gray order two points a code took 2,277
-* iterations at tt against 2,258 with one. The fine deck keeps two points a code.
+* iterations at tt against 2,258 with one. The fine deck takes four points a code.
 let per = 1
 dc VCODE 0 63 1
 * the codes as walked, in Gray order, each as read back from the pins (CCODE), written

@@ -9,7 +9,7 @@ T {dac_fine bench: the static transfer of trim's fine DAC.
 OUTP and OUTN held 10 mV above and below VCM = vdd/2 (VOP, VON), which sets the comparator
 inside trim in one state: at OUTP = OUTN it sits at its balance, and the DC sweeps fell back
 to gmin stepping at most points (SG13G2, ff); IREF from an ideal 1 uA source.
-One DC sweep of VCODE, 0..256 in steps of 0.5, which the bit sources decode in Gray order
+One DC sweep of VCODE, 0..256 in steps of 0.25, which the bit sources decode in Gray order
 (one bit a code), ramping that bit between codes, so that each point starts near the last.
 Points 0..255 walk F in Gray order with the coarse code at 0, where OUTP carries only the
 ladder's current; point 256 is the coarse code 63 with F = 0 (the six coarse pins share one
@@ -112,14 +112,16 @@ C {code_shown.sym} 300 -300 0 0 {name=CONTROL only_toplevel=false value="* toler
 set num_threads=1
 * no file of an earlier run is left to be measured if this one stops
 shell rm -f dac_fine.txt dac_ends.txt
-* two points a code: the one bit that changes (Gray order) ramps between them, so each
+* four points a code: the one bit that changes (Gray order) ramps over them, so each
 * point starts near the last. In binary order, all of a code's bits switched in one step
-* cost these models a gmin stepping at nearly every fine code; in Gray order one point a
-* code still fell back to gmin stepping at 107 points of mismatch sample 2 (48,819
-* iterations, against 11,463 with two points and 12,201 with four; Budgets: CI time,
-* run time and area, section Run cost)
-let per = 2
-dc VCODE 0 256 0.5
+* cost these models a gmin stepping at nearly every fine code. In Gray order, over the 43
+* runs of the spec rows, two points a code took 716,927 iterations with 760 gmin steppings
+* (up to 45,961 and 97 in one run) and four took 562,799 with 173, every figure equal
+* within 1e-5 nA; one point a code fell back to gmin stepping at 107 points of mismatch
+* sample 2, three stopped short of the last point (a step of 1/3 is not exact) (Budgets:
+* CI time, run time and area, section Run cost by count)
+let per = 4
+dc VCODE 0 256 0.25
 * the fine codes 0..255 as walked (Gray order, each read back from the pins, FCODE;
 * the measurement sorts them), then the coarse codes 0 and 63 (points 0 and 256), whose
 * difference is the coarse LSB that the fine full scale is measured in; each

@@ -86,7 +86,7 @@ set num_threads=1
 * no file of an earlier run is left to be measured if this one stops
 shell rm -f dac_coarse.txt
 * one point a code (the bits ramp between codes, but no point lies between them);
-* SG13G2's fine deck takes two a code
+* SG13G2's fine deck takes four a code
 let per = 1
 dc VCODE 0 63 1
 * the codes as walked, in Gray order, each as read back from the pins (CCODE), written

@@ -102,7 +102,7 @@ set num_threads=1
 * no file of an earlier run is left to be measured if this one stops
 shell rm -f dac_fine.txt dac_ends.txt
 * one point a code (the bits ramp between codes, but no point lies between them);
-* SG13G2's fine deck takes two a code
+* SG13G2's fine deck takes four a code
 let per = 1
 dc VCODE 0 256 1
 * the fine codes 0..255 as walked (Gray order, each read back from the pins, FCODE;

@@ -82,15 +82,17 @@ One run folder per cell: `build/lvs_klayout/CELL/` (`verdict.txt`, the deck's lo
 
 | bench | testbench, netlisted by `make netlists` to `build/benches/KIT/` | sweep | writes | measurement (`neptrim/measure.py`) |
 |---|---|---|---|---|
-| `dac_coarse` | `xschem/KIT/dac_coarse_tb.sch` | the coarse code 0..63, F = 0 | `dac_coarse.txt` | `python3 -m neptrim measure dac --coarse FILE` |
-| `dac_fine` | `xschem/KIT/dac_fine_tb.sch` | F = 0..255 with the coarse code at 0, then the coarse code 63 with F = 0 | `dac_fine.txt`, `dac_ends.txt` (coarse codes 0 and 63) | `python3 -m neptrim measure dac --fine FILE --ends FILE` |
+| `dac_coarse` | `xschem/KIT/dac_coarse_tb.sch` | the coarse code 0..63 in Gray order, F = 0 | `dac_coarse.txt` | `python3 -m neptrim measure dac --coarse FILE` |
+| `dac_fine` | `xschem/KIT/dac_fine_tb.sch` | F = 0..255 in Gray order with the coarse code at 0, then the coarse code 63 with F = 0 | `dac_fine.txt`, `dac_ends.txt` (coarse codes 0 and 63) | `python3 -m neptrim measure dac --fine FILE --ends FILE` |
 | `comp` | `xschem/KIT/comp_tb.sch` (on the extracted `comp`) | V(OUTP) - V(OUTN) about VCM: a slow transient sweep -12 to +12 mV and back, a ramp 30 times as fast, then steps 1 mV past each trip point | nothing | its control block prints `offset_mv`, `hysteresis_mv`, `hysteresis_ramp_mv`, `delay_us` (and each edge's), `idd_ua` |
 
 Both decks hold OUTP and OUTN 10 mV above and below VCM = vdd/2 (VOP, VON), so that the
 comparator inside trim rests in one state and not at its balance, feed IREF from an ideal 1 uA
 source and set `.options reltol=1e-6 vntol=1e-9 abstol=1e-15`; each walks its codes in one
-DC sweep of a code-decoding source whose bits ramp between codes (SG13G2's decks take two
-points a code, so that each point starts near the last, and the KLU solver).
+DC sweep of a code-decoding source in Gray order, one bit a code, and writes each point's
+code as read back from the code pins (SG13G2's decks take the KLU solver, and its fine deck
+four points a code, so that the one bit ramps over them). The measurement sorts the
+points by code, and fails a file in which a code is missing or repeated.
 
 The coarse measurement prints `coarse_dnl_lsb` (largest DNL magnitude of the 63 steps of
 I(OUTP), LSB the endpoint average), `coarse_lsb_na`, `coarse_fs_ua` and `coarse_dnl_code`.
@@ -107,14 +109,28 @@ them at the three corners and over 40 samples and gate nothing ("Comparator: dra
 extracted and measured"). `make crossings KIT=... BENCH=comp` runs a bench once, outside
 CI, at the crossings of the specification's ranges (`scripts/crossings.sh`).
 
+## Run cost
+
+Every bench deck ends with `rusage totiter traniter tranpoints time`. `python3 -m neptrim
+cost build/signoff/trim_KIT` (`make cost KIT=...`) reads the run log of every bench run of
+a signoff run, spec and faults, and prints for each stage and bench the runs, the Newton
+iterations (their sum, and the largest run with its corner or sample), the gmin and source
+steppings, the analysis seconds, and the budget of iterations a run of architecture
+section 5 (`designs/trim/run_budget.toml`), then one line for each run over its budget or
+with a stepping. It exits 1 when a run is flagged and 2 when a log cannot be read (no
+iteration line, a garbled count); CI prints it for both kits after the signoff logs and
+fails on 2. The figures and the flagged runs are in "Budgets: CI time, run time and area",
+section "Run cost by count". `scripts/compare_figures.py` compares the figures of two
+signoff runs (the simulator modes' comparison, same document).
+
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| `neptrim/` | the library: `kit.py`, `geom.py`, `prims/`, `check/arrays.py`, `cli.py`; rule tables in `neptrim/kits/` |
-| `designs/trim/` | the trim block's sizing tables and array tables, per kit |
+| `neptrim/` | the library: `kit.py`, `geom.py`, `prims/`, `check/arrays.py`, `measure.py`, `cost.py`, `cli.py`; rule tables in `neptrim/kits/` |
+| `designs/trim/` | the trim block's sizing tables and array tables, per kit; `run_budget.toml`, the Newton iterations a run of section 5 |
 | `xschem/sky130/`, `xschem/sg13g2/` | schematics and symbols, netlisted by `scripts/netlist_xschem.sh` |
-| `scripts/` | xschem netlisting; `lvs_klayout.py`, the SG13G2 kit's KLayout LVS deck on our cells; `crossings.sh`, a bench at the crossings of the ranges |
+| `scripts/` | xschem netlisting; `lvs_klayout.py`, the SG13G2 kit's KLayout LVS deck on our cells; `crossings.sh`, a bench at the crossings of the ranges; `compare_figures.py`, two signoff runs' figures compared |
 | `signoff/` | sign-off configurations, the locked limits (copies), `pending` |
 | `benches/` | simulation benches |
 | `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` files from elsewhere, `tests/faults/` the deliberate-bug patches of signoff's faults check |
