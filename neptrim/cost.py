@@ -13,9 +13,12 @@ RUN_FOLDER/faults/FAULT/run/spec/BENCH/POINT/run.log. The report reads every suc
 the stage being `spec` or `faults/FAULT`, and prints for each stage and bench: the runs,
 the sum of their iterations, the largest run with its point, the gmin and source
 steppings (ngspice's "Starting ... gmin stepping", "Go directly to gmin stepping",
-"Starting source stepping") summed over the runs, the analysis seconds summed, and the
+"Starting source stepping") summed over the runs, ngspice's analysis time summed, and the
 bench's budget of iterations a run (designs/trim/run_budget.toml) with the count of runs
-over it. Then one line per flagged run: over its budget, or with any stepping.
+over it. Then one line per flagged run: over its budget, or with any stepping. The
+iterations of a deck are the same on any host and at any load; the analysis time grows
+with the runs that share the machine (the same decks read 4,470 s at signoff's default -j
+and 18,445 s at -j 40 on SG13G2), so it is printed and never budgeted.
 
 Exit status: 0 when no run is flagged, 1 when a run is, 2 when the report cannot be made:
 no run log at all, a log without exactly one iteration line and one analysis-time line, a

@@ -74,6 +74,9 @@ def sweep(deck: str) -> tuple[int, float, int]:
     per = round(1 / step)
     assert per * step == 1
     assert re.findall(r"^let per = (\d+)$", deck, re.M) == [str(per)]
+    # a DC sweep, no transient staircase: 257 codes as a staircase took 19 times the
+    # iterations on SKY130 (fourth review, U-5)
+    assert not re.findall(r"^tran\b", deck, re.M | re.I)
     return last, step, per
 
 
