@@ -4,7 +4,8 @@ Design review table
 
 One row for each finding of the architecture's design review: its first round (DR-1 to
 DR-11), its second review (R2-1, R2-2), the findings after the first measurement (M-1 to
-M-3) and its third review, after the fine DAC (T-1 to T-7). Each row gives the failing
+M-3), its third review, after the fine DAC (T-1 to T-7), and its fourth review, after the
+comparator (U-1 to U-11). Each row gives the failing
 case, its severity, the fix or the reason for none, the test or run that covers it in this
 repository (or the step of the order of work, architecture section 6, in which its part
 gets built), and what stands today, with figures and the run that made them. A row that
@@ -22,7 +23,9 @@ The second review's cases came from a reading of the plan and the specification 
 simulation was part of that reading); each rule stands in the description of its open row
 in ``signoff/pending`` until the part and its test are built. For T-1 to T-7 the fix is
 written as the review states it; T-1 to T-5 were built in the issue "review repairs after
-the fine DAC", T-6 and T-7 come with the supply and sar benches.
+the fine DAC", T-6 and T-7 come with the supply and sar benches. The fourth review gives
+U-1 to U-11 their severities; the run-cost issue built U-1, U-3, U-4, U-10 and U-11 and
+measured U-6 and U-9; U-2 and U-8 come with the supply bench, U-7 with the sar bench.
 
 .. list-table::
    :header-rows: 1
@@ -412,3 +415,133 @@ the fine DAC", T-6 and T-7 come with the supply and sar benches.
      - the sar bench's rail rule and a sar case that ends at F = 0 (step 5)
      - not built yet: the sar bench comes with its own issue
        (``trim_KIT:spec:residual_offset`` open)
+   * - U-1
+     - CI time moves with the host: the same code took 22.7 min wall and 129 CPU-minutes
+       on one 8-core host and 44.8 min and 289 CPU-minutes on another a day earlier; on the
+       slower host the 45-minute budget held by 11 s before the sar bench's 166 runs a kit.
+     - high
+     - Run cost budgeted in Newton iterations a run, printed by CI per kit and bench; the
+       45 minutes hold on the slower host; a run-cost repair before the SAR.
+     - ``python3 -m neptrim cost`` (neptrim/cost.py), printed by ``.ci/run`` for both
+       kits; tests/test_cost.py (a log without the iteration line, a garbled count, two
+       runs in both orders, a run one iteration past its budget, a gmin stepping counted,
+       and the count of a linear sweep against the hand figure of two a point)
+     - done: the budget document's section "Run cost by count" gives the iterations by
+       bench and kit; the counts were equal to the iteration in three CI runs at
+       different -j settings, while the analysis time of the same runs moved fourfold
+   * - U-2
+     - A DC sweep holds no state on SKY130: in the HSPICE mode every DC sweep point solves
+       its operating point afresh; the supply bench's band sweep as planned (T-6) would read
+       the comparator in whichever state each fresh solution falls into.
+     - high
+     - The band read by a slow transient ramp with a bounded step of 0.2 mV.
+     - the supply bench (step 5)
+     - not built yet: the supply bench comes with its own issue
+       (``trim_KIT:spec:supply_current`` open). The Spectre mode, which continues each DC
+       point from the last, was compared with the HSPICE mode in one whole SKY130 run each
+       (budget document, section "SKY130 in the Spectre mode"); SKY130 stays in the HSPICE
+       mode
+   * - U-3
+     - The faults check runs one sample at a time: signoff gives each fault the run's
+       cores divided by the number of faults; thermo_unit_half's 40 dac_coarse runs took
+       10 of SG13G2's 22 minutes in a row, with most cores idle.
+     - medium
+     - Cheaper dac_coarse runs, or ``signoff run -j N`` in CI; the faults' longest chain
+       kept under the spec stage's time.
+     - three clean-clone CI runs: signoff's default -j, -j 16 and -j 40 (each of the five
+       faults eight workers), with the peak memory of each (budget document, section
+       "The faults' serial tail")
+     - done: CI keeps -j 16 on 8 cores (``SIGNOFF_JOBS`` in ``.ci/run``, twice the cores):
+       19.42 min wall against
+       19.52 at the default and 18.22 at -j 40, which used 69 % of the memory (the rule
+       keeps a third free); SG13G2's faults check fell from 544 to 257 s. CI's wall time is
+       now SKY130's spec stage
+   * - U-4
+     - The dac sweeps flip many bits a point: in binary order the code drivers switch up to
+       8 bits between two points, and SG13G2's dac_fine needs 21 Newton iterations a point
+       and gmin stepping.
+     - medium
+     - The codes in Gray order, one bit a point, the measurement sorting the points by
+       code.
+     - tests/test_dac_bench.py (the bit sources walk Gray order with one bit a point and
+       the read-back sources give the pins' code; on an ideal trim whose bits weigh
+       unequally the Gray decks give the figures of the binary order);
+       tests/test_measure_dac.py (rows out of order are sorted; a code missing, repeated
+       or off the sweep fails)
+     - done: both kits' dac decks walk Gray order. SG13G2's dac_coarse fell from 3,314 to
+       2,258 iterations at tt; its dac_fine, at four points a code, took 562,799 over the
+       43 spec runs against 716,927 at two; every figure equal (budget document, section
+       "Every figure before and after"). SG13G2's budgets of 2,000 and 7,800 a run stay
+       unmet, with what was tried
+   * - U-5
+     - A transient staircase is not cheaper: the 257 fine codes as a transient staircase
+       took 286,078 iterations and 893 s on SKY130, against 15,106 and 42 s for the DC
+       sweep.
+     - low
+     - None; the dac decks stay DC sweeps.
+     - tests/test_dac_bench.py: each dac deck holds one DC sweep of its code source
+       (``dc VCODE``) and no transient
+     - done: the dac decks stay DC sweeps; the staircase's cost is the review's
+       measurement, not run again here
+   * - U-6
+     - CI on 2 cores took 60.9 min wall and 121 CPU-minutes on the faster host, past the
+       specification's 60 minutes before the sar and supply benches exist.
+     - medium
+     - The run-cost repair; the case stays measured at each review.
+     - one clean-clone CI held to 2 cores (``taskset -c 0,1``), budget document, section
+       "CI minutes"
+     - open, a listed miss: held to 2 cores at -j 16 (da6be8b) CI failed, SG13G2's
+       largest dac_fine run passing signoff's 30 minutes with 32 runs on the 2 cores
+       (SG13G2's signoff 49.3 min; SKY130's still running at 61 min, when it was
+       stopped). ``.ci/run`` now gives signoff twice the cores it may use; held
+       to 2 cores that setting was not measured before this commit
+   * - U-7
+     - The slower host's CI does not convert at 2.24 to 1 in wall time: 45 minutes there
+       allow about 130 CPU-minutes of the faster host's work, and the simulations with the
+       loop at their budgets sum to about 153.
+     - high
+     - The whole CI held to 130 CPU-minutes and 20 min on the faster host; the run-cost
+       repair makes the room before the sar stage lands.
+     - the sum of section 5 in the budget document, in iterations and CPU-minutes
+     - open: CI took 125.95 CPU-minutes at the default -j and 143.54 at -j 16 on this host
+       (CI in 19.4 minutes); with the sar and supply stages at their budgets it comes to
+       about 180 to 197, over the 130. SKY130's Spectre mode, the largest lever, did not
+       give every figure within 1e-6 of the HSPICE mode's and is not set
+   * - U-8
+     - A ramp's largest current is the comparator's switching edge: a transient ramp
+       through a trip point resolves CMP's edge, about 33 uA on top of about 31 uA static.
+     - high
+     - The band by DC sweeps where the mode continues each point; in a ramp only points
+       with V(CMP) within 0.1 V of a rail count, the edge's peak printed apart.
+     - the supply bench (step 5)
+     - not built yet: the supply bench comes with its own issue
+   * - U-9
+     - The 2-core case against the specification's 60 minutes: 2 cores took 60.9 min
+       before the loop, and the sar and supply stages add about 39 min more at their
+       budgets.
+     - high
+     - The 2-core case measured at each review, a listed miss while over 60 min; the
+       levers are run cost, never fewer samples.
+     - as U-6
+     - open, a listed miss: as U-6; the specification's 60 minutes on 2 cores are not met
+       (budget document, section "CI minutes: 8 cores and 2 cores")
+   * - U-10
+     - The faults' serial chain is not in the sum: SKY130's thermo_unit_half chain is 40
+       runs on one core, 6 min on the faster host and 14 on the slower, with 7 cores idle.
+     - medium
+     - Each kit's longest fault chain counted as serial wall time; ``signoff run -j N``
+       measured with its peak memory.
+     - the budget document, sections "The faults' serial tail" and "The sum of section 5"
+     - done: thermo_unit_half's 40 runs on each kit (84,953 iterations on SG13G2, 83,314
+       on SKY130), one at a time at the default -j and three at a time at -j 16: the faults
+       checks took 544 and 257 s (SG13G2), 309 and 142 s (SKY130)
+   * - U-11
+     - The dac budgets sit below their own measurements: dac_fine was budgeted at 7,000
+       iterations against 7,758 measured in Gray order, dac_coarse at 2,000 against 3,314.
+     - medium
+     - dac_fine at 7,800; the sum counts each deck at its measured cost until a cheaper run
+       is measured.
+     - designs/trim/run_budget.toml (SG13G2 dac_coarse 2,000, dac_fine 7,800);
+       tests/test_cost.py::test_the_budget_table_holds_section_5
+     - done: the sum in the budget document counts each deck at the iterations that the
+       cost report measured in CI

@@ -1,5 +1,229 @@
 # Budgets: CI time, run time and area
 
+## Run cost by count (2026-12-24)
+
+Run cost is counted in Newton iterations a run (architecture section 5, fourth review U-1).
+Every bench deck ends with `rusage totiter traniter tranpoints time`, and `python3 -m
+neptrim cost build/signoff/trim_KIT` reads the log of every bench run of a signoff run,
+spec and faults (README, "Run cost"); CI prints it for both kits. A deck's iterations are
+the same at any load: the runs below, on one commit's decks, gave the same counts to the
+iteration in CI runs at three -j settings, while ngspice's analysis time of the same runs
+summed to 8,533 s at -j 16 and 18,445 s at -j 40 on SG13G2.
+
+### Iterations a run, before and after, at tt and two samples
+
+`signoff sim signoff/trim_KIT.toml BENCH --corner tt --samples 2` at 31827fa (binary
+order; the decks given the same `rusage` line), and the CI run at f0efb99 (Gray order;
+SG13G2's dac_fine four points a code). Gmin steppings in brackets.
+
+| kit | bench | point | 31827fa | f0efb99 |
+|---|---|---|---|---|
+| SG13G2 | dac_coarse | tt | 3,314 (1) | 2,258 (1) |
+| SG13G2 | dac_coarse | sample 1 | 2,732 (1) | 1,986 (1) |
+| SG13G2 | dac_coarse | sample 2 | 3,004 (1) | 2,126 (1) |
+| SG13G2 | dac_fine | tt | 11,008 (1) | 11,892 (1) |
+| SG13G2 | dac_fine | sample 1 | 15,964 (2) | 12,014 (1) |
+| SG13G2 | dac_fine | sample 2 | 18,144 (6) | 12,201 (1) |
+| SG13G2 | comp | tt, samples 1, 2 | 27,143, 26,561, 26,660 (3 each) | unchanged |
+| SKY130 | dac_coarse | tt | 3,712 (0) | 3,712 (0) |
+| SKY130 | dac_coarse | sample 1 | 4,416 (0) | 4,416 (0) |
+| SKY130 | dac_coarse | sample 2 | 2,113 (0) | 2,112 (0) |
+| SKY130 | dac_fine | tt | 15,106 (0) | 15,374 (1) |
+| SKY130 | dac_fine | sample 1 | 18,455 (2) | 18,151 (1) |
+| SKY130 | dac_fine | sample 2 | 10,642 (2) | 9,449 (0) |
+| SKY130 | comp | tt, samples 1, 2 | 27,029, 27,026, 25,536 (3 each) | unchanged |
+
+SKY130's dac decks are solved afresh at every point in the HSPICE mode that signoff sets
+(architecture section 2, Simulator note), so the order of the codes hardly moves them.
+
+### Iterations by bench and kit, whole signoff runs
+
+The cost report of the CI runs on clean clones: A at b082dd0 (SG13G2's dac_fine two
+points a code), B at f0efb99 (four points a code; C, at -j 40, gave the same counts).
+
+| kit | stage, bench | runs | iterations, A | iterations, B | largest run, B | gmin steppings, A / B | budget a run (section 5) | runs over, B |
+|---|---|---|---|---|---|---|---|---|
+| SG13G2 | spec, dac_coarse | 43 | 91,332 | 91,332 | 2,477 (sample 9) | 43 / 43 | 2,000 | 34 |
+| SG13G2 | spec, dac_fine | 43 | 716,927 | 562,799 | 46,316 (ff_3v6_85) | 760 / 173 | 7,800 | 43 |
+| SG13G2 | spec, comp | 46 | 1,246,040 | 1,246,040 | 27,618 (ss_3v0_m40) | 130 / 130 | none given | |
+| SG13G2 | faults, thermo_unit_half (dac_coarse) | 40 | 84,953 | 84,953 | 2,529 (sample 9) | 40 / 40 | 2,000 | 31 |
+| SG13G2 | faults, fine_msb_half (dac_fine) | 3 | 38,976 | 68,377 | 44,592 (ff_3v6_85) | 32 / 76 | 7,800 | 3 |
+| SG13G2 | all | 175 | 2,178,228 | 2,053,501 | | 1,005 / 462 | | |
+| SKY130 | spec, dac_coarse | 43 | 113,152 | 113,152 | 13,919 (ss_3v0_m40) | 128 / 128 | set by the mode | |
+| SKY130 | spec, dac_fine | 43 | 536,492 | 536,492 | 54,009 (ss_3v0_m40) | 524 / 524 | set by the mode | |
+| SKY130 | spec, comp | 46 | 1,230,492 | 1,230,492 | 27,717 (sample 16) | 136 / 136 | none given | |
+| SKY130 | faults, thermo_unit_half (dac_coarse) | 40 | 83,314 | 83,314 | 4,687 (sample 6) | 0 / 0 | set by the mode | |
+| SKY130 | faults, fine_msb_half (dac_fine) | 3 | 117,085 | 117,085 | 53,699 (ss_3v0_m40) | 500 / 500 | set by the mode | |
+| SKY130 | all | 175 | 2,080,535 | 2,080,535 | | 1,288 / 1,288 | | |
+
+The comp bench runs the comparator alone (28 MOS), so its many iterations are cheap: 3 to
+11 s a run (tt and two samples, six runs at a time). Its three transients each start from an operating point that falls back
+to gmin stepping (three a run); `.nodeset v(cmp)=0` and `.options rshunt=1e12` were
+tried on SG13G2 at tt and did not clear it. SKY130's ss_3v0_m40 and ff_3v6_85 dac runs
+take a gmin stepping at every point (64 in dac_coarse, 245 to 257 in dac_fine): in the
+HSPICE mode each point is a fresh operating point.
+
+### SG13G2's dac budgets: unmet, with what was tried
+
+Section 5 asks dac_coarse <= 2,000 and dac_fine <= 7,800 iterations a run on SG13G2 and no
+gmin stepping in any run that CI makes. Both are unmet; the cost report flags 173 of
+SG13G2's 175 runs (B). Best figures: dac_coarse 1,707 to 2,477 a run (9 of 43 within
+2,000), dac_fine 10,454 to 46,316, every run with one gmin stepping at least: the first
+point's operating point, where a singular matrix at an internal node of a ladder finger
+(PSP's SI) sends ngspice to gmin stepping, 328 of dac_coarse's 2,258 iterations at tt.
+Each was run on the deck that signoff wrote (`run.sp`), alone, with the run folder's
+`.spiceinit`:
+
+| what was tried | deck, point | iterations (gmin steppings) | against |
+|---|---|---|---|
+| Gray order, one point a code (kept for dac_coarse) | dac_coarse, tt | 2,258 (1) | 3,314 (1) in binary order |
+| two points a code | dac_coarse, tt | 2,277 (1) | 2,258 |
+| `.options itl1=1000` | dac_coarse, tt | 2,258 (1) | 2,258 |
+| `.options itl1=1000 itl2=200` | dac_coarse, tt | 2,457 (1) | 2,258 |
+| `.options reltol=1e-5` | dac_coarse, tt | 2,253 (1) | 2,258 |
+| without `rshunt` | dac_coarse, tt | 2,920 (1) | 2,258 |
+| `.options gminsteps=0` (source stepping instead) | dac_coarse, tt | 29,012 (1 source stepping) | 2,258 |
+| `.nodeset v(xdut.vg)=1.1` (the ladder's gate), with or without `v(xdut.vc)=1.5` | dac_coarse, tt, the first point alone | 428 (1) | 329 (1) |
+| Gray order, one point a code | dac_fine, sample 2 | 48,819 (107) | 11,463 (4) with two |
+| two points a code (the first Gray deck) | dac_fine, 43 spec runs | 716,927 (760) | 562,799 (173) with four |
+| four points a code (kept) | dac_fine, 43 spec runs | 562,799 (173) | |
+| three points a code | dac_fine, tt | the sweep missed its last point (a step of 1/3 is not exact); the read-back code 44.625 refused | |
+| `.options itl2=100`; `itl2=200`; `itl2=1000` | dac_fine, sample 2; sample 34; sample 34 | 11,463 (4); 75,027 (97); 307,027 (97) | 11,463 (4); 45,961 (97); 45,961 (97) |
+| `.options gmin=1e-11` | dac_fine, sample 34 | 45,637 (97) | 45,961 (97) |
+| `.options rshunt=1e11` | dac_fine, sample 34 | 11,823 (6) | 45,961 (97) with two points; it moves the leak tenfold, not kept |
+
+Four points a code cut SG13G2's dac_fine from 716,927 to 562,799 iterations over the
+spec runs and its gmin steppings from 760 to 173, every figure equal within 1e-5 nA
+(fine_min_step_na at ff_3v6_85, 1.88007 against 1.88006); at tt alone it costs more
+(11,892 against 7,758), and under fine_msb_half more (68,377 against 38,976 for its three
+runs). The budgets stay unmet and recorded here; they are budgets of section 5, not rows
+of the specification, so they have no row in `signoff/pending`.
+
+### Every figure before and after
+
+The figures that the benches print at tt and at sample 1, both kits: `signoff sim` at
+31827fa (binary order) against the CI run A at b082dd0 (Gray order). Every figure of
+dac_coarse, dac_fine and comp is equal to the six digits printed but one: SG13G2's
+coarse_dnl_lsb at tt, 2.07959e-05 against 2.07879e-05 LSB (8e-9 LSB, where a tenth of a
+fine step is about 1e-3 coarse LSB). Run B's figures (four points a code on SG13G2) equal
+run A's within 1e-5 nA over all 43 dac_fine runs.
+
+| kit | bench | tt | sample 1 |
+|---|---|---|---|
+| SKY130 | dac_coarse: coarse_dnl_lsb, coarse_lsb_na, coarse_fs_ua, coarse_dnl_code | 4.04958e-05, 250.029, 15.7518, 16: equal | 0.0435096, 249.584, 15.7238, 8: equal |
+| SKY130 | dac_fine: nonpositive steps, min step nA, its code, LSB nA, FS coarse LSB, MSB step LSB | 0, 2.34135, 30, 2.46695, 2.51601, 3.62637: equal | 0, 2.32422, 30, 2.44948, 2.50263, 3.89441: equal |
+| SKY130 | comp: offset mV, hysteresis mV, ramp mV, delay us, idd uA | -0.000202, 3.39193, 3.52303, 0.93351, 7.48071: equal | 2.20825, 3.6254, 3.75417, 0.9244, 7.41371: equal |
+| SG13G2 | dac_coarse | 2.07959e-05 to 2.07879e-05; 249.98, 15.7487, 16: equal | 0.0967614, 249.185, 15.6986, 32: equal |
+| SG13G2 | dac_fine | 0, 1.78607, 128, 2.45599, 2.50531, 0.727229: equal | 0, 1.31695, 128, 2.44936, 2.50652, 0.537671: equal |
+| SG13G2 | comp | 0.000123, 3.62864, 3.76256, 0.95505, 9.13335: equal | 1.35961, 2.92705, 3.07682, 0.98632, 9.19579: equal |
+
+Every met row stays met in runs A, B and C (both kits SIGNOFF OPEN; the open items are
+the sar, supply and por rows of `signoff/pending`).
+
+### CI minutes: 8 cores and 2 cores
+
+Clean-clone CI run B at f0efb99 (-j 16, 8 cores; the run of the table above that `.ci/run`
+keeps), per step as `.ci/run` printed it. Exit 0; both kits SIGNOFF OPEN, lock, drc, lvs,
+pex and faults (5 of 5) passing.
+
+| step | wall min | CPU min |
+|---|---|---|
+| install | 0.03 | 0.03 |
+| build_sky130, build_sg13g2 | 0.14, 0.13 | 0.14, 0.13 |
+| signoff_sg13g2 (spec 568 s, faults 257 s) | 13.78 | 83.12 |
+| signoff_sky130, at nice 10 beside it (spec 1,002 s, faults 142 s) | 19.09 | 57.71 |
+| test (`make test`), at nice 10 beside them | 11.73 | 1.40 |
+| check_arrays_sky130, _sg13g2 | 0.26, 0.27 | 0.06, 0.06 |
+| lvs_klayout_sg13g2 | 0.97 | 0.89 |
+| total | 19.42 | 143.54 |
+
+Against section 5: 45 minutes wall, met (19.42); 130 CPU-minutes on the faster host, not
+met (143.54 at -j 16, 125.95 at the default).
+
+The same CI held to 2 cores (`taskset -c 0,1` on `.ci/run`, a clean clone of da6be8b, -j 16
+as `.ci/run` then fixed it, cores 2 to 7 running the Spectre-mode comparison, then idle)
+**failed**: SG13G2's signoff ended SIGNOFF FAIL after 49.3 minutes (2,960 s wall, 82.8
+CPU-minutes), its dac_fine run at ff_3v6_85 (46,316 iterations, the largest) not finished
+after signoff's 30 minutes, so fine_steps and overlap gave no value at that corner and the
+fault fine_msb_half could catch nothing; SKY130's signoff was still in its spec stage (40 of
+43 dac_fine runs ended) when the run was stopped at 61 minutes. Peak memory 8,188,256 kB.
+The cause is the fixed -j 16: 16 runs of each kit on 2 cores gave each run about a
+sixteenth of a core. `.ci/run` now gives signoff twice the cores it may use (16 on 8 cores,
+as measured; 4 on 2 cores). No CI held to 2 cores was measured with this setting before
+this commit.
+
+### SKY130 in the Spectre mode: compared, not kept
+
+One whole SKY130 signoff run in each mode, their figures compared by
+`scripts/compare_figures.py` ("SKY130: the HSPICE mode against the Spectre mode, one whole
+signoff run each"): 1,561 of 1,570 figures agree within 1e-6 relative, 9 do not (the
+largest, coarse_dnl_lsb at ss_3v0_m40, 3.47439e-05 against 3.53046e-05 LSB). The
+architecture's condition is not met, so `signoff/trim_sky130.toml` keeps the HSPICE mode.
+Its cost, from the two runs' cost reports: SKY130's dac runs take 850,043 iterations in the
+HSPICE mode (spec and faults) against 372,578 in the Spectre mode, and 1,152 gmin
+steppings against 190; in CI at -j 16 SKY130's spec stage took 1,002 s, and it sets CI's
+wall time.
+
+### The faults' serial tail: three -j settings
+
+signoff's faults check gives each fault the run's cores divided by the number of faults
+(five on each kit), at least one. `.ci/run` passes `-j $SIGNOFF_JOBS` to both signoff
+runs. Each row is one clean-clone CI run (`git clone` of main, a read-only copy of shared/
+beside it, HOME unset, CI=true, 8 cores, nothing else running), at f0efb99 (B, C) and at
+f0efb99's decks (A2 is f0efb99; A, at b082dd0, differs only in SG13G2's dac_fine taking two
+points a code). Peak memory: MemTotal less MemAvailable, sampled every 2 s over the whole
+CI; the machine has 24,679,748 kB, so a third free means at most 16,453,165 kB used.
+
+| CI run | -j | workers a fault | wall min | CPU min | signoff_sg13g2 wall (spec s, faults s) | signoff_sky130 wall (spec s, faults s) | peak memory used |
+|---|---|---|---|---|---|---|---|
+| A2 | signoff's default (8) | 1 | 19.52 | 125.95 | 17.38 (498, 544) | 19.19 (842, 309) | 4,559,920 kB (18 %) |
+| B | 16 | 3 | 19.42 | 143.54 | 13.78 (568, 257) | 19.09 (1,002, 142) | 7,391,440 kB (30 %) |
+| C | 40 (each fault 8) | 8 | 18.22 | 130.86 | 15.15 (615, 293) | 17.91 (945, 129) | 17,030,688 kB (69 %): less than a third free |
+| A (b082dd0) | signoff's default (8) | 1 | 19.03 | 125.02 | 18.48 (604, 505) | 18.78 (830, 296) | 4,268,776 kB (17 %) |
+
+Kept: -j 16 on these 8 cores (`SIGNOFF_JOBS` in `.ci/run`, twice the cores, after the
+2-core run below), the fastest of the settings that leave a third of the memory free, by 6 s over the default, which is within what two runs of one setting
+differ by (A and A2 differ by 29 s on nearly the same decks); it costs 18 CPU-minutes more
+than the default, the price of 16 runs at a time on 8 cores. -j 40 was fastest but used
+69 % of the memory. With -j 16, SG13G2's faults check fell from 544 to 257 s and its
+signoff from 17.4 to 13.8 minutes; CI's wall time is now SKY130's (its spec stage, at
+nice 10, 842 to 1,002 s, most of it its dac runs in the HSPICE mode).
+
+Each kit's longest fault chain, counted as serial wall time (fourth review, U-10):
+thermo_unit_half's 40 dac_coarse runs, 84,953 iterations on SG13G2 and 83,314 on SKY130.
+At the default each fault has one worker, so the chain is the 40 runs one after another;
+at -j 16, three at a time. The faults checks as measured: SG13G2 544 s at the default and
+257 s at -j 16; SKY130 309 s and 142 s.
+
+### The sum of section 5, in iterations and CPU-minutes
+
+Iterations: the cost report of CI run B (f0efb99, -j 16), whole runs. CPU-minutes: the
+iterations times section 5's cost of one iteration on the extracted top (1.8 ms on SKY130,
+3.7 ms on SG13G2, measured on the faster host); the comp bench, on the comparator alone, at
+its analysis time at tt and two samples run six at a time (3.6 s a run on SKY130, 9.2 s on
+SG13G2). The model load of each run (4 to 6.6 s on SKY130, "CI time budget: SKY130 ngspice
+stand-in") is not in these figures.
+
+| stage | SKY130 runs | SKY130 iterations | SKY130 CPU min | SG13G2 runs | SG13G2 iterations | SG13G2 CPU min |
+|---|---|---|---|---|---|---|
+| spec, dac_coarse | 43 | 113,152 | 3.4 | 43 | 91,332 | 5.6 |
+| spec, dac_fine | 43 | 536,492 | 16.1 | 43 | 562,799 | 34.7 |
+| spec, comp | 46 | 1,230,492 | 2.8 | 46 | 1,246,040 | 7.1 |
+| faults, thermo_unit_half (serial chain: 40 runs, 3 at a time) | 40 | 83,314 | 2.5 | 40 | 84,953 | 5.2 |
+| faults, fine_msb_half | 3 | 117,085 | 3.5 | 3 | 68,377 | 4.2 |
+| simulation, sum | 175 | 2,080,535 | 28.3 | 175 | 2,053,501 | 56.8 |
+
+Still to come, at their budgets a run: sar 166 runs a kit at 3,000 iterations (14.9
+CPU-minutes on SKY130, 30.7 on SG13G2) and supply 43 at 2,000 (2.6 and 5.3), 53.5 in all.
+CI as measured took 125.95 CPU-minutes at signoff's default -j and 143.54 at -j 16 (the
+table above) on this host, whose CI ran in 19.4 minutes, against 22.7 minutes and 129
+CPU-minutes on the faster host of the fourth review at 31827fa: with the loop at its
+budgets CI comes to about 180 to 197 CPU-minutes, over section 5's 130. The room expected
+from the repair came only in part: SG13G2's dac_fine 21 % fewer iterations (four points
+a code) and its faults check halved (-j 16); SKY130's dac runs stay in the HSPICE mode
+(below), where its ss_3v0_m40 and ff_3v6_85 runs take a gmin stepping at every point.
+
+
 ## CI minutes per step, both kits, after the arrays redraw (2026-12-24)
 
 `bash .ci/run` on a clean clone of main at 920cb16 (cs_array in 2 x 32 sites,
