@@ -494,7 +494,8 @@ measured U-6 and U-9; U-2 and U-8 come with the supply bench, U-7 with the sar b
        largest dac_fine run passing signoff's 30 minutes with 32 runs on the 2 cores
        (SG13G2's signoff 49.3 min; SKY130's still running at 61 min, when it was
        stopped). ``.ci/run`` now gives signoff twice the cores it may use; held
-       to 2 cores that setting was not measured before this commit
+       to 2 cores at that setting (d945a9f, -j 4) CI passed in 62.83 min wall and
+       124.33 CPU-minutes, past the 60 minutes
    * - U-7
      - The slower host's CI does not convert at 2.24 to 1 in wall time: 45 minutes there
        allow about 130 CPU-minutes of the faster host's work, and the simulations with the

@@ -149,8 +149,27 @@ fault fine_msb_half could catch nothing; SKY130's signoff was still in its spec 
 43 dac_fine runs ended) when the run was stopped at 61 minutes. Peak memory 8,188,256 kB.
 The cause is the fixed -j 16: 16 runs of each kit on 2 cores gave each run about a
 sixteenth of a core. `.ci/run` now gives signoff twice the cores it may use (16 on 8 cores,
-as measured; 4 on 2 cores). No CI held to 2 cores was measured with this setting before
-this commit.
+as measured; 4 on 2 cores).
+
+With that setting, the same CI held to 2 cores (`taskset -c 0,1` on `.ci/run`, a clean clone
+of d945a9f, -j 4, HOME unset; cores 2 to 7 running a clean-clone CI of the same commit
+and then sar bench prototypes) passed: exit 0, both kits SIGNOFF OPEN with the same open
+items as run B, faults 5 of 5.
+
+| step (2 cores, d945a9f, -j 4) | wall min | CPU min |
+|---|---|---|
+| install | 0.06 | 0.04 |
+| build_sky130, build_sg13g2 | 0.09, 0.08 | 0.09, 0.08 |
+| signoff_sg13g2 | 44.05 | 70.53 |
+| signoff_sky130, at nice 10 beside it | 62.57 | 51.52 |
+| test (`make test`), at nice 10 beside them | 17.05 | 1.14 |
+| check_arrays_sky130, _sg13g2 | 1.26, 1.18 | 0.05, 0.05 |
+| lvs_klayout_sg13g2 | 1.52 | 0.82 |
+| total | 62.83 | 124.33 |
+
+Against the specification's 60 minutes on any host: not met (62.83, U-6 stays open). The
+clean clone of d945a9f on cores 2 to 7 (-j 12, beside the 2-core run and the prototypes)
+passed in 21.17 minutes wall and 115.69 CPU-minutes.
 
 ### SKY130 in the Spectre mode: compared, not kept
 
