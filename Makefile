@@ -18,7 +18,7 @@ NET_DIR := build/netlists/$(KIT)
 GDS := $(foreach c,$(CELLS),$(GDS_DIR)/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS),$(NET_DIR)/$(c).spice)
 # the benches' decks, netlisted from their xschem testbenches (signoff runs them)
-BENCHES := dac_coarse_tb dac_fine_tb comp_tb
+BENCHES := dac_coarse_tb dac_fine_tb comp_tb sar_tb
 BENCH_DIR := build/benches/$(KIT)
 DECKS := $(foreach b,$(BENCHES),$(BENCH_DIR)/$(b).spice)
 
@@ -26,8 +26,21 @@ DECKS := $(foreach b,$(BENCHES),$(BENCH_DIR)/$(b).spice)
 default: all
 all: layouts netlists signoff
 
+# the SAR's two Icarus images of verilog/sar.v: the product's, READY_CLOCKS = 256 (2.56 ms at
+# 100 kHz; DR-7), and the sar bench's, READY_CLOCKS = 4, which d_cosim runs inside ngspice
+# (the bench releases reset with supply and bias settled; architecture section 5)
+SAR_IMAGES := build/verilog/sar build/verilog/sar_bench
+
 layouts: $(GDS)
-netlists: $(NETLISTS) $(DECKS)
+netlists: $(NETLISTS) $(DECKS) $(SAR_IMAGES)
+
+build/verilog/sar: verilog/sar.v
+	mkdir -p build/verilog
+	iverilog -g2005 -Wall -Psar.READY_CLOCKS=256 -o $@ verilog/sar.v
+
+build/verilog/sar_bench: verilog/sar.v
+	mkdir -p build/verilog
+	iverilog -g2005 -Wall -Psar.READY_CLOCKS=4 -o $@ verilog/sar.v
 
 # the layout and the library's own netlist of each cell
 $(GDS_DIR)/%.gds: neptrim/*.py neptrim/prims/*.py neptrim/kits/$(KIT).toml designs/trim/sizing_$(KIT).toml

@@ -2,6 +2,7 @@
 python -m neptrim check arrays --kit KIT --config TABLE GDS...
 python -m neptrim measure dac --coarse FILE
 python -m neptrim measure dac --fine FILE --ends FILE
+python -m neptrim measure sar FILE
 python -m neptrim cost RUN_FOLDER [--kit KIT]
 
 build writes DIR/NAME.gds and DIR/NAME.spice. Any error (unknown kit, garbled rule table,
@@ -20,6 +21,12 @@ scale; --fine with --ends, the dac_fine bench's sweep (dac_fine.txt) and its coa
 code, the fine LSB, the fine full scale in coarse LSBs and the 127 to 128 step. Either
 --coarse alone, or --fine and --ends together. A file missing or garbled prints no value,
 a message on stderr, and exits with status 2, as does a wrong set of options.
+
+measure sar (neptrim/measure_sar.py) reads the sar bench's state after the search
+(sar_end.txt) and prints the input-referred residual, V(OUTP) - V(OUTN), the coarse and
+fine codes and the comparator's last decision. A missing or garbled file, or a pin at
+neither rail, prints no value and exits with status 2; a search that did not finish or
+ended at a rail (C = 0, C = 63, F = 255) prints no value and exits with status 1.
 
 cost (neptrim/cost.py) reads every bench run log of a signoff run folder
 (build/signoff/trim_KIT), spec and faults, and prints per stage and bench the runs, the
@@ -124,6 +131,9 @@ def main(argv: list[str] | None = None) -> int:
                    help="the dac_fine bench's fine sweep (dac_fine.txt); needs --ends")
     d.add_argument("--ends", type=Path, metavar="FILE",
                    help="the dac_fine bench's coarse codes 0 and 63 (dac_ends.txt); needs --fine")
+    s = benches.add_parser("sar", help="the sar bench's end state (sar_end.txt): residual, "
+                           "codes and the comparator's last decision")
+    s.add_argument("file", type=Path, metavar="FILE", help="the sar bench's sar_end.txt")
     co = sub.add_parser("cost", help="Newton iterations of every bench run of a signoff run")
     co.add_argument("folder", type=Path, help="the signoff run's folder (build/signoff/trim_KIT)")
     co.add_argument("--kit", help="the kit whose budgets apply (default: from the folder's name)")
@@ -131,13 +141,16 @@ def main(argv: list[str] | None = None) -> int:
     if args.cmd == "cost":
         from . import cost
         return cost.run_cost(args.folder, args.kit)
-    if args.cmd == "measure":
+    if args.cmd == "measure" and args.bench == "dac":
         given = [o for o in ("coarse", "fine", "ends") if getattr(args, o) is not None]
         if given not in (["coarse"], ["fine", "ends"]):
             d.error("give either --coarse FILE, or --fine FILE --ends FILE (given: "
                     + (", ".join(f"--{o}" for o in given) or "none") + ")")
     if args.cmd == "check":
         return check_arrays(args.kit, args.config, args.gds)
+    if args.cmd == "measure" and args.bench == "sar":
+        from . import measure_sar
+        return measure_sar.run_sar(args.file)
     if args.cmd == "measure":
         from . import measure
         return measure.run_dac(args.coarse, args.fine, args.ends)

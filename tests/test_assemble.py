@@ -145,3 +145,24 @@ def test_stubs_too_close_for_a_landing_fail_in_the_channel(sky130, short_dbu, fa
                 channel(sky130, "c", [(part, {})], [])
         else:
             channel(sky130, "c", [(part, {})], [])
+
+
+def test_a_shield_column_rises_left_of_its_port_and_is_no_port(sky130):
+    a = row(sky130, [ONE])
+    b = row(sky130, [dict(ONE, name="M2", regions=["VSS", "VB"], gates=["VB"])], name="r2")
+    c = channel(sky130, "two", [(a, {}), (b, {})], ["VB", "VSS", "PG"], shields={"PG": "VSS"})
+    assert c.port_order == ["VB", "VSS", "PG"]
+    pins = c.info["pins"]
+    assert [p[0] for p in pins] == ["VB", "VSS", "VSS", "PG"]
+    # the shield sits one column pitch left of PG's column, between it and its neighbour
+    assert pins[3][1] - pins[2][1] == column_pitch(c, Rules(sky130))
+    plain = channel(sky130, "two", [(row(sky130, [ONE]), {}), (row(sky130, [dict(
+        ONE, name="M2", regions=["VSS", "VB"], gates=["VB"])], name="r2"), {})],
+        ["VB", "VSS", "PG"])
+    assert [p[0] for p in plain.info["pins"]] == ["VB", "VSS", "PG"]
+
+
+def test_a_shield_for_a_net_that_is_no_port_fails(sky130):
+    a = row(sky130, [ONE])
+    with pytest.raises(ParamError, match="not a port"):
+        channel(sky130, "one", [(a, {})], ["VSS", "PG"], shields={"VB": "VSS"})

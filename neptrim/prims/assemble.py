@@ -199,13 +199,22 @@ def place(parent: Cell, child: Cell, dx: int, dy: int) -> None:
     parent.cell.insert(db.CellInstArray(target.cell_index(), db.Trans(dx, dy)))
 
 
-def channel(kit: Kit, name: str, parts: list, external: list[str]) -> Cell:
+def channel(kit: Kit, name: str, parts: list, external: list[str],
+            shields: dict[str, str] | None = None) -> Cell:
     """Place parts left to right on one baseline and wire their pins in a channel above.
 
     parts: [(cell, {child_net: parent_net}), ...]; a child net not in its map keeps its
     name. external: the parent's ports, in order; each rises from its track to the top
     edge in a column right of all parts. Every other net must join at least two pins.
+    shields: {port: net}: a column of net (a quiet supply) rises just left of the port's
+    column, from its own track to the top edge, and is a pin up but not a port, so that
+    a parent's stubs carry the shield up between the port and its left neighbour too (the
+    comparator's CMP beside OUTN: "Residual offset: the search on the extracted trim").
     """
+    shields = dict(shields or {})
+    for port, net in shields.items():
+        if port not in external:
+            raise ParamError(f"{name}: shield for {port}, which is not a port")
     names = [child.name for child, _ in parts]
     if len(set(names)) != len(names):
         raise ParamError(f"{name}: two parts share a name ({', '.join(names)})")
@@ -253,7 +262,15 @@ def channel(kit: Kit, name: str, parts: list, external: list[str]) -> Cell:
                              f"room for a via landing")
     y0 = snap_up(max(tops) + 4 * R.met1_space + L, g)
     track = {net: y0 + i * cp for i, net in enumerate(order)}
-    x_ext = {net: x + i * cp for i, net in enumerate(external)}
+    for port, net in shields.items():
+        if net not in track:
+            raise ParamError(f"{name}: shield net {net} of {port} meets no part")
+    columns = []  # (net, is a port), left to right
+    for net in external:
+        if net in shields:
+            columns.append((shields[net], False))
+        columns.append((net, True))
+    x_col = [x + i * cp for i in range(len(columns))]
     y_top = y0 + len(order) * cp + L
     span = {}
     for net, x1, x2, yt in stubs:
@@ -263,14 +280,15 @@ def channel(kit: Kit, name: str, parts: list, external: list[str]) -> Cell:
         lo, hi = span.get(net, (x1, x2))
         span[net] = (min(lo, x1), max(hi, x2))
     pins = []
-    for net in external:
-        xe, ty = x_ext[net], track[net]
+    for (net, is_port), xe in zip(columns, x_col):
+        ty = track[net]
         c.rect("met2", xe, ty, xe + L, y_top)
         stub_via(c, R, xe, ty)
         lo, hi = span[net]
         span[net] = (min(lo, xe), max(hi, xe + L))
         pins.append((net, xe, xe + L, y_top))
-        c.add_port(net, "met2", (xe, y_top - L, xe + L, y_top))
+        if is_port:
+            c.add_port(net, "met2", (xe, y_top - L, xe + L, y_top))
     for net, (lo, hi) in span.items():
         c.rect("met1", lo, track[net], hi, track[net] + L)
     c.info["pins"] = pins

@@ -226,8 +226,12 @@ def comp(kit: Kit, params: dict) -> Cell:
     hysteresis comes from its cross devices (N6, N7 wider than the diodes N3, N4).
     CMP = 1 when V(OUTP) > V(OUTN). Ports: VDD VSS IB (its bias current flows in here)
     OUTP OUTN CMP."""
+    # CMP's column shielded from OUTN's by a VSS column: side by side, the two rose
+    # through trim's channel as adjacent stubs and coupled 12.7 fF (SKY130), so that CMP's
+    # edge kicked OUTN by about 25 mV behind the amplifier's 100 kOhm, past the
+    # hysteresis, and CMP oscillated near its trip point
     return channel(kit, params.get("name", "comp"), comp_parts(kit, params),
-                   ["VDD", "VSS", "IB", "OUTP", "OUTN", "CMP"])
+                   ["VDD", "VSS", "IB", "OUTP", "OUTN", "CMP"], shields={"CMP": "VSS"})
 
 
 TRIM_PARAMS = {"sizing", "name", "bias", "cdac", "fdac", "comp"}
@@ -247,4 +251,5 @@ def trim(kit: Kit, params: dict) -> Cell:
                    [(b, {"VB": "IREF", "IF": "VG"}), (d, {"VB": "IREF"}), (f, {}),
                     (k, {"IB": "IC"})],
                    ["IREF", "VDD", "VSS"] + [f"C{i}" for i in range(6)]
-                   + [f"F{i}" for i in range(FINE_BITS)] + ["OUTP", "OUTN", "CMP"])
+                   + [f"F{i}" for i in range(FINE_BITS)] + ["OUTP", "OUTN", "CMP"],
+                   shields={"CMP": "VSS"})

@@ -31,8 +31,8 @@ listed, row by row, in `signoff/pending`.
 
 ## Set up and run
 
-On a fresh clone (the machine has ngspice, xschem, Magic, netgen, KLayout, the kits under
-`$PDK_ROOT`, and `signoff`):
+On a fresh clone (the machine has ngspice with its Icarus shim for d_cosim, Icarus Verilog,
+xschem, Magic, netgen, KLayout, the kits under `$PDK_ROOT`, and `signoff`):
 
     python3 -m pip install -e ".[test]"     # klayout, numpy and pytest
     mkdir -p ~/.xschem                      # xschem needs it
@@ -80,10 +80,11 @@ One run folder per cell: `build/lvs_klayout/CELL/` (`verdict.txt`, the deck's lo
 
 ## Benches
 
-| bench | testbench, netlisted by `make netlists` to `build/benches/KIT/` | sweep | writes | measurement (`neptrim/measure.py`) |
+| bench | testbench, netlisted by `make netlists` to `build/benches/KIT/` | sweep | writes | measurement |
 |---|---|---|---|---|
 | `dac_coarse` | `xschem/KIT/dac_coarse_tb.sch` | the coarse code 0..63 in Gray order, F = 0 | `dac_coarse.txt` | `python3 -m neptrim measure dac --coarse FILE` |
 | `dac_fine` | `xschem/KIT/dac_fine_tb.sch` | F = 0..255 in Gray order with the coarse code at 0, then the coarse code 63 with F = 0 | `dac_fine.txt`, `dac_ends.txt` (coarse codes 0 and 63) | `python3 -m neptrim measure dac --fine FILE --ends FILE` |
+| `sar` | `xschem/KIT/sar_tb.sch` | one transient of 190 us: the SAR (`verilog/sar.v`, image `build/verilog/sar_bench`, READY_CLOCKS = 4) in ngspice's d_cosim at 100 kHz, the amplifier a source at VCM +- 64 vos_inj behind 100 kOhm a side, its common mode held at VCM | `sar_end.txt` (V(OUTP) - V(OUTN), the code pins, CMP, done, vdd at 190 us) | `python3 -m neptrim measure sar FILE` (`neptrim/measure_sar.py`): `residual_uv`, `vdiff_mv`, `coarse_code`, `fine_code`, `cmp_final`; a search that did not finish, or ended at C = 0, C = 63 or F = 255, fails |
 | `comp` | `xschem/KIT/comp_tb.sch` (on the extracted `comp`) | V(OUTP) - V(OUTN) about VCM: a slow transient sweep -12 to +12 mV and back, a ramp 30 times as fast, then steps 1 mV past each trip point | nothing | its control block prints `offset_mv`, `hysteresis_mv`, `hysteresis_ramp_mv`, `delay_us` (and each edge's), `idd_ua` |
 
 Both decks hold OUTP and OUTN 10 mV above and below VCM = vdd/2 (VOP, VON), so that the
@@ -103,6 +104,16 @@ end points: (I(63) - I(0)) / 63) and `fine_msb_step_lsb` (the 127 to 128 step, w
 ladder's first split sets). Each prints nothing at all when an input is missing or
 garbled. The specification's rows read both on the extracted `trim` at its three corners
 and over 40 mismatch samples ("Coarse DAC: measured" and "Fine DAC: measured").
+
+The SAR's Icarus images are built by `make netlists` (iverilog, `build/verilog/sar` with
+the product's READY_CLOCKS = 256, `build/verilog/sar_bench` with 4); `make test` runs its
+Icarus bench (`verilog/tb/sar_tb.v`: every coarse target and 102 fine targets with an
+ideal and a hysteresis comparator, the ready delay, a reset in mid-search, an end at F =
+0) and the sar deck on an ideal trim against a model of the search
+(`tests/test_sar_bench.py`). `scripts/check_residual.py` computes the residual a second
+way, from the dac benches' currents at the search's final codes, and `scripts/dr8.sh KIT`
+runs the search once with the 54 to 55 coarse step at 1.4 LSB (DR-8); both run outside CI
+("Residual offset: the search on the extracted trim").
 
 The comp bench's figures are design figures: the project's stretch rows `comp_*` print
 them at the three corners and over 40 samples and gate nothing ("Comparator: drawn,
