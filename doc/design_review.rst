@@ -25,7 +25,9 @@ in ``signoff/pending`` until the part and its test are built. For T-1 to T-7 the
 written as the review states it; T-1 to T-5 were built in the issue "review repairs after
 the fine DAC", T-6 and T-7 come with the supply and sar benches. The fourth review gives
 U-1 to U-11 their severities; the run-cost issue built U-1, U-3, U-4, U-10 and U-11 and
-measured U-6 and U-9; U-2 and U-8 come with the supply bench, U-7 with the sar bench.
+measured U-6 and U-9; U-2 and U-8 come with the supply bench, U-7 with the sar bench. The
+search issue built DR-7 (the SAR's wait, not the powerup bench), DR-8, T-7 and the sar
+stage of T-5.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +176,14 @@ measured U-6 and U-9; U-2 and U-8 come with the supply bench, U-7 with the sar b
        decision.
      - high
      - The SAR waits 256 clocks (2.56 ms) after release; a brown-out restarts the wait.
-     - powerup bench at 1 us and 10 ms ramps and a SAR test of the wait: steps 5 and 8
-     - not built yet
+     - powerup bench at 1 us and 10 ms ramps (step 8); the SAR's Icarus bench
+       (``verilog/tb/sar_tb.v``, ``tests/test_sar_verilog.py``): the ready delay counted
+       in clocks and a reset in mid-search that restarts it
+     - the SAR's wait done: ``verilog/sar.v``, READY_CLOCKS = 256 in the product's image;
+       the bench checks the first trial on the READY_CLOCKS-th rising edge and done on
+       the READY_CLOCKS + 14th, on the images with 5 and 256, and the full wait again
+       after a reset in the fine search (13,080 checks, 0 failures, ``make test``); the
+       powerup bench is not built yet
    * - DR-8
      - The fine range covers the coarse residue from one side only. After the coarse
        search the residue is below one coarse step, at most 1.5 LSB with DNL 0.5; a fine
@@ -183,8 +191,12 @@ measured U-6 and U-9; U-2 and U-8 come with the supply bench, U-7 with the sar b
      - high
      - The SAR holds F = 0 during the coarse search; the fine range 0 to 2.5 LSB covers
        1.5 with 1 LSB to spare.
-     - a sar run with a coarse step of 1.4 LSB that converges below 100 uV: step 5
-     - not built yet
+     - ``scripts/dr8.sh KIT``: the tt sar run with a bench-side sink that makes the 54
+       to 55 coarse step 1.4 LSB, at vos_inj = +8.8 mV ("Residual offset: the search on
+       the extracted trim", section "DR-8"); run outside CI
+     - done: the search ends at C = 54, F = 127, 18.78 uV on SKY130 and C = 54, F =
+       128, 12.25 uV on SG13G2 (below the enlarged step, about 1.2 coarse LSB covered by
+       the fine range from F = 0)
    * - DR-9
      - Steps 1 and 6 were too large: the whole top on two kits, two full DRC decks, LVS
        and all rows in one step; the skeleton and the hardest primitive in one step.
@@ -386,7 +398,10 @@ measured U-6 and U-9; U-2 and U-8 come with the supply bench, U-7 with the sar b
        gives the runs per stage and kit (129 a kit) and each run's seconds; 140
        CPU-minutes of simulation idle, 287 CPU-minutes in CI. The sar and supply stages,
        counted at their per-run budgets, do not fit the 300 CPU-minutes beside them at
-       CI's measured factor of about two: the budget stays open for step 5
+       CI's measured factor of about two: the budget stays open for step 5. The sar
+       stage is built: its runs cost 3,853 to 6,076 Newton iterations against the
+       budget's 3,000 ("Residual offset: the search on the extracted trim", section "Run
+       cost"), and its CI minutes are in the budget document
    * - T-6
      - The supply bench misses the trip point: a hysteresis comparator switches at Voff +-
        h/2; two readings at V(OUTP) = V(OUTN) approached from each side stop inside the
@@ -413,8 +428,13 @@ measured U-6 and U-9; U-2 and U-8 come with the supply bench, U-7 with the sar b
      - medium
      - Only C = 0, C = 63 and F = 255 are rails; a sar case that ends at F = 0 is kept.
      - the sar bench's rail rule and a sar case that ends at F = 0 (step 5)
-     - not built yet: the sar bench comes with its own issue
-       (``trim_KIT:spec:residual_offset`` open)
+     - done: ``neptrim/measure_sar.py`` fails C = 0, C = 63 and F = 255 and passes F = 0
+       (``tests/test_measure_sar.py``: C = 62, C = 1, F = 254 and F = 0 pass); the Icarus
+       bench ends at F = 0 on a coarse residue inside the band (T-7 case, r = -50 units)
+       and counts 1,039 such ends of 6,528. On the extracted SG13G2 trim the case is
+       real: at ss_3v0_m40 and +9 mV the search ends at C = 56, F = 0 with 77.35 uV
+       (``signoff sim``; residual_offset met), and 42 of 71 ended mismatch runs at +9 mV
+       end so
    * - U-1
      - CI time moves with the host: the same code took 22.7 min wall and 129 CPU-minutes
        on one 8-core host and 44.8 min and 289 CPU-minutes on another a day earlier; on the
@@ -507,7 +527,10 @@ measured U-6 and U-9; U-2 and U-8 come with the supply bench, U-7 with the sar b
      - open: CI took 125.95 CPU-minutes at the default -j and 143.54 at -j 16 on this host
        (CI in 19.4 minutes); with the sar and supply stages at their budgets it comes to
        about 180 to 197, over the 130. SKY130's Spectre mode, the largest lever, did not
-       give every figure within 1e-6 of the HSPICE mode's and is not set
+       give every figure within 1e-6 of the HSPICE mode's and is not set. With the sar
+       stage (clean-clone CI at fafb13e): 279.11 CPU-minutes and 37.60 min wall on this
+       host; the sar runs cost 3,853 to 6,561 iterations against 3,000 (budget document,
+       "The sar stage")
    * - U-8
      - A ramp's largest current is the comparator's switching edge: a transient ramp
        through a trip point resolves CMP's edge, about 33 uA on top of about 31 uA static.

@@ -32,11 +32,13 @@ files in tests/fixtures/residual (C = 55, F = 93, vos = +9 mV, ro * (Ip - In) = 
   the sweep), 0.47 mV: not caught.
 The first two scale with gain * vos: they are caught while gain * |vos| / 2 is above the
 tolerance, |vos| above 0.16 mV at the defaults.
-Measured on the prototype (SKY130, tt, vos_inj = +9 mV): the prediction is -5.46 mV
-against the bench's -2.17 mV, 3.29 mV apart (25.7 uV at the input); the sar bench's
-I(OUTP) was 32.7 nA below the dac benches' at the same codes: the dac benches hold OUTP
-10 mV above VCM and OUTN 10 mV below, the sar bench ended with OUTP 1.1 mV below VCM,
-and the DAC's output resistance is finite. The tolerance is three times that gap.
+Measured: on the sar runs of `signoff sim` and the dac files of a signoff run of the same
+sources, at tt, the two agree within 0.004 mV at the outputs on SKY130 and 0.006 mV on
+SG13G2 (+9 and -9 mV; "Residual offset: the search on the extracted trim"). On the
+prototype files of the tests (SKY130, tt, +9 mV) they are 3.29 mV apart (25.7 uV at the
+input): there the dac files came from the d945a9f layout and the sar run from a later
+extraction of the shielded layout, and the sar run's I(OUTP) read 32.7 nA below the dac
+benches'; that gap was not traced further. The tolerance is three times it.
 
 Exit 0 within the tolerance, 1 above it, 2 when an input cannot be read (a file missing,
 empty or garbled, a code missing or repeated in a dac file, a pin at neither rail in the

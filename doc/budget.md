@@ -1,5 +1,43 @@
 # Budgets: CI time, run time and area
 
+## The sar stage (2026-12-24, the search issue)
+
+Clean-clone CI at fafb13e (8 cores, HOME unset, signoff -j 16), per step as `.ci/run`
+printed it. It ended with exit 1: SG13G2's faults check did not see comp_input_mis_sized
+go from pass to fail (one of its six sar runs stopped on "timestep too small"; "Residual
+offset: the search on the extracted trim", section "comp_input_mis_sized"), and the fault
+is not entered on SG13G2 since. Otherwise both kits' spec rows passed or stayed open as
+`signoff/pending` lists them, and SKY130's faults check passed 6 of 6.
+
+| step | wall min | CPU min |
+|---|---|---|
+| install | 0.03 | 0.03 |
+| build_sky130, build_sg13g2 | 0.13, 0.12 | 0.13, 0.12 |
+| signoff_sg13g2 | 26.94 | 169.88 |
+| signoff_sky130, at nice 10 beside it | 37.30 | 106.43 |
+| test (`make test`), at nice 10 beside them | 22.85 | 1.64 |
+| check_arrays_sky130, _sg13g2 | 0.47, 0.40 | 0.06, 0.05 |
+| lvs_klayout_sg13g2 | 0.90 | 0.77 |
+| total | 37.60 | 279.11 |
+
+The cost report of that run (spec stage; the faults' runs besides):
+
+| bench | SKY130 runs | SKY130 iterations | largest | SG13G2 runs | SG13G2 iterations | largest |
+|---|---|---|---|---|---|---|
+| dac_coarse | 43 | 113,152 | 13,919 | 43 | 91,332 | 2,477 |
+| dac_fine | 43 | 536,492 | 54,009 | 43 | 562,799 | 46,316 |
+| comp | 46 | 1,229,390 | 27,508 | 46 | 1,248,495 | 27,727 |
+| sar | 166 | 749,244 | 5,227 | 166 | 812,458 | 6,561 |
+
+Every sar run is over section 5's 3,000 (3,853 to 6,561) and takes one gmin stepping at
+its first operating point on SG13G2 (166 of 166) and on SKY130 at ss and ff (105 of 166).
+At section 5's cost of an iteration (1.8 ms SKY130, 3.7 ms SG13G2) the sar stage is 22.5
+and 50.1 CPU-minutes, against 14.9 and 30.7 at its budget; the sum of section 5 becomes
+50.8 (SKY130) and 106.9 (SG13G2) CPU-minutes of simulation before the supply stage, and
+the whole CI measured 279 CPU-minutes on this host, over the 130 of section 5 (U-7 open).
+The 45 minutes of wall time hold on this host (37.6), not on the slower one: at section
+5's 2.24 times the CPU-minutes on about 6.5 busy cores, about 96 minutes.
+
 ## Run cost by count (2026-12-24)
 
 Run cost is counted in Newton iterations a run (architecture section 5, fourth review U-1).
