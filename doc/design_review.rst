@@ -432,9 +432,14 @@ stage of T-5.
        (``tests/test_measure_sar.py``: C = 62, C = 1, F = 254 and F = 0 pass); the Icarus
        bench ends at F = 0 on a coarse residue inside the band (T-7 case, r = -50 units)
        and counts 1,039 such ends of 6,528. On the extracted SG13G2 trim the case is
-       real: at ss_3v0_m40 and +9 mV the search ends at C = 56, F = 0 with 77.35 uV
-       (``signoff sim``; residual_offset met), and 42 of 71 ended mismatch runs at +9 mV
-       end so
+       real: at tt and ss_3v0_m40 and +9 mV the search ends at C = 56, F = 0 with 78.19
+       and 77.35 uV (``signoff sim`` with the fenced outputs and the 0.25 us step bound;
+       residual_offset met), and 28 of 71 ended mismatch runs at +9 mV end so (4 of 160
+       on SKY130). The cause is the fine DAC's settling: after the C = 56 trial the fine
+       ladder's gate VG drifts for more than 10 us, V(OUTP) - V(OUTN) creeps from +8.9 to
+       -2.2 mV and the comparator crosses on the deciding edge ("Residual offset: the
+       search on the extracted trim", section "The fine ladder's tail"); a cascode at the
+       taps or a stiffer VG drive is not built
    * - U-1
      - CI time moves with the host: the same code took 22.7 min wall and 129 CPU-minutes
        on one 8-core host and 44.8 min and 289 CPU-minutes on another a day earlier; on the
@@ -529,7 +534,8 @@ stage of T-5.
        about 180 to 197, over the 130. SKY130's Spectre mode, the largest lever, did not
        give every figure within 1e-6 of the HSPICE mode's and is not set. With the sar
        stage (clean-clone CI at fafb13e): 279.11 CPU-minutes and 37.60 min wall on this
-       host; the sar runs cost 3,853 to 6,561 iterations against 3,000 (budget document,
+       host; the sar runs cost 3,853 to 6,561 iterations against 3,000, and 4,419 to
+       6,499 with the step bounded to 0.25 us against SG13G2's stops (budget document,
        "The sar stage")
    * - U-8
      - A ramp's largest current is the comparator's switching edge: a transient ramp

@@ -166,3 +166,40 @@ def test_a_shield_for_a_net_that_is_no_port_fails(sky130):
     a = row(sky130, [ONE])
     with pytest.raises(ParamError, match="not a port"):
         channel(sky130, "one", [(a, {})], ["VSS", "PG"], shields={"VB": "VSS"})
+
+
+ALL_PORTS = ["VSS", "OUTP", "OUTN", "B", "BB", "S", "VB", "PG"]
+
+
+def _two_rows(kit):
+    a = row(kit, [PAIR])
+    b = row(kit, [ONE], name="r2")
+    return [(a, {}), (b, {})]
+
+
+def test_between_puts_its_nets_tracks_side_by_side_at_the_top_inside_the_fence(sky130):
+    parts = _two_rows(sky130)
+    plain = channel(sky130, "c", parts, ALL_PORTS)
+    t0 = plain.info["tracks"]
+    before = sorted(t0, key=t0.get)
+    c = channel(sky130, "c", _two_rows(sky130), ALL_PORTS,
+                between=("VB", ["OUTP", "OUTN"], "VSS"))
+    t = c.info["tracks"]
+    order = sorted(t, key=t.get)
+    assert order[-4:] == ["VB", "OUTP", "OUTN", "VSS"]
+    # every other track keeps its order, and the fence changes no net's set of tracks
+    assert order[:-4] == [n for n in before if n not in ("VB", "OUTP", "OUTN", "VSS")]
+    assert sorted(order) == sorted(before)
+    # the fence's tracks lie one pitch apart
+    ys = [t[n] for n in order[-4:]]
+    assert len({b - a for a, b in zip(ys, ys[1:])}) == 1
+
+
+@pytest.mark.parametrize("between, says", [
+    (("VB", ["OUTP", "NOPE"], "VSS"), "NOPE of between meets no part"),
+    (("VB", [], "VSS"), "two fence nets"),
+    (("VSS", ["OUTP"], "VSS"), "all different"),
+])
+def test_a_between_that_cannot_be_drawn_fails(sky130, between, says):
+    with pytest.raises(ParamError, match=says):
+        channel(sky130, "c", _two_rows(sky130), ALL_PORTS, between=between)

@@ -44,7 +44,7 @@ def test_the_thermometer_segments_turn_on_in_order():
 
 @pytest.fixture(scope="module", params=["sky130", "sg13g2"])
 def built(request):
-    return {name: build_cell(request.param, name) for name in ("bias", "cdac", "trim")}, request.param
+    return {name: build_cell(request.param, name) for name in ("bias", "cdac", "fdac", "trim")}, request.param
 
 
 def subckt(netlist: str, name: str) -> list[list[str]]:
@@ -91,6 +91,23 @@ def test_trim_has_the_pins_of_the_block(built):
     assert t.port_order == want
     assert sorted(t.ports) == sorted(want)
     assert all(p.layer == "met2" for p in t.ports.values())
+
+
+@pytest.mark.parametrize("cell", ["cdac", "fdac", "trim"])
+def test_the_outputs_tracks_and_columns_have_only_quiet_neighbours(built, cell):
+    # C5's track beside OUTP's and F0's beside OUTN's coupled 68.5 and 19.7 fF in the
+    # extracted SG13G2 trim ("Residual offset: the search on the extracted trim")
+    cells, _ = built
+    c = cells[cell]
+    t = c.info["tracks"]
+    order = sorted(t, key=t.get)
+    for net in ("OUTP", "OUTN"):
+        k = order.index(net)
+        assert {order[k - 1], order[k + 1]} <= {"VDD", "VSS", "OUTP", "OUTN"}, (net, order)
+    cols = [p[0] for p in c.info["pins"] if p[3] == max(q[3] for q in c.info["pins"])]
+    # the channel's own columns are its last ones: a VSS column left of OUTP's
+    k = len(cols) - 1 - cols[::-1].index("OUTP")
+    assert cols[k - 1] == "VSS" and cols[k + 1] == "OUTN"
 
 
 def test_a_cdac_whose_array_lacks_a_segment_fails(sky130):

@@ -200,7 +200,8 @@ def place(parent: Cell, child: Cell, dx: int, dy: int) -> None:
 
 
 def channel(kit: Kit, name: str, parts: list, external: list[str],
-            shields: dict[str, str] | None = None) -> Cell:
+            shields: dict[str, str] | None = None,
+            between: tuple[str, list[str], str] | None = None) -> Cell:
     """Place parts left to right on one baseline and wire their pins in a channel above.
 
     parts: [(cell, {child_net: parent_net}), ...]; a child net not in its map keeps its
@@ -210,6 +211,11 @@ def channel(kit: Kit, name: str, parts: list, external: list[str],
     column, from its own track to the top edge, and is a pin up but not a port, so that
     a parent's stubs carry the shield up between the port and its left neighbour too (the
     comparator's CMP beside OUTN: "Residual offset: the search on the extracted trim").
+    between: (low, [nets], high): the tracks of nets run side by side at the channel's top,
+    with low's track just below them and high's just above, so that no other net's track
+    runs beside theirs (the DAC outputs, whose tracks ran beside C5's and F0's: "Residual
+    offset: the search on the extracted trim", The code lines' tracks). Every other track
+    keeps the order in which its net's first stub comes.
     """
     shields = dict(shields or {})
     for port, net in shields.items():
@@ -250,6 +256,16 @@ def channel(kit: Kit, name: str, parts: list, external: list[str],
     for net in external:
         if net not in order:
             raise ParamError(f"{name}: external net {net} meets no part")
+    if between is not None:
+        low, inner, high = between
+        fenced = [low, *inner, high]
+        if len(set(fenced)) != len(fenced) or not inner:
+            raise ParamError(f"{name}: between needs two fence nets and at least one other, "
+                             f"all different")
+        for net in fenced:
+            if net not in order:
+                raise ParamError(f"{name}: net {net} of between meets no part")
+        order = [n for n in order if n not in fenced] + fenced
     for net in order:
         if net not in external and sum(1 for s in stubs if s[0] == net) < 2:
             raise ParamError(f"{name}: net {net} reaches only one pin")
@@ -292,6 +308,7 @@ def channel(kit: Kit, name: str, parts: list, external: list[str],
     for net, (lo, hi) in span.items():
         c.rect("met1", lo, track[net], hi, track[net] + L)
     c.info["pins"] = pins
+    c.info["tracks"] = dict(track)
     c.port_order = list(external)
     c.netlist = "".join(subckts) + f".subckt {name} {' '.join(external)}\n" + "\n".join(insts) \
         + "\n.ends\n"

@@ -103,6 +103,15 @@ def switch_row(kit: Kit, params: dict, units: dict[str, int]) -> Cell:
     return mos_row(kit, {"device": "nmos", "devices": devs, "ring": "VSS", "name": "cdac_sw"})
 
 
+# The DAC outputs' tracks run between VDD's and VSS's, and a VSS column rises left of
+# OUTP's: with the tracks in the order of their first stubs, C5's track ran beside OUTP's
+# and F0's beside OUTN's, 68.5 fF and 19.7 fF in the extracted SG13G2 trim (40.0 and 13.4 fF
+# on SKY130), so that each edge of C5 or F0 kicked the outputs by tens of mV behind the
+# amplifier's 100 kOhm and flipped the comparator ("Residual offset: the search on the
+# extracted trim", The code lines' tracks)
+OUTPUT_FENCE = ("VDD", ["OUTP", "OUTN"], "VSS")
+
+
 def cdac_parts(kit: Kit, params: dict) -> list:
     check_params(params, CDAC_PARAMS, "cdac")
     table = params["sizing"]
@@ -120,7 +129,8 @@ def cdac_parts(kit: Kit, params: dict) -> list:
 def cdac(kit: Kit, params: dict) -> Cell:
     """Ports: VB VC VDD VSS C0..C5 OUTP OUTN."""
     return channel(kit, params.get("name", "cdac"), cdac_parts(kit, params),
-                   ["VB", "VC", "VDD", "VSS"] + [f"C{i}" for i in range(6)] + ["OUTP", "OUTN"])
+                   ["VB", "VC", "VDD", "VSS"] + [f"C{i}" for i in range(6)] + ["OUTP", "OUTN"],
+                   shields={"OUTP": "VSS"}, between=OUTPUT_FENCE)
 
 
 FINE_BITS = 8
@@ -162,7 +172,8 @@ def fdac_parts(kit: Kit, params: dict) -> list:
 def fdac(kit: Kit, params: dict) -> Cell:
     """Ports: VG (the bias current flows in here), VDD VSS F0..F7 OUTP OUTN."""
     return channel(kit, params.get("name", "fdac"), fdac_parts(kit, params),
-                   ["VG", "VDD", "VSS"] + [f"F{i}" for i in range(FINE_BITS)] + ["OUTP", "OUTN"])
+                   ["VG", "VDD", "VSS"] + [f"F{i}" for i in range(FINE_BITS)] + ["OUTP", "OUTN"],
+                   shields={"OUTP": "VSS"}, between=OUTPUT_FENCE)
 
 
 COMP_PARAMS = {"sizing", "name", "pair", "bias_diode", "tail", "pbias_n", "pbias_p", "latch_tail",
@@ -252,4 +263,4 @@ def trim(kit: Kit, params: dict) -> Cell:
                     (k, {"IB": "IC"})],
                    ["IREF", "VDD", "VSS"] + [f"C{i}" for i in range(6)]
                    + [f"F{i}" for i in range(FINE_BITS)] + ["OUTP", "OUTN", "CMP"],
-                   shields={"CMP": "VSS"})
+                   shields={"OUTP": "VSS", "CMP": "VSS"}, between=OUTPUT_FENCE)

@@ -150,7 +150,10 @@ set num_threads=1
 set xtrtol=7
 * no file of an earlier run is left to be measured if this one stops
 shell rm -f sar_end.txt
-tran 1u 190u 0 1u
+* the step bounded to 0.25 us: with 1 us, 45 of SG13G2's 166 runs stopped on timestep
+* too small after a code edge, with 0.25 us 13 (Residual offset: the search on the extracted
+* trim, section The stops); the same bound on both kits
+tran 1u 190u 0 0.25u
 * the end of the search: V(OUTP) - V(OUTN), the code pins, CMP, done, the supply
 let n = length(time) - 1
 let t_end = time[n]

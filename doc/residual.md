@@ -8,26 +8,29 @@ comp_input_mis_sized, a second computation of the residual and the DR-8 run.
 ## The rows
 
 `signoff sim signoff/trim_KIT.toml sar` (all corners, samples and `at` values: 166 runs a
-kit) on the sources of commit fafb13e, run in the working tree before that commit with the
-same decks and layouts.
+kit) in the working tree of the commit that fenced the outputs' tracks and bounded the
+sar deck's step to 0.25 us (sections "The code lines' tracks" and "The stops"), with
+that commit's decks and layouts. The figures of the first sar commit (fafb13e) stand
+after the table.
 
 | row | limit | SKY130 | SG13G2 |
 |---|---|---|---|
-| residual_offset (3 corners, +9 and -9 mV) | <= 100 uV | met: 16.17 uV (ss_3v0_m40, -9 mV); 6 values 12.90 to 16.17 | met: 77.35 uV (ss_3v0_m40, +9 mV, C = 56, F = 0); 6 values 14.54 to 77.35 |
-| residual_offset_mc (40 samples at tt, +9 and -9 mV) | <= 100 uV | met: 36.97 uV (sample 31, -9 mV); 80 values from 1.45 | open: 13 of 80 runs stop on "timestep too small"; the 67 that end give at most 88.09 uV (sample 38, +9 mV) |
-| residual_offset_cold_mc (40 samples at ss_3v0_m40) | <= 100 uV | met: 35.74 uV (sample 31, +9 mV); 80 values from 2.31 | open: 15 of 80 runs stop likewise; the 65 that end give at most 76.86 uV (sample 27, +9 mV) |
+| residual_offset (3 corners, +9 and -9 mV) | <= 100 uV | met: 16.51 uV (ss_3v0_m40, +9 mV); 6 values 13.96 to 16.51 | met: 78.19 uV (tt, +9 mV, C = 56, F = 0); 6 values 14.54 to 78.19 |
+| residual_offset_mc (40 samples at tt, +9 and -9 mV) | <= 100 uV | met: 31.18 uV (sample 16, +9 mV); 80 values from 0.50 | open: 10 of 80 runs stop on "timestep too small"; the 70 that end give at most 81.25 uV (sample 33, +9 mV) |
+| residual_offset_cold_mc (40 samples at ss_3v0_m40) | <= 100 uV | met: 31.45 uV (sample 16, +9 mV); 80 values from 0.25 | open: 3 of 80 runs stop likewise; the 77 that end give at most 80.41 uV (sample 33, +9 mV) |
 
-The open rows stand in `signoff/pending` with these figures.
+The open rows stand in `signoff/pending` with these figures. At fafb13e (1 us step bound,
+the tracks not fenced) the rows read: SKY130 16.17, 36.97 and 35.74 uV; SG13G2 77.35 uV,
+and 13 and 15 of 80 stopped with at most 88.09 and 76.86 uV from the runs that ended.
 
-At every corner the search ends where the design review expects: C = 55 at +9 mV and C =
-9 at -9 mV (SKY130: F = 78 at +9 mV, 69 or 70 at -9 mV, at all three corners), except SG13G2 at ss_3v0_m40 and +9
-mV, which kept the trial C = 56 and then dropped every fine trial: F = 0, V(OUTP) - V(OUTN)
-= -9.90 mV, 77.35 uV. That is the third review's T-7 case (an end at F = 0 is a normal end,
-not a rail), larger than the review's 16 uV: CMP was still high at the decision, 10 us after
-the C = 56 trial took V(OUTP) - V(OUTN) below zero. Whether the comparator's band or its
-delay held it there was not separated by a run. On SG13G2, 42 of the 71 mismatch runs at
-+9 mV that ended (tt and ss_3v0_m40) end at C = 56 and F = 0 in the same way (on SKY130, 1
-of 160 mismatch runs ends at F = 0, at C = 10 and -9 mV).
+At -9 mV the search ends at C = 9 on both kits at every corner (F = 68 to 70). At +9 mV it
+ends at C = 55 (SKY130 at all three corners, F = 78 at tt; SG13G2 at ff, F = 77) or keeps
+the trial C = 56 and drops every fine trial: F = 0, V(OUTP) - V(OUTN) = -10.01 mV at tt
+and -9.90 mV at ss_3v0_m40 on SG13G2, 78.19 and 77.35 uV. That is the third review's T-7
+case (an end at F = 0 is a normal end, not a rail), larger than the review's 16 uV. Its
+cause is the fine DAC's settling, not the comparator (section "The fine ladder's tail").
+Of the mismatch runs at +9 mV that ended, 28 of 71 end so on SG13G2 (tt and ss_3v0_m40),
+and 4 of 160 mismatch runs on SKY130 (samples 32 and 40 at +9 mV, at tt and ss_3v0_m40).
 
 ## The bench
 
@@ -39,7 +42,7 @@ of 160 mismatch runs ends at F = 0, at C = 10 and -9 mV).
 | codes | dac_bridges with 10 ns edges, each behind a 0 V source onto the pin |
 | amplifier | each output a source at VCM +- 64 vos_inj (VOS = `{vos_inj}`) behind 100 kOhm; common-mode feedback an integrator (1 mA/V into 100 pF, about 1.6 MHz) holding the outputs' mean at VCM = vdd/2 |
 | load | 50 fF on CMP |
-| run | `tran 1u 190u 0 1u`: done on the 18th rising edge (175 us); sar_end.txt at 190 us |
+| run | `tran 1u 190u 0 0.25u`: done on the 18th rising edge (175 us); sar_end.txt at 190 us; the step bounded to 0.25 us (section "The stops") |
 | tolerances | reltol 1e-3 (the default), trtol 7 for the XSPICE devices too (`set xtrtol=7`); SG13G2 also KLU and rshunt 1e12, as its dac decks |
 | measurement | `python3 -m neptrim measure sar`: residual_uv, vdiff_mv, coarse_code, fine_code, cmp_final; fails a search that did not finish (done low) or ended at C = 0, C = 63 or F = 255, and a pin at neither rail |
 
@@ -89,19 +92,88 @@ remaining stops (13 of 80 at tt, 15 of 80 at ss_3v0_m40) come a few us after a c
 while the comparator decides (trouble at OUTP, at ladder nodes or "cause unrecorded"). On
 the failing runs: gmin 1e-11 cleared 6 of 7, rshunt 1e11 6 of 7, both 21 of 28, a step
 bound of 1 us 1 of 1 then others failed, gear 0 of 1, itl4 = 50 0 of 1, a 0.4 to 0.6 vdd
-band on the CMP bridge 0 of 19. The deck keeps reltol 1e-3, rshunt 1e12 and no gmin change;
-the rows stay open.
+band on the CMP bridge 0 of 19 (at fafb13e). Cleared runs on a failing set say little:
+on the whole population those options stop as many runs elsewhere (section "The stops").
+The deck keeps reltol 1e-3, rshunt 1e12 and no gmin change, and bounds the step to 0.25 us.
+
+## The code lines' tracks
+
+`channel()` gives every net of a block one met1 track across the channel, in the order in
+which the net's first stub comes. In cdac, fdac and trim that put C5's track beside
+OUTP's and OUTN's beside F0's, side by side over the whole channel. The extracted trim
+(`signoff extract signoff/trim_KIT.toml trim`, summed couplings) read:
+
+| coupling | SKY130 before | SG13G2 before | SKY130 after | SG13G2 after |
+|---|---|---|---|---|
+| C5 to OUTP | 39.99 fF | 68.53 fF | 0.98 fF | 0.88 fF |
+| F0 to OUTN | 13.44 fF | 19.72 fF | 0.24 fF | 0.14 fF |
+| largest other code line to OUTP or OUTN | 1.24 fF (C0) | 1.89 fF (F7) | 1.29 fF (C0) | 0.96 fF (C0) |
+
+Each C5 or F0 edge moved the outputs by tens of mV
+behind the amplifier's 100 kOhm: on SG13G2 an F0 edge at 175 us pushed V(OUTP) - V(OUTN)
+from -3.7 to +74 mV, which flipped the comparator for about 1 us. `channel()` now takes
+`between=(low, nets, high)`: those nets' tracks run side by side at the channel's top
+between low's and high's. cdac, fdac and trim fence OUTP and OUTN between VDD and VSS,
+and a VSS column rises left of OUTP's (`shields`), as CMP's already did. DRC and LVS pass
+on both kits (`signoff run signoff/trim_KIT.toml --only drc,lvs`). `tests/test_assemble.py`
+holds the fence's order and its three refusals; `tests/test_trim.py` holds that OUTP's and
+OUTN's tracks and columns have only VDD, VSS and each other beside them in cdac, fdac and
+trim, on both kits.
+
+## The stops
+
+On SG13G2 a share of the sar runs stop with ngspice's "timestep too small", 0.2 to 1.6 us
+after a code edge, with the trouble at OUTP, CMP, a switch's gate drive, a ladder node or
+"cause unrecorded". SKY130 (BSIM4) runs the same deck and never stops. What was run, on
+the extracted trim of the fenced layout unless named:
+
+| run | stops | what it shows |
+|---|---|---|
+| signoff sim, 1 us step bound, tracks not fenced (fafb13e) | 28 of 166 | the first reading |
+| the same, tracks fenced | 45 of 166 | the layout change moved the stops, it did not remove them |
+| the 28 stopped runs of fafb13e with every code-line to output coupling deleted from the netlist | 4 of 28 | a change of step history clears most stopped runs, and stops others (next row) |
+| on the 28 stopped runs of fafb13e: xmu 0.49; gear (13 of them run) | 14 of 28; 10 of 13 | |
+| tracks fenced, all 166 runs, stopped early where the count was already past the 1 us bound's rate: vntol 1e-5; gmin 1e-11 with rshunt 1e11; 1 ns code edges | 9 of the first 17; 16 of the first 49; 32 of the first 133 | no option clears them; each only moves them |
+| the stopped run tt, +9 mV, sample 12 replayed with the code pins as PWL sources (no d_cosim, no bridges) | stops at 35.236 us (the full deck at 35.232 us), trouble at IREF; the same with itl4 = 40 and with gmin 1e-10; a replay of fafb13e's ss_3v0_m40, +9 mV, sample 4 stopped at the same time without KLU and with itl4 = 100 | the analog netlist alone stops: not the SAR's co-simulation |
+| step bounded to 0.25 us (the deck now) | 13 of 166; the 12 corner runs of the design and of comp_input_mis_sized all end | kept: it takes about 15 % more iterations |
+
+Of the 13 stops left, 8 come within 0.35 us of the first trial at +9 mV (7 at tt, 1 at
+ss_3v0_m40): before the first trial C = 0 steers the coarse full scale to OUTN, which
+sits near 0.3 V with the array's cascodes out of saturation, and the C = 32 trial swings
+it up by about 1.2 V. A reset state at mid-scale would avoid that start; it is not built.
+The other 5 stop during the comparator's decision a few us after a later edge. The cause
+inside ngspice's PSP (OSDI) devices was not found.
+
+## The fine ladder's tail
+
+The search at SG13G2 ss_3v0_m40, +9 mV, nominal, with the node voltages written
+(the deck above with a rawfile, 54 to 70 us): the C = 56 trial at 55.07 us takes V(OUTP) -
+V(OUTN) from +405 mV to +8.9 mV in 0.8 us, and then it creeps: 6.8 mV at 56.1 us, 3.3 at
+58.1, 1.3 at 60.0, -0.4 at 62.1, -2.2 mV at 65.0 us, toward the -9.9 mV that it reads at
+the end. The comparator crosses its trip point at 65.0 us, on the clock edge, so the SAR
+reads CMP still high and keeps C = 56. The node that moves is VG, the fine ladder's gate
+(the fine mirror's current flows in there): 1.3770 V at 55.0 us, 1.3596 V at 65.0 us,
+still falling, while IREF and VC settle within about 1 us. The ladder's current follows
+its taps, which sit at OUTN through the switches (F = 0); when the trial moves OUTN by
+about 200 mV, VG, with all the ladder's gates on it, settles with a time constant of
+several us. At 100 kHz the search then decides before the DAC has settled. A cascode
+between the taps and the switches, or a stiffer drive of VG, would shorten the tail; it
+is not built. The rows stay met (78.19 uV at most at the corners, 81.25 uV over the
+samples that end), with this tail in them.
 
 ## Run cost
 
 | kit | Newton iterations a run (signoff sim) | analysis time a run | budget (section 5) |
 |---|---|---|---|
-| SKY130 | 3,853 to 5,227, median 4,544 (all 166 runs) | 8.5 to 25.8 s, median 14.0 s (3 runs on 3 cores, beside SG13G2's 5 and other runs) | 3,000: over |
-| SG13G2 | 3,859 to 6,076, median 4,931 (the 138 runs that ended) | 13.1 to 46.4 s, median 28.5 s (all 166, the stopped ones too; 5 runs on 5 cores) | 3,000: over |
+| SKY130 | 4,419 to 5,789, median 5,280 (all 166 runs; 873,846 in all) | 10.4 to 23.2 s, median 15.7 s (8 runs on 8 cores) | 3,000: over |
+| SG13G2 | 4,897 to 6,499, median 5,884 (the 153 runs that ended; 931,083 in all, with the stopped ones) | 8.7 to 43.7 s, median 29.9 s (all 166, the stopped ones too; 8 runs on 8 cores) | 3,000: over |
 
-Neither the issue's seconds (15 s SKY130, 25 s SG13G2; the medians above were measured on
-a loaded host and are not a clean reading) nor the count budget of 3,000 holds: the pulse clock's edges, needed against the shim's time reversal, cost
-about 10 time points each. The CI's figures are in "Budgets: CI time, run time and area".
+With the 1 us step bound (fafb13e) they took 3,853 to 5,227 (SKY130) and 3,859 to 6,076
+(SG13G2). Neither the issue's seconds (15 s SKY130, 25 s SG13G2; the medians above were
+measured with all 8 cores busy) nor the count budget of 3,000 holds: the pulse clock's
+edges, needed against the shim's time reversal, cost about 10 time points each, and the
+0.25 us bound at least 760 points of the 190 us. The CI's figures are in "Budgets: CI
+time, run time and area".
 
 ## The second computation
 
@@ -150,7 +222,7 @@ on both kits. Its offset, measured with the comp bench's sweeps widened to +-60 
 copy (the bench's +-12 mV finds no trip point): -38.7 mV (SKY130), -41.0 mV (SG13G2) at tt,
 against 0.0 mV.
 
-| kit | in the faults check | residual_offset under the fault (clean-clone CI at fafb13e) |
+| kit | in the faults check | residual_offset under the fault |
 |---|---|---|
-| SKY130 | entered, caught (faults 6 of 6) | the row failed, as it must |
-| SG13G2 | not entered (`plan:trim_sg13g2:fault/comp_input_mis_sized` in `signoff/pending`) | 280.2 to 335.8 uV in five of six runs; the sixth (ss_3v0_m40, +9 mV) stopped on "timestep too small", so the row errored and signoff's faults check saw no pass-to-fail; with gmin 1e-11 and rshunt 1e11 that run stopped too |
+| SKY130 | entered, caught (faults 6 of 6, clean-clone CI at fafb13e) | the row failed, as it must |
+| SG13G2 | entered | 280.2 to 335.8 uV in the six corner runs (a patched copy, `signoff sim --samples 0`, the fenced layout and the 0.25 us step bound; with the 1 us bound the ss_3v0_m40 run at -9 mV stopped, and at fafb13e the one at +9 mV) |
