@@ -1,5 +1,30 @@
 # Budgets: CI time, run time and area
 
+## The sar stage with the step bound (2026-12-25, the search issue)
+
+Clean-clone CI at 4323ac7 (8 cores, HOME unset, signoff -j 16; the outputs' tracks fenced,
+the sar deck's step bounded to 0.25 us, comp_input_mis_sized entered on SG13G2), per step
+as `.ci/run` printed it. It passed (exit 0): both kits SIGNOFF OPEN, every failing item on
+`signoff/pending`, faults 6 of 6 on each kit, `make test` 844 passed and 2 listed misses.
+
+| step | wall min | CPU min |
+|---|---|---|
+| install | 0.03 | 0.03 |
+| build_sky130, build_sg13g2 | 0.12, 0.12 | 0.12, 0.12 |
+| signoff_sg13g2 | 30.07 | 193.45 |
+| signoff_sky130, at nice 10 beside it | 41.17 | 115.18 |
+| test (`make test`), at nice 10 beside them | 25.30 | 1.69 |
+| check_arrays_sky130, _sg13g2 | 0.19, 0.18 | 0.06, 0.06 |
+| lvs_klayout_sg13g2 | 0.98 | 0.83 |
+| total | 41.46 | 311.54 |
+
+The sar stage of that run's cost report: SKY130 166 runs, 873,846 iterations (largest
+5,789), SG13G2 166 runs, 931,083 (largest 7,046, 13 runs stopped); the fault
+comp_input_mis_sized's 6 runs 30,455 and 34,394. At section 5's cost of an iteration (1.8
+ms SKY130, 3.7 ms SG13G2) the sar stage is 26.2 and 57.4 CPU-minutes. The 45 minutes hold
+on this host with 3.5 minutes to spare (the clean clone of 1de8067, before the step bound,
+took 39.42 minutes and 294.06 CPU-minutes); on the slower host they do not (U-7 open).
+
 ## The sar stage (2026-12-24, the search issue)
 
 Clean-clone CI at fafb13e (8 cores, HOME unset, signoff -j 16), per step as `.ci/run`

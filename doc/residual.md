@@ -172,7 +172,7 @@ With the 1 us step bound (fafb13e) they took 3,853 to 5,227 (SKY130) and 3,859 t
 (SG13G2). Neither the issue's seconds (15 s SKY130, 25 s SG13G2; the medians above were
 measured with all 8 cores busy) nor the count budget of 3,000 holds: the pulse clock's
 edges, needed against the shim's time reversal, cost about 10 time points each, and the
-0.25 us bound at least 760 points of the 190 us. The CI's figures are in "Budgets: CI
+0.25 us bound at least 760 points of the 190 us. The CI's figures (41.46 minutes wall at 4323ac7) are in "Budgets: CI
 time, run time and area".
 
 ## The second computation
@@ -225,4 +225,4 @@ against 0.0 mV.
 | kit | in the faults check | residual_offset under the fault |
 |---|---|---|
 | SKY130 | entered, caught (faults 6 of 6, clean-clone CI at fafb13e) | the row failed, as it must |
-| SG13G2 | entered | 280.2 to 335.8 uV in the six corner runs (a patched copy, `signoff sim --samples 0`, the fenced layout and the 0.25 us step bound; with the 1 us bound the ss_3v0_m40 run at -9 mV stopped, and at fafb13e the one at +9 mV) |
+| SG13G2 | entered, caught (faults 6 of 6, clean-clone CI at 4323ac7) | 280.2 to 335.8 uV in the six corner runs (a patched copy, `signoff sim --samples 0`, the fenced layout and the 0.25 us step bound; with the 1 us bound the ss_3v0_m40 run at -9 mV stopped, and at fafb13e the one at +9 mV) |
