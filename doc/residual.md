@@ -133,7 +133,7 @@ the extracted trim of the fenced layout unless named:
 | the same, tracks fenced | 45 of 166 | the layout change moved the stops, it did not remove them |
 | the 28 stopped runs of fafb13e with every code-line to output coupling deleted from the netlist | 4 of 28 | a change of step history clears most stopped runs, and stops others (next row) |
 | on the 28 stopped runs of fafb13e: xmu 0.49; gear (13 of them run) | 14 of 28; 10 of 13 | |
-| tracks fenced, all 166 runs, stopped early where the count was already past the 1 us bound's rate: vntol 1e-5; gmin 1e-11 with rshunt 1e11; 1 ns code edges | 9 of the first 17; 16 of the first 49; 32 of the first 133 | no option clears them; each only moves them |
+| tracks fenced, over all 166 runs but each stopped early, its count near or above the 1 us bound's 45 of 166 (27 %): vntol 1e-5; gmin 1e-11 with rshunt 1e11; 1 ns code edges | 9 of the first 17; 16 of the first 49; 32 of the first 133 | no option clears them; each only moves them |
 | the stopped run tt, +9 mV, sample 12 replayed with the code pins as PWL sources (no d_cosim, no bridges) | stops at 35.236 us (the full deck at 35.232 us), trouble at IREF; the same with itl4 = 40 and with gmin 1e-10; a replay of fafb13e's ss_3v0_m40, +9 mV, sample 4 stopped at the same time without KLU and with itl4 = 100 | the analog netlist alone stops: not the SAR's co-simulation |
 | step bounded to 0.25 us (the deck now) | 13 of 166; the 12 corner runs of the design and of comp_input_mis_sized all end | kept: it takes about 15 % more iterations |
 
@@ -153,7 +153,7 @@ V(OUTN) from +405 mV to +8.9 mV in 0.8 us, and then it creeps: 6.8 mV at 56.1 us
 the end. The comparator crosses its trip point at 65.0 us, on the clock edge, so the SAR
 reads CMP still high and keeps C = 56. The node that moves is VG, the fine ladder's gate
 (the fine mirror's current flows in there): 1.3770 V at 55.0 us, 1.3596 V at 65.0 us,
-still falling, while IREF and VC settle within about 1 us. The ladder's current follows
+still falling, while IREF and VC move by less than 0.7 mV from 56 to 65 us. The ladder's current follows
 its taps, which sit at OUTN through the switches (F = 0); when the trial moves OUTN by
 about 200 mV, VG, with all the ladder's gates on it, settles with a time constant of
 several us. At 100 kHz the search then decides before the DAC has settled. A cascode
