@@ -25,9 +25,10 @@ in ``signoff/pending`` until the part and its test are built. For T-1 to T-7 the
 written as the review states it; T-1 to T-5 were built in the issue "review repairs after
 the fine DAC", T-6 and T-7 come with the supply and sar benches. The fourth review gives
 U-1 to U-11 their severities; the run-cost issue built U-1, U-3, U-4, U-10 and U-11 and
-measured U-6 and U-9; U-2 and U-8 come with the supply bench, U-7 with the sar bench. The
-search issue built DR-7 (the SAR's wait, not the powerup bench), DR-8, T-7 and the sar
-stage of T-5.
+measured U-6 and U-9; U-7 comes with the sar bench. The search issue built DR-7 (the
+SAR's wait, not the powerup bench), DR-8, T-7 and the sar stage of T-5. The supply issue
+built DR-1, R2-1, T-6, U-2 and U-8 (the supply bench, "Supply current: the supply bench on
+the extracted trim").
 
 .. list-table::
    :header-rows: 1
@@ -48,13 +49,14 @@ stage of T-5.
      - medium
      - OUTP and OUTN held at VCM +- 25 mV and swapped; the larger current is printed
        (widened by R2-1 and T-6).
-     - a supply run in both comparator states and a case at balance: step 5 (comparator,
-       supply bench)
-     - the comparator is built (issue "comparator"; "Comparator: drawn, extracted and
-       measured"): its inverter has l = 2 um, and the comp bench reads the settled
-       current in four states (below, inside from each side, above its band): 7.66 uA
-       (SKY130) and 9.19 uA (SG13G2) at most at 3.6 V, ``signoff sim ... comp`` on
-       c1fcb8b's design. The supply bench is not built yet (``trim_KIT:spec:supply_current`` open)
+     - the supply bench (``xschem/KIT/supply_tb.sch``), rows supply_current and _mc in
+       ``signoff run signoff/trim_KIT.toml``; ``tests/test_supply_bench.py`` (both states of
+       a stand-in comparator read by hand)
+     - built: both states read at +-50 mV and across the band. CMP low draws more:
+       30.45 against 28.68 uA (SKY130), 32.35 against 29.71 uA (SG13G2), tt, 3.6 V. Rows met:
+       30.58 and 30.87 uA (SKY130), 32.45 and 32.77 uA (SG13G2), ``signoff sim -j 4
+       signoff/trim_KIT.toml supply`` ("Supply current: the supply bench on the extracted
+       trim")
    * - DR-2
      - CI would not end within its time; runs must be short. About 300 runs a kit at the
        first budget (sar 15 s) is about 68 CPU-min a kit, about 136 for both, before DRC,
@@ -242,9 +244,13 @@ stage of T-5.
      - The supply bench also reads the settled current at balance, approached slowly from
        each side so the comparator holds a real state, and prints the largest reading
        (made sweeps across the whole band by T-6).
-     - step 5: the supply bench adds the settled current at the balance that the search
-       leaves, approached from each side, and prints the largest reading
-     - not built yet: rows ``trim_sky130:spec:supply_current``, ``_mc`` (and SG13G2) open
+     - the supply bench's band (T-6); the review's case as
+       ``tests/cases/supply/near_trip_20ua.patch`` on a stand-in comparator in
+       ``tests/test_supply_bench.py``
+     - built: the case raises idd_ua by 20.0 uA (within 0.1 uA) on both kits' decks, read
+       at the upper trip point; on the extracted blocks the band's largest resting
+       current is 29.99 to 30.05 uA (SKY130) and 31.55 to 31.64 uA (SG13G2) at the
+       corners, under the -50 mV static reading
    * - R2-2
      - The array check's definition (four or more equal MOS on one gate net and one source
        net) cannot find an M-2M ladder, whose sources sit on successive ladder nodes; a
@@ -411,9 +417,14 @@ stage of T-5.
      - medium
      - DC sweeps of V(OUTP) - V(OUTN) from +15 to -15 mV and back in steps of 0.2 mV or
        less, each point from the last, largest current printed.
-     - the supply bench's two sweeps (step 5)
-     - not built yet: the supply bench comes with its own issue
-       (``trim_KIT:spec:supply_current`` open). Found while building the comparator:
+     - the supply bench's band: ``tests/test_supply_bench.py`` (the band shows a stand-in
+       comparator's hysteresis within 10 % of the comp bench's) and the extracted blocks
+       at three corners ("Supply current: the supply bench on the extracted trim",
+       section "The hysteresis seen in the band")
+     - built: on SG13G2 one DC sweep, each point from the last, 0.2 mV steps, +15 to -15
+       mV and back; on SKY130 a slow transient ramp (U-2). The band shows 3.20 to 3.60 mV
+       (SKY130) and 3.0 to 3.8 mV (SG13G2) against the comp bench's 3.13 to 3.37 and 2.86
+       to 3.86 mV at 3.6 V, within 7.0 %. Found while building the comparator:
        ngspice's DC sweep does not hold the comparator's state under the hsa mode that
        signoff runs SKY130 in (DC sweeps read 0.28 mV of hysteresis where a transient
        ramp read 3.62 mV, first extracted comparator, tt); the comp bench sweeps its
@@ -460,12 +471,14 @@ stage of T-5.
        the comparator in whichever state each fresh solution falls into.
      - high
      - The band read by a slow transient ramp with a bounded step of 0.2 mV.
-     - the supply bench (step 5)
-     - not built yet: the supply bench comes with its own issue
-       (``trim_KIT:spec:supply_current`` open). The Spectre mode, which continues each DC
-       point from the last, was compared with the HSPICE mode in one whole SKY130 run each
-       (budget document, section "SKY130 in the Spectre mode"); SKY130 stays in the HSPICE
-       mode
+     - the supply bench on SKY130 (``xschem/sky130/supply_tb.sch``); its deck runs in the
+       HSPICE mode in ``tests/test_supply_bench.py``
+     - built: one transient, 20 mV a millisecond, step bounded to 10 us (0.2 mV); the
+       static states held in the same transient, so that one operating point starts it
+       (five operating points of their own cost five gmin steppings a mismatch sample).
+       The Spectre mode, which continues each DC point from the last, was compared with
+       the HSPICE mode in one whole SKY130 run each (budget document, section "SKY130 in
+       the Spectre mode"); SKY130 stays in the HSPICE mode
    * - U-3
      - The faults check runs one sample at a time: signoff gives each fault the run's
        cores divided by the number of faults; thermo_unit_half's 40 dac_coarse runs took
@@ -544,8 +557,13 @@ stage of T-5.
      - high
      - The band by DC sweeps where the mode continues each point; in a ramp only points
        with V(CMP) within 0.1 V of a rail count, the edge's peak printed apart.
-     - the supply bench (step 5)
-     - not built yet: the supply bench comes with its own issue
+     - ``neptrim/measure_supply.py`` and ``tests/test_measure_supply.py`` (a point 0.099 V
+       and 0.101 V from each rail)
+     - built: SG13G2's band is a DC sweep (no point on an edge); SKY130's ramp counts only
+       points within 0.1 V of a rail and prints ``idd_edge_peak_ua`` apart. With trap and
+       xmu = 0.4 the ramp steps over CMP's edges in 42 of 43 runs (ss_3v0_m40: one point,
+       42.2 uA); with gear it resolved edges (46.6 uA on one) and counted a point of an
+       edge's tail at 34.38 uA. The edge's peak is a design figure, not read at every run
    * - U-9
      - The 2-core case against the specification's 60 minutes: 2 cores took 60.9 min
        before the loop, and the sar and supply stages add about 39 min more at their

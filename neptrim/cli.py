@@ -3,6 +3,7 @@ python -m neptrim check arrays --kit KIT --config TABLE GDS...
 python -m neptrim measure dac --coarse FILE
 python -m neptrim measure dac --fine FILE --ends FILE
 python -m neptrim measure sar FILE
+python -m neptrim measure supply FILE
 python -m neptrim cost RUN_FOLDER [--kit KIT]
 
 build writes DIR/NAME.gds and DIR/NAME.spice. Any error (unknown kit, garbled rule table,
@@ -27,6 +28,13 @@ measure sar (neptrim/measure_sar.py) reads the sar bench's state after the searc
 fine codes and the comparator's last decision. A missing or garbled file, or a pin at
 neither rail, prints no value and exits with status 2; a search that did not finish or
 ended at a rail (C = 0, C = 63, F = 255) prints no value and exits with status 1.
+
+measure supply (neptrim/measure_supply.py) reads the supply bench's readings (supply.txt)
+and prints the largest current of the block's resting states (idd_ua), each static
+reading, each band run's largest resting current, the trip points and hysteresis that the
+band sweep saw, and the largest current while the comparator switches. A missing or
+garbled file, or a band that does not hold what the bench must read, prints no value and
+exits with status 2.
 
 cost (neptrim/cost.py) reads every bench run log of a signoff run folder
 (build/signoff/trim_KIT), spec and faults, and prints per stage and bench the runs, the
@@ -134,6 +142,9 @@ def main(argv: list[str] | None = None) -> int:
     s = benches.add_parser("sar", help="the sar bench's end state (sar_end.txt): residual, "
                            "codes and the comparator's last decision")
     s.add_argument("file", type=Path, metavar="FILE", help="the sar bench's sar_end.txt")
+    su = benches.add_parser("supply", help="the supply bench's readings (supply.txt): the "
+                            "largest resting current, each static and band reading")
+    su.add_argument("file", type=Path, metavar="FILE", help="the supply bench's supply.txt")
     co = sub.add_parser("cost", help="Newton iterations of every bench run of a signoff run")
     co.add_argument("folder", type=Path, help="the signoff run's folder (build/signoff/trim_KIT)")
     co.add_argument("--kit", help="the kit whose budgets apply (default: from the folder's name)")
@@ -151,6 +162,9 @@ def main(argv: list[str] | None = None) -> int:
     if args.cmd == "measure" and args.bench == "sar":
         from . import measure_sar
         return measure_sar.run_sar(args.file)
+    if args.cmd == "measure" and args.bench == "supply":
+        from . import measure_supply
+        return measure_supply.run_supply(args.file)
     if args.cmd == "measure":
         from . import measure
         return measure.run_dac(args.coarse, args.fine, args.ends)

@@ -91,14 +91,30 @@ def _is_number(word: str) -> bool:
     return True
 
 
-def read_sweep(path: Path, part: Part) -> list[float]:
-    """The measured current of each of the part's codes, in A, from one wrdata file."""
+def read_text(path: Path, bench: str = "the bench") -> str:
+    """A bench's output file as text; MeasureError when it is missing or unreadable."""
     try:
-        text = Path(path).read_text(encoding="utf-8")
+        return Path(path).read_text(encoding="utf-8")
     except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file (did the bench's wrdata run?)") from None
+        raise MeasureError(f"{path}: no such file (did {bench}'s wrdata run?)") from None
     except (OSError, UnicodeDecodeError) as exc:
         raise MeasureError(f"{path}: cannot be read: {exc}") from None
+
+
+def number(path: Path, n: int, word: str) -> float:
+    """A field of line n of a bench's file as a finite number; MeasureError otherwise."""
+    try:
+        x = float(word)
+    except ValueError:
+        raise MeasureError(f"{path}: line {n}: '{word}' is not a number") from None
+    if not math.isfinite(x):
+        raise MeasureError(f"{path}: line {n}: '{word}' is not a finite number")
+    return x
+
+
+def read_sweep(path: Path, part: Part) -> list[float]:
+    """The measured current of each of the part's codes, in A, from one wrdata file."""
+    text = read_text(path)
     lines = text.splitlines()
     if not text.strip():
         raise MeasureError(f"{path}: empty file")
@@ -116,16 +132,7 @@ def read_sweep(path: Path, part: Part) -> list[float]:
         if len(words) != len(header):
             raise MeasureError(f"{path}: line {n}: {len(words)} fields, expected {len(header)} "
                                f"({' '.join(header)})")
-        row = []
-        for word in words:
-            try:
-                x = float(word)
-            except ValueError:
-                raise MeasureError(f"{path}: line {n}: '{word}' is not a number") from None
-            if not math.isfinite(x):
-                raise MeasureError(f"{path}: line {n}: '{word}' is not a finite number")
-            row.append(x)
-        rows.append(row)
+        rows.append([number(path, n, word) for word in words])
     if len(rows) != len(part.codes):
         raise MeasureError(f"{path}: {len(rows)} points, expected {len(part.codes)} "
                            f"({part.runs()})")

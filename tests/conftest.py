@@ -34,3 +34,19 @@ def anykit(request):
     """Each kit in turn: the same primitives draw on every rule table."""
     from neptrim import kit
     return kit.load(request.param)
+
+
+def netlist_benches(tmp_path_factory, benches) -> dict:
+    """{(kit, bench): deck text} of each bench's xschem testbench per kit, netlisted by
+    scripts/netlist_xschem.sh as make does; netlisting must work, never skipped."""
+    import shutil
+    assert shutil.which("xschem"), "xschem is not on PATH"
+    found = {}
+    for kit in KITS:
+        out = tmp_path_factory.mktemp(kit)
+        for bench in benches:
+            r = subprocess.run(["bash", str(ROOT / "scripts" / "netlist_xschem.sh"), bench,
+                                str(out), kit], capture_output=True, text=True)
+            assert r.returncode == 0, r.stdout + r.stderr
+            found[kit, bench] = (out / f"{bench}.spice").read_text()
+    return found

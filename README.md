@@ -26,7 +26,7 @@ Each has an xschem schematic in `xschem/KIT/`. A cell of cells is a channel
 (`neptrim/prims/assemble.py`): its parts stand side by side and bring every net up to
 their top edge on met2; one met1 track per net above them joins them. The array check
 holds every current-source array it finds to its guard ring and its ring of dummies.
-The SAR and its sar bench and the supply bench are not built yet; what is not built is
+What is not built yet (the power-on reset, the hand-over views, the variant sweep) is
 listed, row by row, in `signoff/pending`.
 
 ## Set up and run
@@ -85,6 +85,7 @@ One run folder per cell: `build/lvs_klayout/CELL/` (`verdict.txt`, the deck's lo
 | `dac_coarse` | `xschem/KIT/dac_coarse_tb.sch` | the coarse code 0..63 in Gray order, F = 0 | `dac_coarse.txt` | `python3 -m neptrim measure dac --coarse FILE` |
 | `dac_fine` | `xschem/KIT/dac_fine_tb.sch` | F = 0..255 in Gray order with the coarse code at 0, then the coarse code 63 with F = 0 | `dac_fine.txt`, `dac_ends.txt` (coarse codes 0 and 63) | `python3 -m neptrim measure dac --fine FILE --ends FILE` |
 | `sar` | `xschem/KIT/sar_tb.sch` | one transient of 190 us: the SAR (`verilog/sar.v`, image `build/verilog/sar_bench`, READY_CLOCKS = 4) in ngspice's d_cosim at 100 kHz, the amplifier a source at VCM +- 64 vos_inj behind 100 kOhm a side, its common mode held at VCM | `sar_end.txt` (V(OUTP) - V(OUTN), the code pins, CMP, done, vdd at 190 us) | `python3 -m neptrim measure sar FILE` (`neptrim/measure_sar.py`): `residual_uv`, `vdiff_mv`, `coarse_code`, `fine_code`, `cmp_final`; a search that did not finish, or ended at C = 0, C = 63 or F = 255, fails |
+| `supply` | `xschem/KIT/supply_tb.sch` (on the extracted `trim`, vdd = 3.6 V) | V(OUTP) - V(OUTN) held at +50 and -50 mV (OUTP and OUTN at VCM +- 25 mV, and swapped), and swept across the comparator's band from +15 to -15 mV and back in steps of 0.2 mV: on SKY130 one slow transient ramp (its HSPICE mode holds no state in a DC sweep), on SG13G2 one DC sweep continued from point to point | `supply.txt` (each point: V(OUTP) - V(OUTN), CMP, the code pins and the currents into VDD, IREF, OUTP, OUTN and out of VSS) | `python3 -m neptrim measure supply FILE` (`neptrim/measure_supply.py`): `idd_ua`, the largest of the static readings and of the band's points with CMP within 0.1 V of a rail, each reading by name, the trip points the band saw, and apart `idd_edge_peak_ua` while CMP switches |
 | `comp` | `xschem/KIT/comp_tb.sch` (on the extracted `comp`) | V(OUTP) - V(OUTN) about VCM: a slow transient sweep -12 to +12 mV and back, a ramp 30 times as fast, then steps 1 mV past each trip point | nothing | its control block prints `offset_mv`, `hysteresis_mv`, `hysteresis_ramp_mv`, `delay_us` (and each edge's), `idd_ua` |
 
 Both decks hold OUTP and OUTN 10 mV above and below VCM = vdd/2 (VOP, VON), so that the
@@ -117,8 +118,15 @@ runs the search once with the 54 to 55 coarse step at 1.4 LSB (DR-8); both run o
 
 The comp bench's figures are design figures: the project's stretch rows `comp_*` print
 them at the three corners and over 40 samples and gate nothing ("Comparator: drawn,
-extracted and measured"). `make crossings KIT=... BENCH=comp` runs a bench once, outside
-CI, at the crossings of the specification's ranges (`scripts/crossings.sh`).
+extracted and measured"). `make crossings KIT=... BENCH=...` runs a bench once, outside
+CI, at the crossings of the specification's ranges (`scripts/crossings.sh`; the record is
+"Crossings of the specification's ranges").
+
+The supply bench's idd_ua is the block's VDD current plus IREF plus the current that the
+outputs supply, in every state the block can rest in ("Supply current: the supply bench on
+the extracted trim"); `make test` runs its deck on a stand-in trim whose comparator's trip
+points and currents are set by hand (`tests/test_supply_bench.py`), with the second
+review's case, 20 uA more near a trip point, as a patch on a copy of the stand-in.
 
 ## Run cost
 
