@@ -143,9 +143,10 @@ tt, 3.6 V (`tests/fixtures/supply/KIT_tt_3v6_supply.txt`, the runs above):
 | **idd, CMP high / low** | **28.684 / 30.453** | **29.710 / 32.350** |
 | against the hand sum | -1.1 % / -2.1 % | -0.8 % / -1.6 % |
 
-The sum agrees within 2.1 %; a factor of 2 in any branch over 1 uA would show as at
-least 3 %, and one in the DAC's 16.4 uA as 50 %. The VDD current is 2 to 5 % under the hand
-figure: the output branch carries 1.77 uA (SKY130) and 2.64 uA (SG13G2) of its 2.1 and
+The sum agrees within 2.1 %. A factor of 2 in the total, or any of the large parts missing
+or counted twice (the DAC's 16.4 uA, the bias's 6.0 uA, the comparator's 5.6 to 6.5 uA),
+would show as 18 % or more; IREF's 1 uA alone, as 3.3 %, would not stand clear of the
+2.1 %. The VDD current is 2 to 5 % under the hand figure: the output branch carries 1.77 uA (SKY130) and 2.64 uA (SG13G2) of its 2.1 and
 2.9 uA bound, measured as the difference of the two states.
 
 ## The switching edge (U-8)
@@ -171,7 +172,8 @@ state.
 
 ## Run cost
 
-`python3 -m neptrim cost build/signoff/trim_KIT.sim.supply --kit KIT`, the runs above:
+`python3 -m neptrim cost build/signoff/trim_KIT.sim.supply --kit KIT`, the runs above (the
+clean-clone CI at 9a369c6 gave the same iterations; budget document, "The supply stage"):
 
 | kit | runs | iterations, sum | largest run | over 2,000 | gmin steppings |
 |---|---|---|---|---|---|
