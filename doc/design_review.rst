@@ -54,7 +54,7 @@ the extracted trim").
        a stand-in comparator read by hand)
      - built: both states read at +-50 mV and across the band. CMP low draws more:
        30.45 against 28.68 uA (SKY130), 32.35 against 29.71 uA (SG13G2), tt, 3.6 V. Rows met:
-       30.58 and 30.87 uA (SKY130), 32.45 and 32.77 uA (SG13G2), ``signoff sim -j 4
+       30.58 and 30.87 uA (SKY130), 32.44 and 32.77 uA (SG13G2), ``signoff sim
        signoff/trim_KIT.toml supply`` ("Supply current: the supply bench on the extracted
        trim")
    * - DR-2

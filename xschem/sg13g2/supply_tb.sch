@@ -128,11 +128,12 @@ C {lab_pin.sym} 700 730 1 0 {name=lVF6b sig_type=std_logic lab=GND}
 C {bsource.sym} 800 700 0 0 {name=BF7 VAR=V FUNC="V(VDD) * pwl(V(SW), 0,1, 303,1, 304,0, 305,0)"}
 C {lab_pin.sym} 800 670 3 0 {name=lBF7t sig_type=std_logic lab=F7}
 C {lab_pin.sym} 800 730 1 0 {name=lBF7b sig_type=std_logic lab=GND}
-C {code_shown.sym} 300 -400 0 0 {name=CONTROL only_toplevel=false value="* the current read to 0.01 uA of 30 uA: the default reltol. itl2 = 100: where the
-* comparator flips, a point can need more than the default 50 Newton iterations and fall
-* back to gmin stepping. Over the 43 runs: 81, 77 and 66 steppings with itl2 = 50, 100
-* and 150 (43 of them the first points), and 15, 10 and 20 runs over 2,000 iterations
-.options reltol=1e-3 itl2=100
+C {code_shown.sym} 300 -400 0 0 {name=CONTROL only_toplevel=false value="* the current read to 0.01 uA of 30 uA: the default reltol. KLU and rshunt (1 Tohm from
+* every node to ground) as in the dac and sar decks of this kit: over the 43 runs 12 pass
+* 2,000 Newton iterations (largest 2,355) against 15 (2,606) without them; where the
+* comparator flips, a point can fall back to gmin stepping (Supply current: the supply
+* bench on the extracted trim, section Run cost)
+.options reltol=1e-3 klu rshunt=1e12
 .control
 set num_threads=1
 * no file of an earlier run is left to be measured if this one stops

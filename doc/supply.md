@@ -9,7 +9,7 @@ amplifier's side of the steering), read in every state in which the block can re
 
 | row | limit | SKY130 worst | SG13G2 worst | run |
 |---|---|---|---|---|
-| supply_current (tt, ss_3v0_m40, ff_3v6_85, each at 3.6 V) | <= 45 uA | 30.58 uA (ff_3v6_85) | 32.45 uA (ss_3v0_m40) | `signoff sim -j 4 signoff/trim_KIT.toml supply` on the working tree of this issue (2026-12-25) |
+| supply_current (tt, ss_3v0_m40, ff_3v6_85, each at 3.6 V) | <= 45 uA | 30.58 uA (ff_3v6_85) | 32.44 uA (ss_3v0_m40) | `signoff sim signoff/trim_KIT.toml supply` on the working tree of this issue (2026-12-25) |
 | supply_current_mc (40 samples, tt, 3.6 V) | <= 45 uA | 30.87 uA (sample 33); 30.14 to 30.87 | 32.77 uA (sample 13); 31.80 to 32.77 | the same runs |
 
 Both rows are met on both kits. In every run the largest reading is the static state with
@@ -46,7 +46,7 @@ sits on CMP's edge.
 The code: the DAC sinks 63 Iu plus the ladder's total whatever the code, only their split
 between OUTP and OUTN moves, so the current hardly depends on it. Measured: zero and mid
 codes give equal readings within 0.1 nA on SKY130 (28.6846 uA both, +50 mV, tt) and within
-0.1 nA on SG13G2 (29.7099 and 29.7098 uA at +50 mV, 32.3505 both at -50 mV, tt). The code
+0.1 nA on SG13G2 (29.7063 uA both at +50 mV, 32.3465 and 32.3466 uA at -50 mV, tt). The code
 C = 63, F = 255 is not read: on SG13G2 the 12 or 14 code lines switching between two DC
 points sent the sweep into gmin stepping (about 530 Newton iterations) with the pins
 switched at once, and again with 4 and with 8 intermediate points.
@@ -64,20 +64,20 @@ more than 0.05 uA + 0.2 %, and on a missing or garbled file (`tests/test_measure
 
 ## Readings at the corners
 
-`signoff sim -j 4 signoff/trim_KIT.toml supply` (this issue's working tree), uA and mV:
+`signoff sim signoff/trim_KIT.toml supply` (this issue's working tree), uA and mV:
 
 | kit, corner (3.6 V) | +50 mV, CMP high | -50 mV, CMP low | band down | band up | trip points | hysteresis |
 |---|---|---|---|---|---|---|
 | SKY130 tt | 28.684 | 30.453 | 29.986 | 29.988 | -1.80, +1.80 | 3.60 |
 | SKY130 ss_3v0_m40 | 28.644 | 30.230 | 30.031 | 29.889 | -1.74, +1.80 | 3.54 |
 | SKY130 ff_3v6_85 | 28.700 | 30.577 | 30.044 | 30.046 | -1.60, +1.60 | 3.20 |
-| SG13G2 tt | 29.710 | 32.350 | 31.578 | 31.578 | -1.9, +1.9 | 3.8 |
-| SG13G2 ss_3v0_m40 | 29.709 | 32.449 | 31.644 | 31.644 | -1.5, +1.5 | 3.0 |
-| SG13G2 ff_3v6_85 | 29.715 | 32.292 | 31.549 | 31.549 | -1.9, +1.9 | 3.8 |
+| SG13G2 tt | 29.706 | 32.347 | 31.574 | 31.574 | -1.9, +1.9 | 3.8 |
+| SG13G2 ss_3v0_m40 | 29.706 | 32.445 | 31.640 | 31.640 | -1.5, +1.5 | 3.0 |
+| SG13G2 ff_3v6_85 | 29.711 | 32.289 | 31.546 | 31.546 | -1.9, +1.9 | 3.8 |
 
 With CMP low the comparator's output branch carries a copy of its preamplifier's load
-current, which grows with the input's imbalance: SG13G2's CMP-low current rises from 31.15
-uA at 0 mV through 31.58 uA at -15 mV to 32.35 uA at -50 mV (tt). Past +-50 mV it is bound
+current, which grows with the input's imbalance: SG13G2's CMP-low current rises from 31.14
+uA at 0 mV through 31.57 uA at -15 mV to 32.35 uA at -50 mV (tt). Past +-50 mV it is bound
 by the whole latch current: by hand 2.1 uA (SKY130) and 2.9 uA (SG13G2) over the CMP-high
 state (sizing tables, [comp]), that is at most about 30.8 and 32.6 uA at tt, so a block
 resting before its calibration, with V(OUTP) - V(OUTN) up to 128 x 9 mV, stays under the
@@ -137,11 +137,11 @@ tt, 3.6 V (`tests/fixtures/supply/KIT_tt_3v6_supply.txt`, the runs above):
 
 | measured (uA) | SKY130 | SG13G2 |
 |---|---|---|
-| from the outputs | 16.386 (by hand 16.378) | 16.381 (16.379) |
+| from the outputs | 16.386 (by hand 16.378) | 16.378 (16.379) |
 | IREF | 1.000 | 1.000 |
-| VDD, CMP high (+50 mV) / low (-50 mV) | 11.298 / 13.066 | 12.329 / 14.969 |
-| **idd, CMP high / low** | **28.684 / 30.453** | **29.710 / 32.350** |
-| against the hand sum | -1.1 % / -2.1 % | -0.8 % / -1.6 % |
+| VDD, CMP high (+50 mV) / low (-50 mV) | 11.298 / 13.066 | 12.328 / 14.969 |
+| **idd, CMP high / low** | **28.684 / 30.453** | **29.706 / 32.347** |
+| against the hand sum | -1.1 % / -2.1 % | -0.8 % / -1.5 % |
 
 The sum agrees within 2.1 %. A factor of 2 in the total, or any of the large parts missing
 or counted twice (the DAC's 16.4 uA, the bias's 6.0 uA, the comparator's 5.6 to 6.5 uA),
@@ -172,30 +172,33 @@ state.
 
 ## Run cost
 
-`python3 -m neptrim cost build/signoff/trim_KIT.sim.supply --kit KIT`, the runs above (the
-clean-clone CI at 9a369c6 gave the same iterations; budget document, "The supply stage"):
+`python3 -m neptrim cost build/signoff/trim_KIT.sim.supply --kit KIT`, the runs above:
 
 | kit | runs | iterations, sum | largest run | over 2,000 | gmin steppings |
 |---|---|---|---|---|---|
 | SKY130 | 43 | 60,285 | 1,880 (ss_3v0_m40) | 0 | 36 (one at each run's operating point, but at tt and in samples 2, 10, 14, 19, 23, 25) |
-| SG13G2 | 43 | 79,012 | 2,898 (sample 21) | 10 | 77 (one at each run's first point; 34 more where the comparator flips) |
+| SG13G2 | 43 | 76,300 | 2,355 (sample 23) | 12 | 88 (one at each run's first point; 45 more where the comparator flips) |
 
 SKY130's operating point converges without gmin stepping at tt with `rshunt = 1e12` (49
 iterations against 338; idd moves by 1.2 nA), not in most samples and corners. SG13G2's
 first point steps gmin in every run, as in every other SG13G2 bench; where the comparator
 flips in the DC sweep, a point can need more than ngspice's itl2 and falls back to gmin
-stepping too. SG13G2's budget of 2,000 a run is not met in 10 of 43 runs. Tried (each over
+stepping too. SG13G2's budget of 2,000 a run is not met in 12 of 43 runs. Tried (each over
 all 43 runs unless named):
 
 | setting | runs over 2,000 | largest | note |
 |---|---|---|---|
 | DC sweep, itl2 = 50 (ngspice's default) | 15 | 2,606 | 81 gmin steppings |
-| DC sweep, itl2 = 100 (kept) | 10 | 2,898 | 77 |
+| DC sweep, itl2 = 100 | 10 | 2,898 | 77 |
 | DC sweep, itl2 = 150 | 20 | 3,022 | 66 |
+| DC sweep, KLU and rshunt = 1e12, itl2 = 50 (kept) | 12 | 2,355 | 88; sample 21 alone: 5.1 s of analysis against 16.6 s |
+| DC sweep, KLU and rshunt = 1e12, itl2 = 100, 150, 200 | 13, 21, 22 | 2,588, 2,820, 3,153 | 90, 74, 66 |
+| DC sweep, KLU alone, itl2 = 100 | 22 | 9,531 | 99, and 8 source steppings |
 | DC sweep, itl2 = 200, 300, 1000 | | 1,879, 3,284, 7,427 | sample 11 or 21 only |
 | DC sweep, gminfactor 100 or 1000, itl2 = 50 or 100 | | 1,391 to 2,490 | tt, samples 8 and 21 only; 1 to 3 steppings |
 | DC sweep, abstol 1e-10 (and vntol 1e-5 with itl2 = 150) | | 1,293 to 2,898 | tt, samples 8 and 21 only |
 | transient ramp (SKY130's deck) | 14 | 2,617 | sample 3 stopped on "timestep too small" |
+| DC sweep, itl2 = 100, noopiter | 18 | 2,889 | 104 |
 
 SKY130's deck was first written with four operating points of its own for the static
 readings: in the HSPICE mode each is solved from nothing, five gmin steppings a mismatch
