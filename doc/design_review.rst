@@ -550,8 +550,8 @@ the extracted trim").
        host; the sar runs cost 3,853 to 6,561 iterations against 3,000, and 4,419 to
        6,499 with the step bounded to 0.25 us against SG13G2's stops; the clean-clone CI
        at 4323ac7 took 311.54 CPU-minutes and 41.46 min wall (budget document, "The sar
-       stage with the step bound"). With the supply stage (clean-clone CI at 9a369c6):
-       293.57 CPU-minutes and 39.04 min wall (budget document, "The supply stage")
+       stage with the step bound"). With the supply stage (clean-clone CI at b38e6f2):
+       268.26 CPU-minutes and 35.51 min wall (budget document, "The supply stage")
    * - U-8
      - A ramp's largest current is the comparator's switching edge: a transient ramp
        through a trip point resolves CMP's edge, about 33 uA on top of about 31 uA static.

@@ -2,38 +2,42 @@
 
 ## The supply stage (2026-12-25, the supply issue)
 
-Clean-clone CI at 9a369c6 (8 cores, HOME unset, signoff -j 16; the supply bench added on
-both kits, 43 runs each), per step as `.ci/run` printed it. It passed (exit 0): SKY130
-SIGNOFF PASS, SG13G2 SIGNOFF OPEN (its residual_offset_mc and _cold_mc rows, on
-`signoff/pending`), faults 6 of 6 on each kit, `make test` 898 passed and 2 listed misses.
+Clean-clone CI at b38e6f2 (8 cores, HOME unset, signoff -j 16; the supply bench on both
+kits, 43 runs each, SG13G2's deck with KLU), per step as `.ci/run` printed it. It passed
+(exit 0): SKY130 SIGNOFF PASS, SG13G2 SIGNOFF OPEN (its residual_offset_mc and _cold_mc
+rows, on `signoff/pending`), faults 6 of 6 on each kit, `make test` 898 passed and 2
+listed misses.
 
 | step | wall min | CPU min |
 |---|---|---|
-| install | 0.03 | 0.03 |
-| build_sky130, build_sg13g2 | 0.13, 0.13 | 0.13, 0.13 |
-| signoff_sg13g2 | 30.27 | 187.76 |
-| signoff_sky130, at nice 10 beside it | 38.72 | 103.14 |
-| test (`make test`), at nice 10 beside them | 24.58 | 1.62 |
-| check_arrays_sky130, _sg13g2 | 0.14, 0.12 | 0.04, 0.05 |
-| lvs_klayout_sg13g2 | 0.77 | 0.66 |
-| total | 39.04 | 293.57 |
+| install | 0.02 | 0.02 |
+| build_sky130, build_sg13g2 | 0.10, 0.10 | 0.10, 0.10 |
+| signoff_sg13g2 | 25.20 | 161.53 |
+| signoff_sky130, at nice 10 beside it | 35.28 | 104.24 |
+| test (`make test`), at nice 10 beside them | 21.15 | 1.45 |
+| check_arrays_sky130, _sg13g2 | 0.37, 0.38 | 0.05, 0.05 |
+| lvs_klayout_sg13g2 | 0.86 | 0.72 |
+| total | 35.51 | 268.26 |
 
 The supply stage of that run's cost report (`python3 -m neptrim cost build/signoff/trim_KIT`):
 
 | kit | runs | iterations | largest | runs over 2,000 | gmin steppings | analysis s |
 |---|---|---|---|---|---|---|
-| SKY130 | 43 | 60,285 | 1,880 (ss_3v0_m40) | 0 | 36 | 451.6 |
-| SG13G2 | 43 | 79,012 | 2,898 (sample 21) | 10 | 77 | 1,231.2 |
+| SKY130 | 43 | 60,285 | 1,880 (ss_3v0_m40) | 0 | 36 | 335.6 |
+| SG13G2 | 43 | 76,300 | 2,355 (sample 23) | 12 | 88 | 752.2 |
 
 At section 5's cost of an iteration (1.8 ms SKY130, 3.7 ms SG13G2) the stage is 1.8 and
-4.9 CPU-minutes of Newton iterations, and each run loads its models as well. The whole
-CI took 39.04 minutes: 1.15 more than the clean clone of 5ddd026 (37.89 minutes, 283.48
-CPU-minutes), on the same host, whose figures move by some minutes from run to run (35.30
-to 41.46 minutes for the last three clones). The 45 minutes hold on this host; on the
-slower host they do not (U-7 open, 293.57 CPU-minutes against section 5's 130).
+4.7 CPU-minutes of Newton iterations, and each run loads its models as well. The clean
+clone of 9a369c6, the same bench with SG13G2's deck without KLU (79,012 iterations, largest
+2,898, 10 runs over 2,000, 1,231.2 s of analysis), took 39.04 minutes and 293.57
+CPU-minutes; the clean clone of 5ddd026, before the supply stage, took 37.89 and 283.48.
+The host's figures move by some minutes from run to run (35.30 to 41.46 minutes for the
+clones of the search issue), so the stage's own share does not show in the wall time.
+The 45 minutes hold on this host; on the slower host they do not (U-7 open, 268.26
+CPU-minutes against section 5's 130).
 
-The budget of 2,000 iterations a supply run holds on SKY130 and not on SG13G2, where 10 of
-43 runs pass it (1,880 to 2,898): every SG13G2 run steps gmin at its first point, as each
+The budget of 2,000 iterations a supply run holds on SKY130 and not on SG13G2, where 12 of
+43 runs pass it (largest 2,355): every SG13G2 run steps gmin at its first point, as each
 SG13G2 bench does, and where the comparator flips in the DC sweep a point can step gmin
 too. The settings tried, and why SKY130's static states are held in its transient rather
 than solved as operating points of their own, are in "Supply current: the supply bench on

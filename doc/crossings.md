@@ -59,8 +59,8 @@ ladder's tail"): inside the row, with 22 uV to spare.
 SG13G2 at fs, +9 mV: the run stopped with ngspice's "timestep too small" at 35.24 us,
 near the search's first trial at +9 mV, where 8 of the 13 stopped sar runs at the signoff
 corners and samples stop ("Residual offset: the search on the extracted trim", section
-"The stops"). The case is a listed miss: the row is not measured by the signoff deck at
-this crossing. The same deck with reltol = 1e-4 in place of 1e-3 (a second run, not
+"The stops"). The case is a listed miss, named in SG13G2's residual_offset_mc row of `signoff/pending`
+(the stops' row): the row is not measured by the signoff deck at this crossing. The same deck with reltol = 1e-4 in place of 1e-3 (a second run, not
 signoff's deck; `build/crossings/sg13g2/sar/fs/try_reltol/`) ran to the end: 78.26 uV,
 C = 56, F = 0. Nothing was mended: the stop's cause is not found, and a mid-scale start of
 the SAR, which would avoid the state in which 8 of the 13 stops fall, is not built.
