@@ -27,7 +27,7 @@ measure sar (neptrim/measure_sar.py) reads the sar bench's state after the searc
 (sar_end.txt) and prints the input-referred residual, V(OUTP) - V(OUTN), the coarse and
 fine codes and the comparator's last decision. A missing or garbled file, or a pin at
 neither rail, prints no value and exits with status 2; a search that did not finish or
-ended at a rail (C = 0, C = 63, F = 255) prints no value and exits with status 1.
+ended at a rail (C = 0, C = 63, F = 0, F = 255) prints no value and exits with status 1.
 
 measure supply (neptrim/measure_supply.py) reads the supply bench's readings (supply.txt)
 and prints the largest current of the block's resting states (idd_ua), each static

@@ -29,10 +29,11 @@ no state the codes can be trusted with, so it fails as a pin does.
 Exit 2, the file cannot be measured: missing or empty; a header that is not those
 names in that order; not exactly one row; a field that is not a finite number; vdd_v
 not above 0; t_end not above 0; a code pin, done or cmp at neither rail.
-Exit 1, the search failed: done low (the search did not finish); C = 0, C = 63 or
-F = 255, a rail, where the range is spent. F = 0 is no rail: the fine search can only
-lower V(OUTP) - V(OUTN), so a coarse residue under one fine step, or a coarse trial
-kept inside the comparator's hysteresis band, ends at F = 0 (third review, T-7).
+Exit 1, the search failed: done low (the search did not finish); C = 0, C = 63, F = 0
+or F = 255, a rail, where the range is spent. The SAR holds F at F_HOLD through the
+coarse search, so a coarse trial kept inside the comparator's hysteresis band leaves
+about F_HOLD fine LSB for the fine search, and F = 0 means a coarse decision wrong by
+more than the hold.
 
 Everything is read and checked before any line is printed, so a run that fails prints
 no `name = number` line, a message on stderr, and its exit status.
@@ -161,7 +162,7 @@ def verdict(path: Path, end: SarEnd) -> None:
     rails = []
     if end.coarse_code in (0, (1 << COARSE_BITS) - 1):
         rails.append(f"C = {end.coarse_code}")
-    if end.fine_code == (1 << FINE_BITS) - 1:
+    if end.fine_code in (0, (1 << FINE_BITS) - 1):
         rails.append(f"F = {end.fine_code}")
     if rails:
         raise SearchError(f"{path}: the search ended at a rail ({', '.join(rails)}): "

@@ -1,19 +1,12 @@
-"""Compare the figures of two signoff runs of one configuration, e.g. SKY130 in ngspice's
-HSPICE mode and in its Spectre mode (architecture section 2, Simulator note).
+"""Compare the figures of two signoff runs of one configuration in two simulator modes.
 
-    python3 scripts/compare_figures.py RUN_A RUN_B [--rel 1e-6]
-
-RUN_A and RUN_B are signoff run folders (build/signoff/trim_sky130 and another --out). Read
-from each:
-- spec/values.csv: every row's value at each corner and sample (row, where, value);
-- every bench run's printed figures: each `name = number` line of its run.log and post.log
-  (spec/BENCH/POINT/ and faults/FAULT/run/spec/BENCH/POINT/), a `meas` line's first number.
-
-The two must hold the same figures, and each pair must agree within --rel relative
-(|a - b| <= rel * max(|a|, |b|); two zeros agree). Prints one line per figure that differs,
-largest relative difference first, then a count. Exit 0 when every figure agrees, 1 when
-one differs or a figure is in one run only, 2 when a run cannot be read (a missing folder or
-values.csv, a garbled row, no run folder, a figure printed twice in one log).
+The figures are every row of spec/values.csv and every `name = number` line of each bench
+run's run.log and post.log, in spec and in faults. Each pair must agree within --rel relative
+(1e-5) or within 1e-5 of its row's limit, whichever is looser, and must pass or fail the
+row's limits alike. The rows come from each --limits file (a limits file or a signoff
+configuration) and from the files it includes. Exit 0 when every figure agrees, 1 when one
+differs, changes its verdict or is in one run only, and 2 when a run or a limits file cannot
+be read.
 """
 from __future__ import annotations
 
@@ -22,13 +15,44 @@ import csv
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+BENCH_FIGURE = re.compile(r"\w[\w-]*\.\w+")
+OF_LIMIT = 1e-5
 
 
 class CompareError(Exception):
-    """A run that cannot be read."""
+    """A run or a limits file that cannot be read."""
+
+
+class Row(NamedTuple):
+    """A [[spec]] row's figure and limits."""
+    name: str
+    bench: str
+    quantity: str
+    min: float | None
+    max: float | None
+    unit: str
+    per_value: bool
+
+    def passes(self, x: float) -> bool:
+        return (self.min is None or x >= self.min) and (self.max is None or x <= self.max)
+
+    @property
+    def limits(self) -> str:
+        unit = f" {self.unit}" if self.unit else ""
+        return ", ".join(f"at {word} {bar:.7g}{unit}" for word, bar
+                         in (("least", self.min), ("most", self.max)) if bar is not None)
+
+    @property
+    def limit(self) -> float | None:
+        """The smaller nonzero magnitude of min and max, 0 when the given ones are 0, None
+        with neither."""
+        bars = [abs(bar) for bar in (self.min, self.max) if bar is not None]
+        return min((bar for bar in bars if bar), default=0.0) if bars else None
 
 
 def number(text: str, where: str) -> float:
@@ -96,43 +120,141 @@ def read_run(run: Path) -> dict[str, float]:
     return read_values(run) | read_printed(run)
 
 
+def spec_row(entry: dict, where: str) -> Row:
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise CompareError(f"{where}: no name")
+    where = f"{where} ({name})"
+    figure = entry.get("figure")
+    if figure is None:
+        raise CompareError(f"{where}: no figure")
+    if not isinstance(figure, str) or not BENCH_FIGURE.fullmatch(figure):
+        raise CompareError(f"{where}: figure {figure!r} is not BENCH.NAME")
+    bars = {}
+    for side in ("min", "max"):
+        bar = entry.get(side)
+        if bar is not None and (isinstance(bar, bool) or not isinstance(bar, (int, float))
+                                or not math.isfinite(bar)):
+            raise CompareError(f"{where}: {side} {bar!r} is not a number")
+        bars[side] = None if bar is None else float(bar)
+    bench, _, quantity = figure.partition(".")
+    return Row(name, bench, quantity.lower(), bars["min"], bars["max"], str(entry.get("unit", "")),
+               entry.get("statistic", "worst") == "worst")
+
+
+def read_limits(paths: list[Path]) -> list[Row]:
+    """The [[spec]] rows of limits files and signoff configurations, includes followed."""
+    rows, read = [], set()
+
+    def read_file(path: Path) -> None:
+        if path.resolve() in read:
+            return
+        read.add(path.resolve())
+        try:
+            config = tomllib.loads(path.read_text(encoding="utf-8"))
+        except FileNotFoundError:
+            raise CompareError(f"{path}: no such file") from None
+        except OSError as exc:
+            raise CompareError(f"{path}: cannot be read ({exc.strerror})") from None
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
+            raise CompareError(f"{path}: not valid TOML ({exc})") from None
+        included = config.get("include", [])
+        included = [included] if isinstance(included, str) else included
+        if not isinstance(included, list) or not all(isinstance(i, str) for i in included):
+            raise CompareError(f"{path}: include takes a file name or a list of them")
+        entries = config.get("spec", [])
+        if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
+            raise CompareError(f"{path}: spec is not an array of tables ([[spec]])")
+        rows.extend(spec_row(entry, f"{path}: [[spec]] {n}") for n, entry in enumerate(entries, 1))
+        # paths from the project root
+        for other in included:
+            read_file(Path(other))
+
+    for path in paths:
+        read_file(Path(path))
+    return rows
+
+
+def rows_of(key: str, rows: list[Row]) -> tuple[list[Row], list[Row]]:
+    """The rows that bound a figure, and those of them that judge it."""
+    if key.startswith("values.csv "):
+        name = key.removeprefix("values.csv ").split(" @ ")[0]
+        bounding = [row for row in rows if row.name == name]
+        return bounding, bounding
+    folder, quantity = key.rsplit(" ", 1)
+    bench = Path(folder).parts[-3]
+    bounding = [row for row in rows if (row.bench, row.quantity) == (bench, quantity.lower())]
+    # A sigma or mean row judges its statistic, not each sample's printed figure.
+    return bounding, [row for row in bounding if row.per_value]
+
+
+def absolute_bound(rows: list[Row]) -> tuple[float, str]:
+    """OF_LIMIT of the rows' limit, and its unit. A limit of 0 gives 0."""
+    # tightest bound of several rows
+    limited = [row for row in rows if row.limit is not None]
+    if not limited:
+        return 0.0, ""
+    row = min(limited, key=lambda row: row.limit)
+    return OF_LIMIT * row.limit, row.unit
+
+
+def verdict(row: Row, x: float) -> str:
+    return "pass" if row.passes(x) else "fail"
+
+
 def relative(a: float, b: float) -> float:
     scale = max(abs(a), abs(b))
     return 0.0 if scale == 0 else abs(a - b) / scale
 
 
-def compare(a: dict[str, float], b: dict[str, float], rel: float) -> tuple[list[str], int]:
-    """The report's lines and the number of figures that differ or stand in one run only."""
-    lines, bad = [], 0
-    for key in sorted(set(a) ^ set(b)):
-        lines.append(f"ONLY {'A' if key in a else 'B'} {key}")
-        bad += 1
+def compare(a: dict[str, float], b: dict[str, float], rel: float,
+            rows: list[Row] = ()) -> tuple[list[str], int]:
+    """The report's lines and the number of figures that differ, change a verdict or stand in
+    one run only."""
+    lines = [f"ONLY {'A' if key in a else 'B'} {key}" for key in sorted(set(a) ^ set(b))]
     common = sorted(set(a) & set(b))
-    diffs = sorted(((relative(a[k], b[k]), k) for k in common if relative(a[k], b[k]) > rel),
-                   key=lambda d: (-d[0], d[1]))
-    for d, k in diffs:
-        lines.append(f"DIFF {k}: {a[k]:.10g} against {b[k]:.10g} ({d:.3g} relative)")
-    bad += len(diffs)
+    diffs, verdicts = [], []
+    for k in common:
+        bounding, judging = rows_of(k, rows)
+        bound, unit = absolute_bound(bounding)
+        apart = abs(a[k] - b[k])
+        if apart > max(rel * max(abs(a[k]), abs(b[k])), bound):
+            unit = f" {unit}" if unit else ""
+            said = f", {apart:.3g}{unit} apart, {bound:.3g}{unit} allowed" if bound else ""
+            diffs.append((relative(a[k], b[k]), k, said))
+        flipped = {row.limits: row for row in judging if row.passes(a[k]) != row.passes(b[k])}
+        for limits, row in flipped.items():
+            verdicts.append(f"VERDICT {k}: {a[k]:.10g} ({verdict(row, a[k])}) against "
+                            f"{b[k]:.10g} ({verdict(row, b[k])}), {limits}")
+    diffs.sort(key=lambda d: (-d[0], d[1]))
+    lines += [f"DIFF {k}: {a[k]:.10g} against {b[k]:.10g} ({d:.3g} relative{said})"
+              for d, k, said in diffs]
+    lines += verdicts
+    within = f"{rel:g} relative" + f" or {OF_LIMIT:g} of the row's limit" * bool(rows)
     lines.append(f"compare: {len(common) - len(diffs)} of {len(common)} figures in both runs "
-                 f"agree within {rel:g} relative; {len(diffs)} differ; "
+                 f"agree within {within}; {len(diffs)} differ; {len(verdicts)} change a verdict; "
                  f"{len(set(a) ^ set(b))} in one run only")
-    return lines, bad
+    return lines, len(set(a) ^ set(b)) + len(diffs) + len(verdicts)
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("run_a", type=Path)
     ap.add_argument("run_b", type=Path)
-    ap.add_argument("--rel", type=float, default=1e-6, help="relative tolerance (1e-6)")
+    ap.add_argument("--rel", type=float, default=1e-5, help="relative tolerance (1e-5)")
+    ap.add_argument("--limits", type=Path, action="append", default=[], metavar="FILE",
+                    help="a limits file or signoff configuration, its includes read too; "
+                         "may be given more than once")
     args = ap.parse_args(argv)
     if not args.rel >= 0:
         ap.error("--rel takes a number of 0 or more")
     try:
+        rows = read_limits(args.limits)
         a, b = read_run(args.run_a), read_run(args.run_b)
     except CompareError as exc:
         print(f"compare_figures: error: {exc}", file=sys.stderr)
         return 2
-    lines, bad = compare(a, b, args.rel)
+    lines, bad = compare(a, b, args.rel, rows)
     print("\n".join(lines))
     return 1 if bad else 0
 

@@ -3,7 +3,7 @@
 # ss at -40 C and 3.6 V, ff at 85 C and 3.0 V (signoff sim at the slow and fast corners
 # with the other supply), and the kit's sf and fs at 27 C and 3.3 V (the tt run's deck
 # with the kit's sf or fs MOS models in place of tt (scripts/corner_deck.py), run by hand
-# as signoff runs it: SKY130 in ngspice's hsa mode, SG13G2 with the kit's .spiceinit).
+# as signoff runs it: SKY130 in ngspice's Spectre mode after its HSPICE mode, SG13G2 with the kit's .spiceinit).
 # Usage: scripts/crossings.sh KIT BENCH
 # Prints "CASE POINT: name = number ..." per run (a bench with several `at` values, the
 # sar bench's vos_inj, runs each) and exits non-zero when a run fails or prints no
@@ -68,7 +68,7 @@ for p in sf fs; do
       echo "$p $point: FAIL (the tt deck's MOS models could not be replaced)"; failed=1; continue
     fi
     case $kit in
-      sky130) printf 'set ngbehavior=hsa\n' > "$d/.spiceinit" ;;
+      sky130) printf 'set ngbehavior=hsa\nset ngbehavior=spea\n' > "$d/.spiceinit" ;;
       sg13g2) cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$d/" ;;
     esac
     (cd "$d" && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1) || true

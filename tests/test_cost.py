@@ -270,7 +270,7 @@ def test_a_bad_budget_table_fails(tmp_path, text, says):
 
 def test_the_budget_table_holds_section_5():
     """The numbers of architecture section 5: SG13G2's dac_coarse 2,000 and dac_fine 7,800,
-    sar 3,000 and supply 2,000 on both kits; SKY130's dac decks set by the HSPICE mode."""
+    sar 3,000 and supply 2,000 on both kits; SKY130's dac decks set by the simulator mode."""
     sg, sky = cost.load_budgets("sg13g2"), cost.load_budgets("sky130")
     assert (sg["dac_coarse"], sg["dac_fine"], sg["sar"], sg["supply"]) == (2000, 7800, 3000, 2000)
     assert (sky["dac_coarse"], sky["dac_fine"], sky["sar"], sky["supply"]) == (None, None, 3000, 2000)

@@ -101,7 +101,7 @@ def test_through_python_m():
     (63, 93, False), (62, 93, True),        # the coarse top rail and just inside it
     (0, 93, False), (1, 93, True),          # the coarse bottom rail and just inside it
     (55, 255, False), (55, 254, True),      # the fine top rail and just inside it
-    (55, 0, True),                          # F = 0 is a normal end (T-7)
+    (55, 0, False), (55, 1, True),          # the fine bottom rail and just inside it
 ])
 def test_rails(tmp_path, capsys, coarse, fine, ok):
     path = sar_end(tmp_path, **code_pins(coarse, fine))
@@ -116,6 +116,14 @@ def test_rails(tmp_path, capsys, coarse, fine, ok):
 def test_both_rails_are_named(tmp_path, capsys):
     fails(capsys, sar_end(tmp_path, **code_pins(63, 255)), 1,
           "the search ended at a rail (C = 63, F = 255)")
+    fails(capsys, sar_end(tmp_path, **code_pins(0, 0)), 1,
+          "the search ended at a rail (C = 0, F = 0)")
+
+
+def test_t7_end_at_f0_fails(tmp_path, capsys):
+    """T-7's end (C = 56, F = 0, 78 uV under the row) is a spent fine range now."""
+    path = sar_end(tmp_path, vdiff_v=-10.01e-3, **code_pins(56, 0))
+    fails(capsys, path, 1, "the search ended at a rail (F = 0): the range is spent")
 
 
 def test_codes_read_bit_by_bit(tmp_path, capsys):

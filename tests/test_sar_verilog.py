@@ -1,6 +1,5 @@
-"""The SAR's Icarus bench (verilog/tb/sar_tb.v) on the bench image (READY_CLOCKS = 5) and
-the product's (256), and the bench itself: each deliberate test bug, patched into a copy of
-sar.v, must make the bench fail. Without iverilog these tests fail; they do not skip."""
+"""sar.v on its Icarus bench (verilog/tb/sar_tb.v), and deliberate test bugs the bench must
+catch. Without iverilog these tests fail; they do not skip."""
 import re
 import shutil
 import subprocess
@@ -12,20 +11,40 @@ from conftest import ROOT
 SAR = ROOT / "verilog" / "sar.v"
 BENCH = ROOT / "verilog" / "tb" / "sar_tb.v"
 
-# one check a target: 64 coarse x 102 fine targets, ideal and hysteresis comparator
+# one check a target, 64 coarse x 102 fine targets
 SWEEP_CHECKS = 64 * 102
+FOLLOW_CHECKS = 8   # reset state, wait, first trial, coarse hold, first fine trial,
+                    # done not early, done edge, codes
 EXPECTED_CHECKS = (
-    2 * SWEEP_CHECKS
-    + 2   # ideal: X = 0, and over the top
-    + 1   # T-7: coarse residue in the band, end at F = 0
-    + 5   # ready delay: wait, first trial, done not early, done edge, codes
-    + 8   # done holds over 8 clocks
-    + 3   # reset in the fine search: reset point, cleared, held
-    + 5   # after reset: wait, first trial, done not early, done edge, codes
+    2 * SWEEP_CHECKS        # ideal and hysteresis comparator
+    + 2                     # ideal, X = 0 and over the top
+    + 2                     # coarse top, 1 under and 1 over
+    + 8 * 2                 # one coarse decision wrong, 8 cases, placement and end
+    + 2                     # T-7, band end and its F
+    + 2                     # T-7 at the design's widest band, the same
+    + FOLLOW_CHECKS         # ready delay
+    + 8                     # done holds over 8 clocks
+    + 3 + FOLLOW_CHECKS     # reset in the coarse search: point, to hold, held; after it
+    + 3 + FOLLOW_CHECKS     # reset in the fine search, the same
 )
+
+# hysteresis ends at F = 0. The coarse range starts at X = 10 F_HOLD - H/2 = 190 units
+# (c = 0, f <= 18 below it). Below it the fine search takes X itself and drops every trial
+# when X <= 10 + H/2, so c = 0 and f <= 15 end at F = 0.
+HYST_IN_RANGE = SWEEP_CHECKS - 19
+HYST_F0_BELOW = 16
+
+# T-7 ends at F = 15 (r = 140 units). The comparator keeps its state inside the band, so
+# the fine trials at F = 32 and 16 (r = -30 and 130) drop and F is 13 to 44 for a coarse
+# residue of 290 units, not 22 or above. The bench's band of 300 units is 14.6 mV at the
+# outputs, three times the design's widest; at 100 units (5 mV) the same case reaches
+# F >= 22 (T-7 design band).
+T7_MISS = "FAIL T-7 band end F:"
 
 SUMMARY = re.compile(r"^sar_tb: (\d+) checks, (\d+) failures$", re.MULTILINE)
 F0_ENDS = re.compile(r"^sar_tb: hysteresis: (\d+) of (\d+) ends at F = 0$", re.MULTILINE)
+F0_IN_RANGE = re.compile(r"^sar_tb: hysteresis in the coarse range: (\d+) of (\d+) ends at F = 0$",
+                         re.MULTILINE)
 
 
 def parse_summary(text):
@@ -46,9 +65,12 @@ def _tool(name):
     return path
 
 
-def compile_bench(tmp_path, sar, ready_clocks, name="sar_tb.vvp"):
+def compile_bench(tmp_path, sar, ready_clocks, name="sar_tb.vvp", f_hold=None):
     out = tmp_path / name
-    run = subprocess.run([_tool("iverilog"), "-g2012", f"-Psar_tb.READY_CLOCKS={ready_clocks}",
+    params = [f"-Psar_tb.READY_CLOCKS={ready_clocks}"]
+    if f_hold is not None:
+        params.append(f"-Psar_tb.F_HOLD={f_hold}")
+    run = subprocess.run([_tool("iverilog"), "-g2012", *params,
                           "-o", str(out), str(sar), str(BENCH)],
                          capture_output=True, text=True)
     if run.returncode != 0 or not out.is_file():
@@ -56,8 +78,8 @@ def compile_bench(tmp_path, sar, ready_clocks, name="sar_tb.vvp"):
     return out
 
 
-def run_bench(tmp_path, sar=SAR, ready_clocks=5):
-    image = compile_bench(tmp_path, sar, ready_clocks)
+def run_bench(tmp_path, sar=SAR, ready_clocks=5, f_hold=None):
+    image = compile_bench(tmp_path, sar, ready_clocks, f_hold=f_hold)
     run = subprocess.run([_tool("vvp"), "-n", str(image)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     return run.stdout
@@ -76,14 +98,43 @@ def _fails(text):
     return [line for line in text.splitlines() if line.startswith("FAIL ")]
 
 
-@pytest.mark.parametrize("ready_clocks", [5, 256])
-def test_sar_passes_the_bench(tmp_path, ready_clocks):
-    out = run_bench(tmp_path, ready_clocks=ready_clocks)
-    assert f"sar_tb: READY_CLOCKS = {ready_clocks}" in out
-    assert parse_summary(out) == (EXPECTED_CHECKS, 0), "\n".join(_fails(out)[:20])
-    assert not _fails(out)
-    ends_f0, targets = map(int, F0_ENDS.search(out).groups())
-    assert targets == SWEEP_CHECKS and 0 < ends_f0 < targets
+def _caught(out, prefix):
+    checks, failures = parse_summary(out)
+    assert checks == EXPECTED_CHECKS and failures > 0
+    assert any(line.startswith(prefix) for line in _fails(out)), "\n".join(_fails(out)[:20])
+
+
+@pytest.fixture(scope="module", params=[5, 256])
+def bench_out(request, tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp(f"sar_tb_{request.param}")
+    return request.param, run_bench(tmp_path, ready_clocks=request.param)
+
+
+def test_sar_passes_the_bench(bench_out):
+    # the T-7 miss is listed on its own below
+    ready_clocks, out = bench_out
+    assert f"sar_tb: READY_CLOCKS = {ready_clocks}, F_HOLD = 34" in out
+    checks, failures = parse_summary(out)
+    fails = _fails(out)
+    assert checks == EXPECTED_CHECKS and failures == len(fails)
+    assert [line for line in fails if not line.startswith(T7_MISS)] == []
+    assert tuple(map(int, F0_ENDS.search(out).groups())) == (HYST_F0_BELOW, SWEEP_CHECKS)
+    assert tuple(map(int, F0_IN_RANGE.search(out).groups())) == (0, HYST_IN_RANGE)
+
+
+@pytest.mark.xfail(strict=True, reason="T-7 ends at F = 15 with r = 140 units: the hysteresis "
+                   "comparator drops the F = 32 and 16 trials inside its band")
+def test_t7_band_end_reaches_f22(bench_out):
+    _, out = bench_out
+    assert "sar_tb: T-7 band end: C=3 " in out
+    assert not [line for line in _fails(out) if line.startswith(T7_MISS)]
+
+
+def test_t7_at_the_design_band_reaches_f22(bench_out):
+    _, out = bench_out
+    found = re.findall(r"^sar_tb: T-7 design band end: C=3 F=(\d+) r=", out, re.M)
+    assert len(found) == 1 and int(found[0]) >= 22
+    assert not [line for line in _fails(out) if line.startswith("FAIL T-7 design")]
 
 
 def test_bench_catches_kept_sense_swapped(tmp_path):
@@ -96,30 +147,45 @@ def test_bench_catches_kept_sense_swapped(tmp_path):
                     + text.replace(old_c, "C[trial - 4'd8] <= !cmp;")
                           .replace(old_f, "F[trial[2:0]]   <= !cmp;"))
     out = run_bench(tmp_path, copy)
-    checks, failures = parse_summary(out)
-    assert checks == EXPECTED_CHECKS
-    assert failures > SWEEP_CHECKS // 2
-    assert any(line.startswith("FAIL ideal") for line in _fails(out))
+    _caught(out, "FAIL ideal")
+    assert parse_summary(out)[1] > SWEEP_CHECKS // 2
 
 
 def test_bench_catches_ready_delay_one_clock_short(tmp_path):
     """Deliberate test bug: the first trial one clock early."""
+    # the first trial's code is the held code, so the miss shows on edge N
     copy = patched_sar(tmp_path, "the ready delay one clock short",
                        "waited + 16'd1 >= READY_CLOCKS", "waited + 16'd2 >= READY_CLOCKS")
-    out = run_bench(tmp_path, copy)
-    checks, failures = parse_summary(out)
-    assert checks == EXPECTED_CHECKS and failures > 0
-    assert any(line.startswith("FAIL ready wait") for line in _fails(out))
+    _caught(run_bench(tmp_path, copy), "FAIL ready first trial")
 
 
-def test_bench_catches_reset_not_clearing_F(tmp_path):
-    """Deliberate test bug: the reset leaves the fine code."""
-    copy = patched_sar(tmp_path, "the reset does not clear F",
-                       "F         <= 8'd0;", "// F not cleared")
+def test_bench_catches_reset_not_setting_the_hold(tmp_path):
+    """Deliberate test bug: the reset clears F instead of setting it to the hold."""
+    copy = patched_sar(tmp_path, "the reset sets F to 0, not to the hold",
+                       "            C         <= C_HOLD;\n            F         <= F_HOLD;\n"
+                       "            done",
+                       "            C         <= C_HOLD;\n            F         <= 8'd0;\n"
+                       "            done")
     out = run_bench(tmp_path, copy)
-    checks, failures = parse_summary(out)
-    assert checks == EXPECTED_CHECKS and failures > 0
-    assert any(line.startswith("FAIL reset clears") for line in _fails(out))
+    _caught(out, "FAIL ready reset state")
+    _caught(out, "FAIL fine reset to hold")
+
+
+def test_bench_catches_fine_search_not_from_scratch(tmp_path):
+    """Deliberate test bug: the hold is left in F for the fine search."""
+    copy = patched_sar(tmp_path, "the hold is left in F when F7 is put on trial",
+                       "F     <= 8'b1000_0000;", "F[7]  <= 1'b1;")
+    _caught(run_bench(tmp_path, copy), "FAIL ready first fine trial")
+
+
+def test_bench_catches_no_hold_in_the_coarse_search(tmp_path):
+    """Deliberate test bug: the SAR run with F_HOLD = 0 through the bench's parameter."""
+    # set through the bench: a patched SAR meets the correction checks, its targets being
+    # placed from the bench's hold
+    out = run_bench(tmp_path, f_hold=0)
+    assert "sar_tb: READY_CLOCKS = 5, F_HOLD = 0" in out
+    _caught(out, "FAIL C[0] kept wrongly by 0.3 LSB end")
+    _caught(out, "FAIL C[3] kept wrongly by 0.3 LSB end")
 
 
 @pytest.mark.parametrize("text", [

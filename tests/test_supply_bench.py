@@ -3,7 +3,7 @@ as make does, run in ngspice without the kit on a stand-in trim block
 (tests/cases/supply/standin_trim.spice): a behavioural comparator whose trip points,
 hysteresis and current are set here, and fixed currents for the rest of the block. Each
 run is measured by python3 -m neptrim measure supply, as signoff runs it; the SKY130 deck
-runs in ngspice's HSPICE mode, as signoff runs that kit.
+runs in ngspice's Spectre mode after the HSPICE mode, as signoff runs that kit.
 
 - the bench reads the stand-in's current in each state: its sum by hand;
 - it sees the comparator's hysteresis in its band sweep within 10 % of what the comp bench
@@ -71,7 +71,7 @@ def run(deck: str, kit: str, folder, measure=True, patch=None, **p) -> dict[str,
                       standin(folder, patch, **p)] + top(deck) + [".end"])
     (folder / "run.sp").write_text(text)
     if kit == "sky130":
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ngbehavior=spea\n")
     r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
     lines = r.stdout.splitlines()

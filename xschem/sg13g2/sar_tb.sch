@@ -8,15 +8,17 @@ E {}
 T {sar bench: the two-level search on the extracted trim, one transient at 100 kHz.
 The SAR (verilog/sar.v, the bench's image build/verilog/sar_bench with READY_CLOCKS = 4)
 runs in ngspice's d_cosim (Icarus): clock VCLK (100 kHz, rising edges at 5 + 10 k us), reset released at
-3 us with supply and bias settled (the operating point), CMP read through a bridge at
-vdd/2, the codes driven through bridges with 10 ns edges.
+3 us with supply and bias settled, CMP read through a bridge at vdd/2, the codes driven
+through bridges with 10 ns edges. The operating point is solved in the reset state
+(C = 32, F = F_HOLD).
 The amplifier is the bench's: each output a source at VCM +- 64 vos_inj (VOS, the injected
 offset at its input, vin = 0) behind 100 kOhm
 (RP, RN); its common-mode feedback (GCM into CCM, an integrator of about 1.6 MHz loop
 bandwidth) holds the outputs' mean at VCM = vdd/2. CL: 50 fF on CMP.
 After the search (done on the 18th rising edge, 175 us) the deck writes sar_end.txt at
 190 us; python3 -m neptrim measure sar prints residual_uv, coarse_code, fine_code and
-cmp_final, and fails a search that did not finish or ended at C = 0, C = 63 or F = 255.} -400 -700 0 0 0.3 0.3 {}
+cmp_final, and fails a search that did not finish or ended at C = 0, C = 63, F = 0 or
+F = 255.} -400 -700 0 0 0.3 0.3 {}
 C {vsource.sym} -500 300 0 0 {name=VDD value='vdd'}
 C {lab_pin.sym} -500 270 3 0 {name=lVDDt sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -500 330 1 0 {name=lVDDb sig_type=std_logic lab=GND}
@@ -134,15 +136,31 @@ C {code_shown.sym} 300 -400 0 0 {name=CONTROL only_toplevel=false value="* the S
 * samples on SKY130; none of those 15 with the pulse)
 aclk [CLK RSTN CMP] [clk_d rstn_d cmp_d] adc_mid
 .model adc_mid adc_bridge(in_low='vdd/2' in_high='vdd/2')
-asar [clk_d rstn_d cmp_d] [c5_d c4_d c3_d c2_d c1_d c0_d f7_d f6_d f5_d f4_d f3_d f2_d f1_d f0_d done_d] null sar_image
+asar [clk_d rstn_d cmp_d] [c5_s c4_d c3_d c2_d c1_d c0_d f7_d f6_d f5_s f4_d f3_d f2_d f1_s f0_d done_d] null sar_image
+* the operating point in the reset state (C = 32, F = F_HOLD = 34): the shim runs the
+* SAR from the first time step, so the bits that the held codes set (C5, F5, F1) are
+* forced high until 2 us, after the reset has set them; at C = 0 the reset's swing
+* stopped 5 SG13G2 runs at 1.3 us on timestep too small
+ainit [INIT] [init_d] adc_mid
+VINIT INIT GND pwl(0 'vdd' 2u 'vdd' 2.1u 0)
+aheld_c5 [c5_s init_d] c5_d held_or
+aheld_f5 [f5_s init_d] f5_d held_or
+aheld_f1 [f1_s init_d] f1_d held_or
+.model held_or d_or(rise_delay=1n fall_delay=1n)
 .model sar_image d_cosim simulation=\\"ivlng\\" sim_args=[\\"$ROOT/build/verilog/sar_bench\\"]
 acode [c5_d c4_d c3_d c2_d c1_d c0_d f7_d f6_d f5_d f4_d f3_d f2_d f1_d f0_d done_d] [C5_B C4_B C3_B C2_B C1_B C0_B F7_B F6_B F5_B F4_B F3_B F2_B F1_B F0_B DONE_B] dac_pins
-.model dac_pins dac_bridge(out_low=0 out_high='vdd' t_rise=10n t_fall=10n)
+* an unknown bit before the reset reads low, as at the operating point
+.model dac_pins dac_bridge(out_low=0 out_high='vdd' out_undef=0 t_rise=10n t_fall=10n)
 * the residual is read to 1 uV at the input, 128 uV at the outputs (architecture section 5):
 * the default reltol; reltol=1e-4 gave the same codes and residual on the prototype
 .options reltol=1e-3
 * KLU and rshunt as in the dac decks: SG13G2's PSP devices at the code edges
 .options klu rshunt=1e12
+* 1 fF from every node to ground, a numeric aid far below the extracted nets' own: over
+* the 166 runs 8 stopped on timestep too small without it, 3 with it (all ss_3v0_m40),
+* and the 774 figures of the runs that end both ways agree (Residual offset: the search
+* on the extracted trim, section The stops)
+.options cshunt=1e-15
 .control
 set num_threads=1
 * trtol 7 for the XSPICE devices too (ngspice lowers it to 1 where they are present):
@@ -152,7 +170,7 @@ set xtrtol=7
 shell rm -f sar_end.txt
 * the step bounded to 0.25 us: with 1 us, 45 of SG13G2's 166 runs stopped on timestep
 * too small after a code edge, with 0.25 us 13 (Residual offset: the search on the extracted
-* trim, section The stops); the same bound on both kits
+* trim, section The stops); SKY130's deck is bounded to 1 us
 tran 1u 190u 0 0.25u
 * the end of the search: V(OUTP) - V(OUTN), the code pins, CMP, done, the supply
 let n = length(time) - 1

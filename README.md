@@ -84,8 +84,8 @@ One run folder per cell: `build/lvs_klayout/CELL/` (`verdict.txt`, the deck's lo
 |---|---|---|---|---|
 | `dac_coarse` | `xschem/KIT/dac_coarse_tb.sch` | the coarse code 0..63 in Gray order, F = 0 | `dac_coarse.txt` | `python3 -m neptrim measure dac --coarse FILE` |
 | `dac_fine` | `xschem/KIT/dac_fine_tb.sch` | F = 0..255 in Gray order with the coarse code at 0, then the coarse code 63 with F = 0 | `dac_fine.txt`, `dac_ends.txt` (coarse codes 0 and 63) | `python3 -m neptrim measure dac --fine FILE --ends FILE` |
-| `sar` | `xschem/KIT/sar_tb.sch` | one transient of 190 us: the SAR (`verilog/sar.v`, image `build/verilog/sar_bench`, READY_CLOCKS = 4) in ngspice's d_cosim at 100 kHz, the amplifier a source at VCM +- 64 vos_inj behind 100 kOhm a side, its common mode held at VCM | `sar_end.txt` (V(OUTP) - V(OUTN), the code pins, CMP, done, vdd at 190 us) | `python3 -m neptrim measure sar FILE` (`neptrim/measure_sar.py`): `residual_uv`, `vdiff_mv`, `coarse_code`, `fine_code`, `cmp_final`; a search that did not finish, or ended at C = 0, C = 63 or F = 255, fails |
-| `supply` | `xschem/KIT/supply_tb.sch` (on the extracted `trim`, vdd = 3.6 V) | V(OUTP) - V(OUTN) held at +50 and -50 mV (OUTP and OUTN at VCM +- 25 mV, and swapped), and swept across the comparator's band from +15 to -15 mV and back in steps of 0.2 mV: on SKY130 one slow transient ramp (its HSPICE mode holds no state in a DC sweep), on SG13G2 one DC sweep continued from point to point | `supply.txt` (each point: V(OUTP) - V(OUTN), CMP, the code pins and the currents into VDD, IREF, OUTP, OUTN and out of VSS) | `python3 -m neptrim measure supply FILE` (`neptrim/measure_supply.py`): `idd_ua`, the largest of the static readings and of the band's points with CMP within 0.1 V of a rail, each reading by name, the trip points the band saw, and apart `idd_edge_peak_ua` while CMP switches |
+| `sar` | `xschem/KIT/sar_tb.sch` | one transient of 190 us: the SAR (`verilog/sar.v`, image `build/verilog/sar_bench`, READY_CLOCKS = 4) in ngspice's d_cosim at 100 kHz, the amplifier a source at VCM +- 64 vos_inj behind 100 kOhm a side, its common mode held at VCM | `sar_end.txt` (V(OUTP) - V(OUTN), the code pins, CMP, done, vdd at 190 us) | `python3 -m neptrim measure sar FILE` (`neptrim/measure_sar.py`): `residual_uv`, `vdiff_mv`, `coarse_code`, `fine_code`, `cmp_final`; a search that did not finish, or ended at C = 0, C = 63, F = 0 or F = 255, fails |
+| `supply` | `xschem/KIT/supply_tb.sch` (on the extracted `trim`, vdd = 3.6 V) | V(OUTP) - V(OUTN) held at +50 and -50 mV (OUTP and OUTN at VCM +- 25 mV, and swapped), and swept across the comparator's band from +15 to -15 mV and back in steps of 0.2 mV: on SKY130 one slow transient ramp (written when the kit ran in the HSPICE mode, where a DC sweep holds no state), on SG13G2 one DC sweep continued from point to point | `supply.txt` (each point: V(OUTP) - V(OUTN), CMP, the code pins and the currents into VDD, IREF, OUTP, OUTN and out of VSS) | `python3 -m neptrim measure supply FILE` (`neptrim/measure_supply.py`): `idd_ua`, the largest of the static readings and of the band's points with CMP within 0.1 V of a rail, each reading by name, the trip points the band saw, and apart `idd_edge_peak_ua` while CMP switches |
 | `comp` | `xschem/KIT/comp_tb.sch` (on the extracted `comp`) | V(OUTP) - V(OUTN) about VCM: a slow transient sweep -12 to +12 mV and back, a ramp 30 times as fast, then steps 1 mV past each trip point | nothing | its control block prints `offset_mv`, `hysteresis_mv`, `hysteresis_ramp_mv`, `delay_us` (and each edge's), `idd_ua` |
 
 Both decks hold OUTP and OUTN 10 mV above and below VCM = vdd/2 (VOP, VON), so that the
@@ -106,12 +106,19 @@ ladder's first split sets). Each prints nothing at all when an input is missing 
 garbled. The specification's rows read both on the extracted `trim` at its three corners
 and over 40 mismatch samples ("Coarse DAC: measured" and "Fine DAC: measured").
 
-The SAR's Icarus images are built by `make netlists` (iverilog, `build/verilog/sar` with
-the product's READY_CLOCKS = 256, `build/verilog/sar_bench` with 4); `make test` runs its
-Icarus bench (`verilog/tb/sar_tb.v`: every coarse target and 102 fine targets with an
-ideal and a hysteresis comparator, the ready delay, a reset in mid-search, an end at F =
-0) and the sar deck on an ideal trim against a model of the search
-(`tests/test_sar_bench.py`). `scripts/check_residual.py` computes the residual a second
+The SAR holds C = 32 and F = F_HOLD = 34 through reset, the ready delay and the coarse
+search, and then searches the fine code from F = 0, so that a coarse bit kept wrongly by
+less than the hold (0.33 coarse LSB) is undone by the fine search. Its Icarus images are
+built by `make netlists` (iverilog, `build/verilog/sar` with the product's READY_CLOCKS =
+256, `build/verilog/sar_bench` with 4). `make test` runs its Icarus bench
+(`verilog/tb/sar_tb.v`: every coarse target and 102 fine targets with an ideal and a
+hysteresis comparator, the held codes through reset, the wait and the coarse search,
+resets in the coarse and the fine search, one coarse decision forced wrong by 0.3 coarse
+LSB either way, which the fine search undoes, and by 0.35 LSB, which ends at F = 0, the
+coarse range's upper end, and the T-7 case) and the sar deck on an ideal trim against a
+model of the search, at +-9 mV and on either side of the coarse range's ends at +11.9 and
+-12.3 mV (`tests/test_sar_bench.py`). The sar deck solves its operating point in the
+reset state. `scripts/check_residual.py` computes the residual a second
 way, from the dac benches' currents at the search's final codes, and `scripts/dr8.sh KIT`
 runs the search once with the 54 to 55 coarse step at 1.4 LSB (DR-8); both run outside CI
 ("Residual offset: the search on the extracted trim").
@@ -139,8 +146,11 @@ section 5 (`designs/trim/run_budget.toml`), then one line for each run over its 
 with a stepping. It exits 1 when a run is flagged and 2 when a log cannot be read (no
 iteration line, a garbled count); CI prints it for both kits after the signoff logs and
 fails on 2. The figures and the flagged runs are in "Budgets: CI time, run time and area",
-section "Run cost by count". `scripts/compare_figures.py` compares the figures of two
-signoff runs (the simulator modes' comparison, same document).
+section "Run cost by count". `scripts/compare_figures.py --limits signoff/trim_KIT.toml
+RUN_A RUN_B` compares the figures of two signoff runs: equal within 1e-5 relative or 1e-5
+of the row's limit, whichever is looser, and no verdict changed ("SKY130: the HSPICE mode
+against the Spectre mode"). SKY130 runs in ngspice's Spectre mode (`[spice] init` in
+`signoff/trim_sky130.toml`), after that comparison.
 
 ## Layout of the repository
 
