@@ -4,8 +4,9 @@ Design review table
 
 One row for each finding of the architecture's design review: its first round (DR-1 to
 DR-11), its second review (R2-1, R2-2), the findings after the first measurement (M-1 to
-M-3), its third review, after the fine DAC (T-1 to T-7), and its fourth review, after the
-comparator (U-1 to U-11). Each row gives the failing
+M-3), its third review, after the fine DAC (T-1 to T-7), its fourth review, after the
+comparator (U-1 to U-11), and its fifth review, after the search and the supply rows (V-1
+to V-5, W-1 to W-5). Each row gives the failing
 case, its severity, the fix or the reason for none, the test or run that covers it in this
 repository (or the step of the order of work, architecture section 6, in which its part
 gets built), and what stands today, with figures and the run that made them. A row that
@@ -28,7 +29,9 @@ U-1 to U-11 their severities; the run-cost issue built U-1, U-3, U-4, U-10 and U
 measured U-6 and U-9; U-7 comes with the sar bench. The search issue built DR-7 (the
 SAR's wait, not the powerup bench), DR-8, T-7 and the sar stage of T-5. The supply issue
 built DR-1, R2-1, T-6, U-2 and U-8 (the supply bench, "Supply current: the supply bench on
-the extracted trim").
+the extracted trim"). The fifth review gives V-1 to V-5 and W-1 to W-5 their severities;
+the redundancy issue built V-1 to V-3, W-3 and W-5, and measured V-4 and W-1; V-5, W-2
+and W-4 come with the settle bench and the variant sweep.
 
 .. list-table::
    :header-rows: 1
@@ -184,21 +187,23 @@ the extracted trim").
      - the SAR's wait done: ``verilog/sar.v``, READY_CLOCKS = 256 in the product's image;
        the bench checks the first trial on the READY_CLOCKS-th rising edge and done on
        the READY_CLOCKS + 14th, on the images with 5 and 256, and the full wait again
-       after a reset in the fine search (13,080 checks, 0 failures, ``make test``); the
+       after a reset in the coarse and in the fine search (13,118 checks, 0 failures, ``make test``); the
        powerup bench is not built yet
    * - DR-8
      - The fine range covers the coarse residue from one side only. After the coarse
        search the residue is below one coarse step, at most 1.5 LSB with DNL 0.5; a fine
        DAC held at mid-code during the coarse search reaches only +-1.25 LSB.
      - high
-     - The SAR holds F = 0 during the coarse search; the fine range 0 to 2.5 LSB covers
-       1.5 with 1 LSB to spare.
+     - First the SAR held F = 0 during the coarse search, the fine range 0 to 2.5 LSB
+       covering 1.5. Now (fifth review, V-1) it holds F = F_HOLD = 34 and searches F from
+       0: the fine range reaches 2.13 coarse LSB or more above a coarse decision.
      - ``scripts/dr8.sh KIT``: the tt sar run with a bench-side sink that makes the 54
        to 55 coarse step 1.4 LSB, at vos_inj = +8.8 mV ("Residual offset: the search on
        the extracted trim", section "DR-8"); run outside CI
-     - done: the search ends at C = 54, F = 127, 18.78 uV on SKY130 and C = 54, F =
-       128, 12.25 uV on SG13G2 (below the enlarged step, about 1.2 coarse LSB covered by
-       the fine range from F = 0)
+     - done: with the held SAR the search ends at C = 54, F = 128, 4.81 uV on SKY130 and
+       C = 54, F = 128, 12.19 uV on SG13G2 (below the enlarged step, about 1.25 coarse
+       LSB covered by the fine range from F = 0); before the hold C = 54, F = 127, 18.78
+       uV and C = 54, F = 128, 12.25 uV
    * - DR-9
      - Steps 1 and 6 were too large: the whole top on two kits, two full DRC decks, LVS
        and all rows in one step; the skeleton and the hardest primitive in one step.
@@ -437,20 +442,21 @@ the extracted trim").
        C = 56 inside the hysteresis band and then drop every fine trial: F = 0 with a
        residual of 16 uV, which the rail rule would fail.
      - medium
-     - Only C = 0, C = 63 and F = 255 are rails; a sar case that ends at F = 0 is kept.
-     - the sar bench's rail rule and a sar case that ends at F = 0 (step 5)
-     - done: ``neptrim/measure_sar.py`` fails C = 0, C = 63 and F = 255 and passes F = 0
-       (``tests/test_measure_sar.py``: C = 62, C = 1, F = 254 and F = 0 pass); the Icarus
-       bench ends at F = 0 on a coarse residue inside the band (T-7 case, r = -50 units)
-       and counts 1,039 such ends of 6,528. On the extracted SG13G2 trim the case is
-       real: at tt and ss_3v0_m40 and +9 mV the search ends at C = 56, F = 0 with 78.19
-       and 77.35 uV (``signoff sim`` with the fenced outputs and the 0.25 us step bound;
-       residual_offset met), and 28 of 71 ended mismatch runs at +9 mV end so (4 of 160
-       on SKY130). The cause is the fine DAC's settling: after the C = 56 trial the fine
-       ladder's gate VG drifts for more than 10 us, V(OUTP) - V(OUTN) creeps from +8.9 to
-       -2.2 mV and the comparator crosses on the deciding edge ("Residual offset: the
-       search on the extracted trim", section "The fine ladder's tail"); a cascode at the
-       taps or a stiffer VG drive is not built
+     - First (the search issue): only C = 0, C = 63 and F = 255 are rails. Now (fifth
+       review, W-3): with the fine hold of V-1 a coarse trial kept inside the band is
+       undone by the fine search, so F = 0 is a rail again; T-7's case is kept with the
+       expectation F near 22 or above.
+     - the Icarus bench's T-7 cases (``tests/test_sar_verilog.py``) and
+       ``tests/test_measure_sar.py``
+     - done: ``neptrim/measure_sar.py`` fails C = 0, C = 63, F = 0 and F = 255. The T-7
+       case at the design's widest band (5 mV at the outputs) ends at C = 3, F = 31. At
+       the bench's band of 300 units (15 mV) it ends at F = 15: a listed miss
+       (``test_t7_band_end_reaches_f22``), since so wide a band keeps the comparator's
+       state through the F = 32 and 16 trials. On the extracted trim no sar run of either
+       kit ends at F = 0 (the clean-clone CI at e5a3e26: F = 41 to 103 on SKY130, 34 to
+       101 on SG13G2). The ladder's settling tail that caused the
+       C = 56, F = 0 ends ("Residual offset: the search on the extracted trim", section
+       "The fine ladder's tail") is not repaired: the hold undoes the bit it keeps
    * - U-1
      - CI time moves with the host: the same code took 22.7 min wall and 129 CPU-minutes
        on one 8-core host and 44.8 min and 289 CPU-minutes on another a day earlier; on the
@@ -545,13 +551,16 @@ the extracted trim").
      - open: CI took 125.95 CPU-minutes at the default -j and 143.54 at -j 16 on this host
        (CI in 19.4 minutes); with the sar and supply stages at their budgets it comes to
        about 180 to 197, over the 130. SKY130's Spectre mode, the largest lever, did not
-       give every figure within 1e-6 of the HSPICE mode's and is not set. With the sar
+       give every figure within 1e-6 of the HSPICE mode's and was not set then. With the sar
        stage (clean-clone CI at fafb13e): 279.11 CPU-minutes and 37.60 min wall on this
        host; the sar runs cost 3,853 to 6,561 iterations against 3,000, and 4,419 to
        6,499 with the step bounded to 0.25 us against SG13G2's stops; the clean-clone CI
        at 4323ac7 took 311.54 CPU-minutes and 41.46 min wall (budget document, "The sar
        stage with the step bound"). With the supply stage (clean-clone CI at b38e6f2):
-       268.26 CPU-minutes and 35.51 min wall (budget document, "The supply stage")
+       268.26 CPU-minutes and 35.51 min wall (budget document, "The supply stage").
+       With the held SAR and SKY130 in the Spectre mode (clean-clone CI at e5a3e26):
+       295.33 CPU-minutes and 38.26 min wall (budget document, "The held SAR and SKY130's
+       Spectre mode")
    * - U-8
      - A ramp's largest current is the comparator's switching edge: a transient ramp
        through a trip point resolves CMP's edge, about 33 uA on top of about 31 uA static.
@@ -595,3 +604,139 @@ the extracted trim").
        tests/test_cost.py::test_the_budget_table_holds_section_5
      - done: the sum in the budget document counts each deck at the iterations that the
        cost report measured in CI
+   * - V-1
+     - The coarse search cannot undo a bit kept too many: on SG13G2 at tt and ss, +9 mV,
+       the C = 56 trial is decided while the fine ladder's gate is still settling, C = 56
+       is kept, and with F held at 0 during the coarse search the search ends at F = 0
+       with 78.2 uV.
+     - high
+     - The SAR holds C = 32 and F = F_HOLD through reset, the ready delay and the coarse
+       search, and searches F from 0; an end at F = 0 or F = 255 fails.
+     - ``verilog/sar.v`` (F_HOLD = 34) on its Icarus bench (``tests/test_sar_verilog.py``:
+       one coarse decision forced wrong by 0.3 coarse LSB either way is undone, by 0.35
+       LSB kept it ends at F = 0); ``neptrim/measure_sar.py`` fails F = 0
+       (``tests/test_measure_sar.py``); the sar rows in ``signoff run
+       signoff/trim_KIT.toml``
+     - done: the clean-clone CI at e5a3e26 ends every sar run of either kit at C = 9 or
+       55 with F from 34 to 103; SG13G2 at +9 mV ends at C = 55, F = 77, 16.57 uV (tt) and
+       F = 78, 13.19 uV (ss_3v0_m40), against C = 56, F = 0, 78.19 and 77.35 uV before.
+       residual_offset met on both kits (16.50 uV SKY130, 18.76 uV SG13G2),
+       residual_offset_mc met on both (31.17 and 41.12 uV), residual_offset_cold_mc met on
+       SKY130 (31.45 uV) and open on SG13G2 (V-2). F_HOLD against every run's fine full
+       scale: 0.328 to 0.341 coarse LSB below and 2.131 or more above ("Residual offset:
+       the search on the extracted trim", section "The fine hold"); the Icarus bench's
+       13,118 checks pass. The fine ladder's isolation and the settle bench are not
+       built yet (the settling step)
+   * - V-2
+     - The reset state drives the outputs to a rail: with C = 0 during reset OUTN falls to
+       about 0.3 V and the C = 32 trial swings it by 1.2 V; 8 of 13 stopped SG13G2 runs
+       stopped within 0.35 us of that trial.
+     - high
+     - The reset state of V-1 (C = 32, F = F_HOLD), and the sar deck solves its operating
+       point in that state.
+     - the sar deck (``xschem/KIT/sar_tb.sch``: the held bits forced high until the reset
+       has set them); ``tests/test_sar_bench.py`` holds the forced bits to C = 32 and
+       sar.v's F_HOLD; the SG13G2 sar population (166 runs)
+     - done for the start: with the held SAR no SG13G2 run stops near the first trial or
+       after the reset. Over the 166 runs, 8 stop without a numeric aid and 3 with cshunt
+       1 fF (the deck), all at ss_3v0_m40 between 146 and 157 us; every run at tt ends,
+       so residual_offset_mc is met. The 3 stops keep residual_offset_cold_mc open in
+       ``signoff/pending``; the aid changes no verdict or code in the 155 runs that end
+       both ways ("Residual offset: the search on the extracted trim", section "The stops")
+   * - V-3
+     - A relative bound on a figure near zero: the comparison of SKY130's two simulator
+       modes failed on 9 of 1,570 figures, a coarse DNL of 3.5e-5 LSB that moved by 1.6 %
+       of itself, far inside what the decks' reltol resolves.
+     - medium
+     - Equal within 1e-5 relative or 1e-5 of the row's limit, whichever is looser, with no
+       verdict changed; the comparison made again with the sar and supply benches.
+     - ``scripts/compare_figures.py --limits`` and ``tests/test_compare_figures.py`` (a
+       figure just past each form of the bound, a row with both limits, a zero limit, a
+       verdict changed in both orders, a missing or garbled limits file); the whole
+       SKY130 run in each mode ("SKY130: the HSPICE mode against the Spectre mode")
+     - done: the whole runs in each mode agreed on 3,285 of 3,285 figures with no verdict
+       changed (1e-5 relative alone: 6 coarse DNL figures near zero differ, the largest
+       5.6e-7 LSB apart); ``[spice] init = ["set ngbehavior=spea"]`` is set in
+       ``signoff/trim_sky130.toml``, and the clean-clone CI at e5a3e26 passed SKY130 in that
+       mode
+   * - V-4
+     - CI more than doubled with the search: 39.0 min wall and 297 CPU-minutes on the
+       review's host; SG13G2's sar runs took 931,083 Newton iterations and its dac_fine
+       runs 604,049.
+     - high
+     - The levers counted, not timed: SKY130 in the Spectre mode, the sar deck's step
+       bound relaxed where the stops allow, each new stage's cost in the budget document
+       before it lands; never fewer samples.
+     - the cost report printed by ``.ci/run``; the budget document's CI section for this
+       issue
+     - measured, open as U-7: the clean-clone CI at e5a3e26 took 38.26 min wall and 295.33
+       CPU-minutes (268.26 at b38e6f2). The Spectre mode took SKY130's dac runs from
+       857,821 to 364,970 iterations, spec and faults, and SKY130's 1 us sar bound its sar
+       runs from 873,846 to 791,846; SG13G2's sar runs rose to 1,041,164 (931,083) with the
+       hold and cshunt at the 0.25 us bound, which the stops keep (budget document, "The held
+       SAR and SKY130's Spectre mode")
+   * - V-5
+     - The variant sweep has no mirror to sweep: the prims rows hold every mirror
+       variant's ratio, but the library has no ``mirror`` primitive.
+     - medium
+     - A ``mirror`` primitive first in the sweep step; the bias drawn from it when the top
+       is floorplanned.
+     - the variant sweep (step 7)
+     - not built yet: ``plan:prims_KIT:sweep`` and the prims rows stand in
+       ``signoff/pending``
+   * - W-1
+     - The CI budget has no path back to 130 CPU-minutes: counted at measured cost,
+       SG13G2's sar and dac_fine runs alone take about 95 CPU-minutes, and the levers
+       named recover about 65 of the 297.
+     - high
+     - Section 5 rebased on the measured counts by bench; each stage to come projected
+       into the budget document before it lands; a run-cost step before any stage whose
+       projection passes 45 min.
+     - the budget document, section "The sum of section 5, by count"
+     - in part: the budget document's sum at e5a3e26 counts every bench at the iterations
+       the cost report measured (SKY130 40.1, SG13G2 131.0 CPU-minutes of simulation, 171.1
+       in all). Section 5 itself is the architecture's; the settle, prims and powerup
+       stages are projected when they are built
+   * - W-2
+     - A quarter of a fine LSB is a solver's figure: 0.12 mV at the outputs is read by a
+       deck whose tolerances resolve 128 uV.
+     - medium
+     - settle_fine at half a fine LSB (0.25 mV); the settle deck at reltol 1e-5 and vntol
+       1e-6, the settled value from an operating point.
+     - the settle bench (the settling step)
+     - not built yet: the settle bench and its rows come with the settling step
+   * - W-3
+     - The plan still passed an end at F = 0: with F_HOLD = 32 a search that keeps C = 56
+       on an unsettled trial ends at C = 56, F = 0 with 82 uV, under the row.
+     - medium
+     - F = 0 fails with its reason; T-7's case kept with the new expectation (F near 22 or
+       above); a model test forces one coarse decision wrong by 0.35 LSB and must fail.
+     - ``tests/test_measure_sar.py`` (F = 0 and F = 1, T-7's C = 56, F = 0 end at 78 uV
+       fails); the Icarus bench's 0.35 LSB case and its T-7 cases
+       (``tests/test_sar_verilog.py``)
+     - done: ``neptrim/measure_sar.py`` fails F = 0 and F = 255 ("the search ended at a
+       rail ... the range is spent"); the Icarus bench's case kept wrongly by 0.35 LSB ends at F = 0 and its T-7
+       case at the design's widest band at F = 31; at the bench's 300-unit band T-7 ends at
+       F = 15, a listed miss (T-7)
+   * - W-4
+     - The array check fails mirrors that are not drawn as arrays: a 1:4 mirror is five
+       equal devices on one gate net with sources on VSS.
+     - medium
+     - A mirror of four or more units drawn with a dummy ring and a guard ring; a series
+       stack one device to the check; a mos variant drawn as an array or named as no
+       current source, with a test that the same row named as a source still fails.
+     - the variant sweep (step 7)
+     - not built yet: comes with the mirror primitive and the sweep
+   * - W-5
+     - The reset state is mid-scale, not balance: at +-9 mV the outputs rest about 1.15 V
+       apart at C = 32, F = 32, and the first coarse step (0.80 V) is the search's
+       largest; the coarse range ends at about +11.9 and -12.3 mV with the hold.
+     - low
+     - Both stated in the plan; the settle bench's coarse case is the first step from the
+       reset state; the end rule tested at +11.9 and +12.0 mV.
+     - ``tests/test_sar_bench.py``: the sar deck on an ideal trim at +11.9 mV (in range)
+       and +12.0 mV (C = 63, fails), -12.2 mV and -12.4 mV (C = 0, fails), against the
+       model with the hold; the model's ends at 11.95 and -12.27 mV
+     - done for the range ends: the four cases pass, and the model's ends are +11.95 and
+       -12.27 mV. The settle bench's coarse case from the reset state comes with the settle
+       bench

@@ -118,7 +118,9 @@ LSB either way, which the fine search undoes, and by 0.35 LSB, which ends at F =
 coarse range's upper end, and the T-7 case) and the sar deck on an ideal trim against a
 model of the search, at +-9 mV and on either side of the coarse range's ends at +11.9 and
 -12.3 mV (`tests/test_sar_bench.py`). The sar deck solves its operating point in the
-reset state. `scripts/check_residual.py` computes the residual a second
+reset state; SG13G2's adds 1 fF from every node to ground (`.options cshunt`) and bounds
+its step to 0.25 us against runs that stop on "timestep too small", SKY130's bounds it to
+1 us. `scripts/check_residual.py` computes the residual a second
 way, from the dac benches' currents at the search's final codes, and `scripts/dr8.sh KIT`
 runs the search once with the 54 to 55 coarse step at 1.4 LSB (DR-8); both run outside CI
 ("Residual offset: the search on the extracted trim").

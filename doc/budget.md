@@ -1,5 +1,55 @@
 # Budgets: CI time, run time and area
 
+## The held SAR and SKY130's Spectre mode (2026-12-25, the redundancy issue)
+
+Clean-clone CI at e5a3e26 (8 cores, HOME unset, signoff -j 16; the held SAR, SG13G2's sar
+deck with cshunt 1 fF at the 0.25 us bound, SKY130's at 1 us and in the Spectre mode), per
+step as `.ci/run` printed it. It passed (exit 0): SKY130 SIGNOFF PASS, SG13G2 SIGNOFF OPEN
+(residual_offset_cold_mc, on `signoff/pending`), faults 6 of 6 on each kit, `make test` 936
+passed and 4 listed misses.
+
+| step | wall min | CPU min |
+|---|---|---|
+| install | 0.03 | 0.03 |
+| build_sky130, build_sg13g2 | 0.14, 0.13 | 0.14, 0.13 |
+| signoff_sg13g2 | 29.71 | 196.58 |
+| signoff_sky130, at nice 10 beside it | 37.93 | 95.84 |
+| test (`make test`), at nice 10 beside them | 25.41 | 1.71 |
+| check_arrays_sky130, _sg13g2 | 0.50, 0.38 | 0.07, 0.06 |
+| lvs_klayout_sg13g2 | 0.93 | 0.78 |
+| total | 38.26 | 295.33 |
+
+The cost report of that run (`python3 -m neptrim cost build/signoff/trim_KIT`), and the sum
+of section 5: each bench's iterations times section 5's cost of one iteration on the
+extracted top (1.8 ms SKY130, 3.7 ms SG13G2), the comp bench at its analysis time a run (3.6
+and 9.2 s; section "The sum of section 5, in iterations and CPU-minutes"). The model loads
+are not in the sum.
+
+| stage, bench | SKY130 runs | SKY130 iterations | largest | CPU min | SG13G2 runs | SG13G2 iterations | largest | CPU min |
+|---|---|---|---|---|---|---|---|---|
+| spec, dac_coarse | 43 | 40,681 | 1,763 | 1.2 | 43 | 94,910 | 2,525 | 5.9 |
+| spec, dac_fine | 43 | 243,105 | 35,098 | 7.3 | 43 | 604,049 | 44,488 | 37.2 |
+| spec, comp | 46 | 1,229,390 | 27,508 | 2.8 | 46 | 1,248,495 | 27,727 | 7.1 |
+| spec, sar | 166 | 791,846 | 5,745 | 23.8 | 166 (3 stopped) | 1,041,164 | 7,125 | 64.2 |
+| spec, supply | 43 | 60,285 | 1,880 | 1.8 | 43 | 76,300 | 2,355 | 4.7 |
+| faults, thermo_unit_half | 40 | 36,690 | 1,000 | 1.1 | 40 | 88,502 | 2,534 | 5.5 |
+| faults, fine_msb_half | 3 | 44,494 | 35,756 | 1.3 | 3 | 67,689 | 43,873 | 4.2 |
+| faults, comp_input_mis_sized | 6 | 27,103 | 4,947 | 0.8 | 6 | 36,270 | 6,763 | 2.2 |
+| simulation, sum | 390 | 2,473,594 | | 40.1 | 390 | 3,257,379 | | 131.0 |
+
+The levers of the fifth review (V-4), counted: in the two whole runs of "SKY130: the HSPICE
+mode against the Spectre mode" the Spectre mode cut SKY130's dac runs from 655,825 iterations
+to 283,786 (spec) and from 201,996 to 81,184 (faults), and the run's gmin steppings from 1,573
+to 622; SKY130's sar bound of 1 us cut its sar runs from
+873,846 to 791,846. SG13G2's sar runs rose from 931,083 to 1,041,164 with the hold, the
+operating point in the reset state and cshunt, at the same 0.25 us bound. In all, the
+simulation sum is 171.1 CPU-minutes of section 5's cost (SKY130 40.1, SG13G2 131.0), and the
+CI measured 295.33 CPU-minutes on this host against 268.26 at b38e6f2: SKY130's signoff fell
+by 8.4 CPU-minutes, SG13G2's rose by 35.1. The 45 minutes hold on this host (38.26); the
+specification's 60 on 2 cores (about 148 minutes of CPU time a core) do not (U-6, U-7 open).
+Each wall figure comes from one run: the host's figures move by some minutes from run to
+run (35.30 to 41.46 minutes for the clones of the search issue).
+
 ## The supply stage (2026-12-25, the supply issue)
 
 Clean-clone CI at b38e6f2 (8 cores, HOME unset, signoff -j 16; the supply bench on both
