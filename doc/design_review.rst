@@ -704,7 +704,9 @@ and W-4 come with the settle bench and the variant sweep.
      - settle_fine at half a fine LSB (0.25 mV); the settle deck at reltol 1e-5 and vntol
        1e-6, the settled value from an operating point.
      - the settle bench (the settling step)
-     - not built yet: the settle bench and its rows come with the settling step
+     - not built yet: the rows settle_coarse (5 mV) and settle_fine (0.25 mV) are written
+       in both configurations and fail without their bench; they stand in
+       ``signoff/pending`` until the settling step builds the settle bench
    * - W-3
      - The plan still passed an end at F = 0: with F_HOLD = 32 a search that keeps C = 56
        on an unsettled trial ends at C = 56, F = 0 with 82 uV, under the row.

@@ -16,8 +16,11 @@ and `at` values: 166 sar runs a kit; SKY130 in the Spectre mode, SG13G2 with csh
 | residual_offset_mc (40 samples at tt, +9 and -9 mV) | <= 100 uV | met: 31.17 uV (sample 16, +9 mV) | met: 41.12 uV (sample 40, +9 mV); all 80 runs end |
 | residual_offset_cold_mc (40 samples at ss_3v0_m40) | <= 100 uV | met: 31.45 uV (sample 16, +9 mV) | open: 3 of 80 runs stop on "timestep too small"; the 77 that end give at most 37.57 uV (sample 40, -9 mV) |
 
-SKY130 SIGNOFF PASS; SG13G2 SIGNOFF OPEN on residual_offset_cold_mc alone, which stands in
-`signoff/pending` with its stops and what was tried (section "The stops").
+In that run SKY130 was SIGNOFF PASS and SG13G2 SIGNOFF OPEN on residual_offset_cold_mc
+alone, which stands in `signoff/pending` with its stops and what was tried (section "The
+stops"). The settle rows of architecture section 2 (settle_coarse, settle_fine) were written
+into both configurations after it: they fail until the settle bench is built, stand in
+`signoff/pending`, and leave both kits OPEN.
 
 At -9 mV every run that ends stops at C = 9, at +9 mV at C = 55, on both kits. The fine
 codes run from 41 to 103 (SKY130) and 34 to 101 (SG13G2): no run ends at C = 0, C = 63,
