@@ -18,7 +18,7 @@ NET_DIR := build/netlists/$(KIT)
 GDS := $(foreach c,$(CELLS),$(GDS_DIR)/$(c).gds)
 NETLISTS := $(foreach c,$(CELLS),$(NET_DIR)/$(c).spice)
 # the benches' decks, netlisted from their xschem testbenches (signoff runs them)
-BENCHES := dac_coarse_tb dac_fine_tb comp_tb sar_tb supply_tb
+BENCHES := dac_coarse_tb dac_fine_tb comp_tb sar_tb supply_tb settle_tb
 BENCH_DIR := build/benches/$(KIT)
 DECKS := $(foreach b,$(BENCHES),$(BENCH_DIR)/$(b).spice)
 

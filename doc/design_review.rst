@@ -625,8 +625,8 @@ and W-4 come with the settle bench and the variant sweep.
        SKY130 (31.45 uV) and open on SG13G2 (V-2). F_HOLD against every run's fine full
        scale: 0.328 to 0.341 coarse LSB below and 2.131 or more above ("Residual offset:
        the search on the extracted trim", section "The fine hold"); the Icarus bench's
-       13,118 checks pass. The fine ladder's isolation and the settle bench are not
-       built yet (the settling step)
+       13,118 checks pass. The settle bench meets its rows on both kits with the ladder as
+       drawn (W-2); the ladder's isolation from the outputs is not built
    * - V-2
      - The reset state drives the outputs to a rail: with C = 0 during reset OUTN falls to
        about 0.3 V and the C = 32 trial swings it by 1.2 V; 8 of 13 stopped SG13G2 runs
@@ -704,9 +704,13 @@ and W-4 come with the settle bench and the variant sweep.
      - settle_fine at half a fine LSB (0.25 mV); the settle deck at reltol 1e-5 and vntol
        1e-6, the settled value from an operating point.
      - the settle bench (the settling step)
-     - not built yet: the rows settle_coarse (5 mV) and settle_fine (0.25 mV) are written
-       in both configurations and fail without their bench; they stand in
-       ``signoff/pending`` until the settling step builds the settle bench
+     - built: the settle bench (``xschem/KIT/settle_tb.sch``, reltol 1e-5, vntol 1e-6,
+       settled values from operating points) and ``neptrim/measure_settle.py`` with
+       ``tests/test_measure_settle.py``; settle_coarse met at 0.197 mV (SKY130) and 1.198
+       mV (SG13G2, ss_3v0_m40), settle_fine at 0.0327 and 0.0606 mV (ff_3v6_85)
+       ("Settling: the settle bench on the extracted trim"). The time constant's
+       comparison with VG's C / g fails (5.62 and 12.97 us against 2.44 and 2.57 us read
+       at tt), a listed miss
    * - W-3
      - The plan still passed an end at F = 0: with F_HOLD = 32 a search that keeps C = 56
        on an unsettled trial ends at C = 56, F = 0 with 82 uV, under the row.
@@ -739,6 +743,7 @@ and W-4 come with the settle bench and the variant sweep.
      - ``tests/test_sar_bench.py``: the sar deck on an ideal trim at +11.9 mV (in range)
        and +12.0 mV (C = 63, fails), -12.2 mV and -12.4 mV (C = 0, fails), against the
        model with the hold; the model's ends at 11.95 and -12.27 mV
-     - done for the range ends: the four cases pass, and the model's ends are +11.95 and
-       -12.27 mV. The settle bench's coarse case from the reset state comes with the settle
-       bench
+     - done: the four cases pass, and the model's ends are +11.95 and -12.27 mV. The
+       settle bench's coarse steps start from the reset state (C 32 to 48 and 32 to 16,
+       F = 34, and back); the largest, 32 to 16, leaves 1.198 mV at 9 us on SG13G2 at
+       ss_3v0_m40

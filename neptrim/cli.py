@@ -4,6 +4,7 @@ python -m neptrim measure dac --coarse FILE
 python -m neptrim measure dac --fine FILE --ends FILE
 python -m neptrim measure sar FILE
 python -m neptrim measure supply FILE
+python -m neptrim measure settle FILE
 python -m neptrim cost RUN_FOLDER [--kit KIT]
 
 build writes DIR/NAME.gds and DIR/NAME.spice. Any error (unknown kit, garbled rule table,
@@ -35,6 +36,11 @@ reading, each band run's largest resting current, the trip points and hysteresis
 band sweep saw, and the largest current while the comparator switches. A missing or
 garbled file, or a band that does not hold what the bench must read, prints no value and
 exits with status 2.
+
+measure settle (neptrim/measure_settle.py) reads the settle bench's code steps
+(settle.txt) and prints the largest error 9 us after a coarse and after a fine step
+against the settled value, the step that gave it and its time constant. A missing or
+garbled file prints no value and exits with status 2.
 
 cost (neptrim/cost.py) reads every bench run log of a signoff run folder
 (build/signoff/trim_KIT), spec and faults, and prints per stage and bench the runs, the
@@ -145,6 +151,9 @@ def main(argv: list[str] | None = None) -> int:
     su = benches.add_parser("supply", help="the supply bench's readings (supply.txt): the "
                             "largest resting current, each static and band reading")
     su.add_argument("file", type=Path, metavar="FILE", help="the supply bench's supply.txt")
+    se = benches.add_parser("settle", help="the settle bench's code steps (settle.txt): the "
+                            "largest error 9 us after a coarse and a fine step")
+    se.add_argument("file", type=Path, metavar="FILE", help="the settle bench's settle.txt")
     co = sub.add_parser("cost", help="Newton iterations of every bench run of a signoff run")
     co.add_argument("folder", type=Path, help="the signoff run's folder (build/signoff/trim_KIT)")
     co.add_argument("--kit", help="the kit whose budgets apply (default: from the folder's name)")
@@ -165,6 +174,9 @@ def main(argv: list[str] | None = None) -> int:
     if args.cmd == "measure" and args.bench == "supply":
         from . import measure_supply
         return measure_supply.run_supply(args.file)
+    if args.cmd == "measure" and args.bench == "settle":
+        from . import measure_settle
+        return measure_settle.run_settle(args.file)
     if args.cmd == "measure":
         from . import measure
         return measure.run_dac(args.coarse, args.fine, args.ends)

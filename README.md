@@ -85,6 +85,7 @@ One run folder per cell: `build/lvs_klayout/CELL/` (`verdict.txt`, the deck's lo
 | `dac_coarse` | `xschem/KIT/dac_coarse_tb.sch` | the coarse code 0..63 in Gray order, F = 0 | `dac_coarse.txt` | `python3 -m neptrim measure dac --coarse FILE` |
 | `dac_fine` | `xschem/KIT/dac_fine_tb.sch` | F = 0..255 in Gray order with the coarse code at 0, then the coarse code 63 with F = 0 | `dac_fine.txt`, `dac_ends.txt` (coarse codes 0 and 63) | `python3 -m neptrim measure dac --fine FILE --ends FILE` |
 | `sar` | `xschem/KIT/sar_tb.sch` | one transient of 190 us: the SAR (`verilog/sar.v`, image `build/verilog/sar_bench`, READY_CLOCKS = 4) in ngspice's d_cosim at 100 kHz, the amplifier a source at VCM +- 64 vos_inj behind 100 kOhm a side, its common mode held at VCM | `sar_end.txt` (V(OUTP) - V(OUTN), the code pins, CMP, done, vdd at 190 us) | `python3 -m neptrim measure sar FILE` (`neptrim/measure_sar.py`): `residual_uv`, `vdiff_mv`, `coarse_code`, `fine_code`, `cmp_final`; a search that did not finish, or ended at C = 0, C = 63, F = 0 or F = 255, fails |
+| `settle` | `xschem/KIT/settle_tb.sch` (on the extracted `trim`, the sar bench's amplifier at +9 mV) | one transient of 120 us from the reset state (C = 32, F = 34): C 32 to 48 and back, 32 to 16 and back, then at C = 55 F 34 to 128 and back, 10 us a step; each step's V(OUTP) - V(OUTN) 5 and 9 us after its edge and an operating point at its codes | `settle.txt` (a row a step: its kind, the two reads and the settled value) | `python3 -m neptrim measure settle FILE` (`neptrim/measure_settle.py`): `settle_coarse_mv`, `settle_fine_mv`, the largest error 9 us after a coarse and a fine edge, and the worst step's time constant ("Settling: the settle bench on the extracted trim") |
 | `supply` | `xschem/KIT/supply_tb.sch` (on the extracted `trim`, vdd = 3.6 V) | V(OUTP) - V(OUTN) held at +50 and -50 mV (OUTP and OUTN at VCM +- 25 mV, and swapped), and swept across the comparator's band from +15 to -15 mV and back in steps of 0.2 mV: on SKY130 one slow transient ramp (written when the kit ran in the HSPICE mode, where a DC sweep holds no state), on SG13G2 one DC sweep continued from point to point | `supply.txt` (each point: V(OUTP) - V(OUTN), CMP, the code pins and the currents into VDD, IREF, OUTP, OUTN and out of VSS) | `python3 -m neptrim measure supply FILE` (`neptrim/measure_supply.py`): `idd_ua`, the largest of the static readings and of the band's points with CMP within 0.1 V of a rail, each reading by name, the trip points the band saw, and apart `idd_edge_peak_ua` while CMP switches |
 | `comp` | `xschem/KIT/comp_tb.sch` (on the extracted `comp`) | V(OUTP) - V(OUTN) about VCM: a slow transient sweep -12 to +12 mV and back, a ramp 30 times as fast, then steps 1 mV past each trip point | nothing | its control block prints `offset_mv`, `hysteresis_mv`, `hysteresis_ramp_mv`, `delay_us` (and each edge's), `idd_ua` |
 

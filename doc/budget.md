@@ -1,5 +1,17 @@
 # Budgets: CI time, run time and area
 
+## The settle stage (2026-12-25, the settling issue)
+
+Projected before it lands, from its runs on the working tree (`signoff sim -j 3 --out DIR
+signoff/trim_KIT.toml settle`, "Settling: the settle bench on the extracted trim"): 3 runs a
+kit, 8,046 to 9,316 Newton iterations a run on SKY130 (25,708 in all) and 9,450 to 10,892 on
+SG13G2 (30,231), each a 120 us transient at reltol 1e-5 and six operating points. At
+section 5's cost of an iteration that is 0.8 and 1.9 CPU-minutes, under 1 % of the 295.33
+CPU-minutes of the CI at e5a3e26; the stage runs beside the others under signoff's -j 16
+and adds no wall time of its own that a run can show against the host's spread of some
+minutes. Section 5 gives the settle bench no budget a run; its runs are counted and not
+flagged as over (`designs/trim/run_budget.toml`).
+
 ## The held SAR and SKY130's Spectre mode (2026-12-25, the redundancy issue)
 
 Clean-clone CI at e5a3e26 (8 cores, HOME unset, signoff -j 16; the held SAR, SG13G2's sar

@@ -18,9 +18,9 @@ and `at` values: 166 sar runs a kit; SKY130 in the Spectre mode, SG13G2 with csh
 
 In that run SKY130 was SIGNOFF PASS and SG13G2 SIGNOFF OPEN on residual_offset_cold_mc
 alone, which stands in `signoff/pending` with its stops and what was tried (section "The
-stops"). The settle rows of architecture section 2 (settle_coarse, settle_fine) were written
-into both configurations after it: they fail until the settle bench is built, stand in
-`signoff/pending`, and leave both kits OPEN.
+stops"). The settle rows of architecture section 2 (settle_coarse, settle_fine) came into
+both configurations after it, with their bench ("Settling: the settle bench on the
+extracted trim").
 
 At -9 mV every run that ends stops at C = 9, at +9 mV at C = 55, on both kits. The fine
 codes run from 41 to 103 (SKY130) and 34 to 101 (SG13G2): no run ends at C = 0, C = 63,
