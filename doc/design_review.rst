@@ -30,8 +30,8 @@ measured U-6 and U-9; U-7 comes with the sar bench. The search issue built DR-7 
 SAR's wait, not the powerup bench), DR-8, T-7 and the sar stage of T-5. The supply issue
 built DR-1, R2-1, T-6, U-2 and U-8 (the supply bench, "Supply current: the supply bench on
 the extracted trim"). The fifth review gives V-1 to V-5 and W-1 to W-5 their severities;
-the redundancy issue built V-1 to V-3, W-3 and W-5, and measured V-4 and W-1; V-5, W-2
-and W-4 come with the settle bench and the variant sweep.
+the redundancy issue built V-1 to V-3, W-3 and W-5, and measured V-4 and W-1; the settling
+issue built W-2 (the settle bench); V-5 and W-4 come with the variant sweep.
 
 .. list-table::
    :header-rows: 1

@@ -23,15 +23,13 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
+from .measure import MeasureError, number, read_text
+
 HEADER = ["step", "kind", "edge_us", "v5_v", "v9_v", "settled_v"]
 KINDS = ("coarse", "fine")
 READS_US = (5.0, 9.0)
 # an error below this is not resolved by the deck's vntol of 1 uV
 FLOOR_V = 1e-6
-
-
-class MeasureError(Exception):
-    """A settle.txt that cannot be measured."""
 
 
 class Step(NamedTuple):
@@ -51,21 +49,11 @@ class Step(NamedTuple):
         return self.v5 - self.settled
 
 
-def _number(text: str, where: str) -> float:
-    try:
-        x = float(text)
-    except ValueError:
-        raise MeasureError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(x):
-        raise MeasureError(f"{where}: '{text}' is not finite")
-    return x
-
-
 def read_settle(path: Path) -> list[Step]:
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    rows = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
+        raise MeasureError(f"{path}: no such file (did the settle deck reach its echo lines?)")
+    rows = [ln.split() for ln in read_text(path, "the settle bench").splitlines() if ln.strip()]
     if not rows:
         raise MeasureError(f"{path}: empty")
     if rows[0] != HEADER:
@@ -81,7 +69,7 @@ def read_settle(path: Path) -> list[Step]:
         if name in names:
             raise MeasureError(f"{where}: step '{name}' twice")
         names.add(name)
-        steps.append(Step(name, kind, *(_number(x, where) for x in row[2:])))
+        steps.append(Step(name, kind, *(number(path, n, x) for x in row[2:])))
     for kind in KINDS:
         if not any(s.kind == kind for s in steps):
             raise MeasureError(f"{path}: no {kind} step")

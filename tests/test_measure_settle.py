@@ -87,7 +87,7 @@ def test_no_time_constant_where_the_error_does_not_decay(tmp_path, e5, e9):
     (HEADER + "\nc coarse 10 1 1\nf fine 100 1 1 1\n", "5 fields"),
     (HEADER + "\nc middle 10 1 1 1\nf fine 100 1 1 1\n", "kind 'middle'"),
     (HEADER + "\nc coarse 10 1 1 x\nf fine 100 1 1 1\n", "'x' is not a number"),
-    (HEADER + "\nc coarse 10 1 nan 1\nf fine 100 1 1 1\n", "not finite"),
+    (HEADER + "\nc coarse 10 1 nan 1\nf fine 100 1 1 1\n", "not a finite number"),
     (HEADER + "\nc coarse 10 1 1 1\nc coarse 20 1 1 1\nf fine 100 1 1 1\n", "twice"),
     (HEADER + "\nc coarse 10 1 1 1\n", "no fine step"),
     (HEADER + "\nf fine 100 1 1 1\n", "no coarse step"),

@@ -12,6 +12,23 @@ and adds no wall time of its own that a run can show against the host's spread o
 minutes. Section 5 gives the settle bench no budget a run; its runs are counted and not
 flagged as over (`designs/trim/run_budget.toml`).
 
+Measured in CI, per step as `.ci/run` printed it (8 cores, HOME unset, signoff -j 16): the
+clean clone of 45d32a2, before the stage, and of fbbbd6d, with it. Both passed (exit 0);
+at fbbbd6d SKY130 SIGNOFF PASS and SG13G2 SIGNOFF OPEN (residual_offset_cold_mc), `make
+test` 955 passed and 4 listed misses. The cost report of fbbbd6d gives the same settle
+iterations as the runs above (25,708 and 30,231; 46.8 and 145.4 s of analysis).
+
+| step | 45d32a2 wall min | CPU min | fbbbd6d wall min | CPU min |
+|---|---|---|---|---|
+| signoff_sg13g2 | 28.05 | 174.46 | 28.21 | 183.69 |
+| signoff_sky130, at nice 10 | 35.17 | 83.18 | 34.31 | 80.62 |
+| test, at nice 10 | 23.96 | 1.47 | 23.59 | 1.65 |
+| the other steps (install, builds, array checks, KLayout LVS) | 1.91 | 1.09 | 1.52 | 1.15 |
+| total | 35.41 | 260.20 | 34.61 | 267.10 |
+
+The two differ by less than the host's spread between runs of the same code (e5a3e26 took
+38.26 minutes and 295.33 CPU-minutes, 45d32a2 with the same decks 35.41 and 260.20).
+
 ## The held SAR and SKY130's Spectre mode (2026-12-25, the redundancy issue)
 
 Clean-clone CI at e5a3e26 (8 cores, HOME unset, signoff -j 16; the held SAR, SG13G2's sar

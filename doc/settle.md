@@ -9,7 +9,9 @@ at the outputs) and settle_fine <= 0.25 mV (half a fine LSB), at every corner.
 ## The rows
 
 `signoff sim -j 3 --out DIR signoff/trim_KIT.toml settle` on the working tree of the
-settling issue (the decks and layouts of e5a3e26 with the settle bench added).
+settling issue (the decks and layouts of e5a3e26 with the settle bench added); the
+clean-clone CI at fbbbd6d gave the same figures to the last digit printed, SKY130 SIGNOFF
+PASS and SG13G2 SIGNOFF OPEN on residual_offset_cold_mc alone.
 
 | row | limit | SKY130 | SG13G2 |
 |---|---|---|---|
