@@ -122,8 +122,10 @@ def test_sar_passes_the_bench(bench_out):
     assert tuple(map(int, F0_IN_RANGE.search(out).groups())) == (0, HYST_IN_RANGE)
 
 
-@pytest.mark.xfail(strict=True, reason="T-7 ends at F = 15 with r = 140 units: the hysteresis "
-                   "comparator drops the F = 32 and 16 trials inside its band")
+@pytest.mark.xfail(strict=True, reason="listed miss: with the bench's band of 300 units (15 mV at "
+                   "the outputs, three times the design's widest) T-7 ends at F = 15, r = 140 "
+                   "units, not F >= 22: the comparator keeps its state inside the band and drops "
+                   "the F = 32 and 16 trials")
 def test_t7_band_end_reaches_f22(bench_out):
     _, out = bench_out
     assert "sar_tb: T-7 band end: C=3 " in out

@@ -83,7 +83,7 @@ C {lab_pin.sym} -400 730 1 0 {name=lVC1b sig_type=std_logic lab=GND}
 C {vsource.sym} -300 700 0 0 {name=VC2 value="dc 0 pwl(0 0 50u 0 50.01u 'vdd')"}
 C {lab_pin.sym} -300 670 3 0 {name=lVC2t sig_type=std_logic lab=C2}
 C {lab_pin.sym} -300 730 1 0 {name=lVC2b sig_type=std_logic lab=GND}
-C {vsource.sym} -200 700 0 0 {name=VC3 value="dc 0 pwl(0 0)"}
+C {vsource.sym} -200 700 0 0 {name=VC3 value=0}
 C {lab_pin.sym} -200 670 3 0 {name=lVC3t sig_type=std_logic lab=C3}
 C {lab_pin.sym} -200 730 1 0 {name=lVC3b sig_type=std_logic lab=GND}
 C {vsource.sym} -100 700 0 0 {name=VC4 value="dc 0 pwl(0 0 10u 0 10.01u 'vdd' 20u 'vdd' 20.01u 0 30u 0 30.01u 'vdd' 40u 'vdd' 40.01u 0 50u 0 50.01u 'vdd')"}
@@ -92,25 +92,25 @@ C {lab_pin.sym} -100 730 1 0 {name=lVC4b sig_type=std_logic lab=GND}
 C {vsource.sym} 0 700 0 0 {name=VC5 value="dc 'vdd' pwl(0 'vdd' 30u 'vdd' 30.01u 0 40u 0 40.01u 'vdd')"}
 C {lab_pin.sym} 0 670 3 0 {name=lVC5t sig_type=std_logic lab=C5}
 C {lab_pin.sym} 0 730 1 0 {name=lVC5b sig_type=std_logic lab=GND}
-C {vsource.sym} 100 700 0 0 {name=VF0 value="dc 0 pwl(0 0)"}
+C {vsource.sym} 100 700 0 0 {name=VF0 value=0}
 C {lab_pin.sym} 100 670 3 0 {name=lVF0t sig_type=std_logic lab=F0}
 C {lab_pin.sym} 100 730 1 0 {name=lVF0b sig_type=std_logic lab=GND}
 C {vsource.sym} 200 700 0 0 {name=VF1 value="dc 'vdd' pwl(0 'vdd' 100u 'vdd' 100.01u 0 110u 0 110.01u 'vdd')"}
 C {lab_pin.sym} 200 670 3 0 {name=lVF1t sig_type=std_logic lab=F1}
 C {lab_pin.sym} 200 730 1 0 {name=lVF1b sig_type=std_logic lab=GND}
-C {vsource.sym} 300 700 0 0 {name=VF2 value="dc 0 pwl(0 0)"}
+C {vsource.sym} 300 700 0 0 {name=VF2 value=0}
 C {lab_pin.sym} 300 670 3 0 {name=lVF2t sig_type=std_logic lab=F2}
 C {lab_pin.sym} 300 730 1 0 {name=lVF2b sig_type=std_logic lab=GND}
-C {vsource.sym} 400 700 0 0 {name=VF3 value="dc 0 pwl(0 0)"}
+C {vsource.sym} 400 700 0 0 {name=VF3 value=0}
 C {lab_pin.sym} 400 670 3 0 {name=lVF3t sig_type=std_logic lab=F3}
 C {lab_pin.sym} 400 730 1 0 {name=lVF3b sig_type=std_logic lab=GND}
-C {vsource.sym} 500 700 0 0 {name=VF4 value="dc 0 pwl(0 0)"}
+C {vsource.sym} 500 700 0 0 {name=VF4 value=0}
 C {lab_pin.sym} 500 670 3 0 {name=lVF4t sig_type=std_logic lab=F4}
 C {lab_pin.sym} 500 730 1 0 {name=lVF4b sig_type=std_logic lab=GND}
 C {vsource.sym} 600 700 0 0 {name=VF5 value="dc 'vdd' pwl(0 'vdd' 100u 'vdd' 100.01u 0 110u 0 110.01u 'vdd')"}
 C {lab_pin.sym} 600 670 3 0 {name=lVF5t sig_type=std_logic lab=F5}
 C {lab_pin.sym} 600 730 1 0 {name=lVF5b sig_type=std_logic lab=GND}
-C {vsource.sym} 700 700 0 0 {name=VF6 value="dc 0 pwl(0 0)"}
+C {vsource.sym} 700 700 0 0 {name=VF6 value=0}
 C {lab_pin.sym} 700 670 3 0 {name=lVF6t sig_type=std_logic lab=F6}
 C {lab_pin.sym} 700 730 1 0 {name=lVF6b sig_type=std_logic lab=GND}
 C {vsource.sym} 800 700 0 0 {name=VF7 value="dc 0 pwl(0 0 100u 0 100.01u 'vdd' 110u 'vdd' 110.01u 0)"}
